@@ -1,0 +1,33 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := check sp_full sp_low sp_tx noise settle_pd settle_trx p1db mirror
+CORES ?= $(shell nproc)
+
+.PHONY: all table test check
+
+all: table
+
+# TYPICAL-CORNER RESULTS
+table:
+	signoff sim signoff/hiltor.toml $(BENCHES) --corner tt --samples 0 -j $(CORES) --out build/results_tt
+	cat build/results_tt/spec/table.md
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Only SIGNOFF PASS or SIGNOFF OPEN may close a configuration's run.
+check: test
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j $(CORES) > build/$$name.signoff.log 2>&1; \
+	  status=$$?; \
+	  cat build/$$name.signoff.log; \
+	  last=$$(tail -n 1 build/$$name.signoff.log); \
+	  case "$$last" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$status -eq 0 ] || exit 1 ;; \
+	    *) echo "$$config ended: $$last (exit $$status)"; exit 1 ;; \
+	  esac; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending

@@ -1,0 +1,17 @@
+noise: receive at full gain, spot noise at 73.5 GHz
+.include ../cells/hiltor_fe.spice
+.param pd_dc=0 pd_start=0 txen_dc=0 txen_start=0 mode_on=1
+.include harness.inc
+
+* source and load noiseless, so every noise in the output is the front end's own
+Vsrc esrc 0 dc 0 ac 1
+Rsrc esrc ant 50 noisy=0
+Rload rfout 0 50 noisy=0
+Rtx tx 0 50
+
+.control
+noise v(rfout) vsrc lin 1 73.5e9 73.5e9
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end

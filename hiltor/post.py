@@ -1,0 +1,249 @@
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hiltor import envelope, noise, sparams
+
+EDGE = 5e-9
+TONE_DBM = -40.0
+P1DB_LEVELS_DBM = (-40.0, -18.0, -16.0)
+P1DB_LEVEL_NS = 20.0
+PD_LEAKAGE = 50e-6
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def read_columns(path, names, rows=2):
+    """Read `wrdata FILE v1 v2 ...` of real vectors: a scale column before every vector."""
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 2 * len(names) or table.shape[0] < rows:
+        raise ValueError(f"{path}: {table.shape} does not hold {len(names)} vectors")
+    scale = table[:, 0]
+    for k in range(1, len(names)):
+        if not np.array_equal(table[:, 2 * k], scale):
+            raise ValueError(f"{path}: scale columns disagree")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: non-finite values")
+    return scale, {name: table[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def read_scalars(path, names):
+    """Read `print NAME > FILE` lines; every line must parse and every name must be there."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(rf"\s*(\S+)\s*=\s*({NUMBER})\s*", line)
+        if not match:
+            raise ValueError(f"{path}: unreadable line {line!r}")
+        values[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+    return values
+
+
+def source_amplitude(level_dbm, resistance=50.0):
+    """EMF amplitude that makes the given available power into a matched load."""
+    power = 10 ** (level_dbm / 10) * 1e-3
+    return 2 * np.sqrt(2 * resistance * power)
+
+
+def ac_gain_db(path):
+    _, columns = read_columns_complex(path, ["rfout"])
+    return float(envelope.transducer_gain_db(np.abs(columns["rfout"][0]), 1.0))
+
+
+def read_columns_complex(path, names):
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 3 * len(names):
+        raise ValueError(f"{path}: {table.shape} does not hold {len(names)} complex vectors")
+    return table[:, 0], {name: table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k, name in enumerate(names)}
+
+
+def peak_vce(columns, pairs):
+    """Largest collector-emitter voltage over the listed (collector, emitter) node pairs."""
+    peak = -np.inf
+    for collector, emitter in pairs:
+        high = columns[collector] if collector else 0.0
+        low = columns[emitter] if emitter else 0.0
+        peak = max(peak, float(np.max(high - low)))
+    return peak
+
+
+# Collector and emitter nodes saved by the transient decks; "" is ground.
+HBT_NODES = [
+    ("q1c", "q1e"),
+    ("q2c", ""),
+    ("q3c", "q2c"),
+    ("", "txn"),
+    ("", "rxn"),
+    ("vcc", ""),
+]
+TRAN_NAMES = ["esrc", "rfout", "isupply", "iq1", "iq3", "q1c", "q1e", "q2c", "q3c", "txn", "rxn", "vcc"]
+OP_NAMES = ["isupply", "iq1", "iq3"]
+
+
+def settle_mode(folder, mode, require_off):
+    """One mode of a settle deck: the reference, the transient and its figures."""
+    reference = ac_gain_db(folder / f"ac_{mode}.txt")
+    operating = read_scalars(folder / f"op_{mode}.txt", OP_NAMES)
+    time, columns = read_columns(folder / f"tran_{mode}.txt", TRAN_NAMES)
+    centres, gain = envelope.cycle_gain_db(time, columns["esrc"], columns["rfout"])
+    settle = envelope.settle_time_ns(centres, gain, EDGE, reference, end=time[-1])
+    tail = time >= time[-1] - envelope.TAIL_NS * 1e-9
+    for name in OP_NAMES:
+        if not envelope.current_settled(float(np.mean(columns[name][tail])), operating[name]):
+            settle = envelope.RUN_END_NS
+    if require_off and not envelope.was_off(centres, gain, EDGE, reference):
+        settle = envelope.RUN_END_NS
+    bias = envelope.bias_settle_ns(
+        time, [columns["iq1"], columns["iq3"]], [operating["iq1"], operating["iq3"]], EDGE
+    )
+    final_gain = envelope.window_mean(centres, gain, time[-1] - envelope.TAIL_NS * 1e-9, time[-1])
+    supply = -float(np.mean(columns["isupply"][tail]))
+    return {
+        "settle": settle,
+        "bias": bias,
+        "reference": reference,
+        "final_gain": final_gain,
+        "supply": supply,
+        "before": envelope.window_mean(centres, gain, EDGE - 3e-9, EDGE),
+        "supply_before": -float(np.mean(columns["isupply"][(time > EDGE - 3e-9) & (time < EDGE)])),
+        "vce": peak_vce(columns, HBT_NODES),
+    }
+
+
+def figures_check(folder):
+    network = sparams.read_wrdata(folder / "sp.txt", 2)
+    time, columns = read_columns(folder / "tran.txt", ["esrc", "out"])
+    centres, gain = envelope.cycle_gain_db(time, columns["esrc"], columns["out"])
+    return {
+        "s21_db": sparams.transfer_db(network, 2, 1),
+        "s11_db": -sparams.worst_return_loss_db(network, 1, (sparams.F0, sparams.F0)),
+        "tran_gain_db": envelope.window_mean(centres, gain, time[-1] / 2, time[-1]),
+    }
+
+
+def figures_sp_full(folder):
+    network = sparams.read_wrdata(folder / "sp.txt", 3)
+    path = sparams.two_port(network, (1, 2))
+    return {
+        "gain_db": sparams.transfer_db(network, 2, 1),
+        "rl_db": sparams.worst_return_loss_db(network, 1),
+        "k_min": sparams.k_min(path),
+        "b_min": sparams.b_min(path),
+        "iso_db": -max(sparams.transfer_db(network, 3, 1), sparams.transfer_db(network, 1, 3)),
+    }
+
+
+def figures_sp_low(folder):
+    network = sparams.read_wrdata(folder / "sp.txt", 3)
+    path = sparams.two_port(network, (1, 2))
+    supply = read_scalars(folder / "op.txt", ["isupply_full", "isupply_low"])
+    return {
+        "gain_db": sparams.transfer_db(network, 2, 1),
+        "k_min": sparams.k_min(path),
+        "b_min": sparams.b_min(path),
+        "supply_ratio": supply["isupply_low"] / supply["isupply_full"],
+    }
+
+
+def figures_sp_tx(folder):
+    network = sparams.read_wrdata(folder / "sp.txt", 3)
+    return {"il_db": -sparams.transfer_db(network, 1, 3)}
+
+
+def figures_noise(folder):
+    _, columns = read_columns(folder / "noise.txt", ["inoise"], rows=1)
+    return {"nf_db": noise.noise_figure_db(columns["inoise"][0])}
+
+
+def figures_settle_pd(folder, vdd):
+    full = settle_mode(folder, "full", require_off=True)
+    low = settle_mode(folder, "low", require_off=True)
+    settle = max(full["settle"], low["settle"])
+    # A power-down that still draws current has not powered down, whatever the gain did.
+    if max(full["supply_before"], low["supply_before"]) > PD_LEAKAGE:
+        settle = envelope.RUN_END_NS
+    return {
+        "settle_ns": settle,
+        "bias_ns": max(full["bias"], low["bias"]),
+        "power_mw": full["supply"] * vdd * 1e3,
+        "pd_current_ua": max(full["supply_before"], low["supply_before"]) * 1e6,
+        "vce_peak_v": max(full["vce"], low["vce"]),
+    }
+
+
+def figures_settle_trx(folder, vdd):
+    full = settle_mode(folder, "full", require_off=True)
+    low = settle_mode(folder, "low", require_off=True)
+    return {
+        "settle_ns": max(full["settle"], low["settle"]),
+        "rx_gain_db": full["final_gain"],
+        "vce_peak_v": max(full["vce"], low["vce"]),
+    }
+
+
+def figures_p1db(folder):
+    time, columns = read_columns(folder / "tran.txt", TRAN_NAMES)
+    centres, gain = envelope.cycle_gain_db(time, columns["esrc"], columns["rfout"])
+    step = P1DB_LEVEL_NS * 1e-9
+    gains = [envelope.window_mean(centres, gain, (k + 0.5) * step, (k + 1) * step) for k in range(3)]
+    return {
+        "ip1db_dbm": envelope.p1db_dbm(P1DB_LEVELS_DBM, gains),
+        "vce_peak_v": peak_vce(columns, HBT_NODES),
+    }
+
+
+def figures_mirror(folder):
+    time, columns = read_columns(folder / "tran.txt", ["iq1", "iq3"])
+    tail = time >= time[-1] - 1e-9
+    return {
+        "ic1_ma": float(np.mean(columns["iq1"][tail])) * 1e3,
+        "ic2_ma": float(np.mean(columns["iq3"][tail])) * 1e3,
+    }
+
+
+BENCHES = {
+    "check": figures_check,
+    "sp_full": figures_sp_full,
+    "sp_low": figures_sp_low,
+    "sp_tx": figures_sp_tx,
+    "noise": figures_noise,
+    "settle_pd": figures_settle_pd,
+    "settle_trx": figures_settle_trx,
+    "p1db": figures_p1db,
+    "mirror": figures_mirror,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of one Hiltor bench run")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.folder:
+        parser.error("no run folder: give one or set SIGNOFF_DIR")
+    folder = Path(args.folder)
+    function = BENCHES[args.bench]
+    if args.bench in ("settle_pd", "settle_trx"):
+        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not np.isfinite(vdd):
+            parser.error("SIGNOFF_VDD is not set")
+        values = function(folder, vdd)
+    else:
+        values = function(folder)
+    for name, value in values.items():
+        if not np.isfinite(value):
+            print(f"{args.bench}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

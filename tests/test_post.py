@@ -1,0 +1,82 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hiltor import post
+from synthetic import EDGE, recovery, tone, uneven_time
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+REFERENCE = 20.0
+
+
+def write_mode(folder, mode, tau, supply_before=1e-6, reference=REFERENCE):
+    time = uneven_time()
+    emf, output = tone(time, recovery(time, REFERENCE, 6.0, tau, off_db=40.0))
+    supply = np.where(time < EDGE, -supply_before, -20e-3)
+    current = np.where(time < EDGE, 0.0, 5e-3)
+    columns = {
+        "esrc": emf, "rfout": output, "isupply": supply, "iq1": current, "iq3": 2 * current,
+        "q1c": np.full_like(time, 1.2), "q1e": np.zeros_like(time), "q2c": np.full_like(time, 0.6),
+        "q3c": np.full_like(time, 1.4), "txn": np.zeros_like(time), "rxn": np.zeros_like(time),
+        "vcc": np.full_like(time, 1.5),
+    }
+    table = np.stack(sum(([time, columns[name]] for name in post.TRAN_NAMES), []), axis=1)
+    np.savetxt(folder / f"tran_{mode}.txt", table)
+    gain = 10 ** (reference / 20) / 2
+    np.savetxt(folder / f"ac_{mode}.txt", [[73.5e9, gain, 0.0]])
+    (folder / f"op_{mode}.txt").write_text("isupply = -2.0e-02\niq1 = 5.0e-03\niq3 = 1.0e-02\n")
+
+
+@pytest.mark.parametrize("slow_mode", ["full", "low"])
+def test_settle_pd_reports_the_worse_mode(tmp_path, slow_mode):
+    for mode in ("full", "low"):
+        write_mode(tmp_path, mode, 30e-9 if mode == slow_mode else 10e-9)
+    figures = post.figures_settle_pd(tmp_path, 1.5)
+    assert figures["settle_ns"] == 60.0
+    assert figures["power_mw"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["vce_peak_v"] == pytest.approx(1.5)
+
+
+def test_settle_pd_both_fast(tmp_path):
+    for mode in ("full", "low"):
+        write_mode(tmp_path, mode, 10e-9)
+    assert post.figures_settle_pd(tmp_path, 1.5)["settle_ns"] == pytest.approx(17.92, abs=0.05)
+
+
+def test_power_down_that_draws_current_reads_sixty(tmp_path):
+    write_mode(tmp_path, "full", 10e-9, supply_before=5e-3)
+    write_mode(tmp_path, "low", 10e-9)
+    assert post.figures_settle_pd(tmp_path, 1.5)["settle_ns"] == 60.0
+
+
+def test_scalars_must_all_parse():
+    with pytest.raises(ValueError):
+        post.read_scalars(CASES / "op_garbled.txt", post.OP_NAMES)
+    with pytest.raises(ValueError):
+        post.read_scalars(CASES / "op_missing.txt", post.OP_NAMES)
+
+
+def test_no_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        post.main(["noise"])
+
+
+def test_missing_run_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        post.figures_noise(tmp_path)
+
+
+def test_check_deck_end_to_end(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    subprocess.run(["ngspice", "-b", str(ROOT / "benches" / "check.sp")], cwd=tmp_path,
+                   check=True, capture_output=True)
+    figures = post.figures_check(tmp_path)
+    assert figures["s21_db"] == pytest.approx(-0.56, abs=0.01)
+    assert figures["s11_db"] == pytest.approx(-24.0, abs=0.5)
+    assert figures["tran_gain_db"] == pytest.approx(-0.56, abs=0.02)
