@@ -10,7 +10,8 @@ Rtx tx 0 50
 
 .control
 save v(esrc) v(rfout) i(vsupply) l.xfe.xlq1.l1#branch l.xfe.xlout.l1#branch
-save v(xfe.q1c) v(xfe.q1e) v(xfe.xstage2.q2c) v(xfe.q3c) v(xfe.txn) v(xfe.rxn) v(vcc)
+save v(xfe.q1c) v(xfe.q1e) v(xfe.xstage2.mid) v(xfe.q3c) v(xfe.txn) v(xfe.rxn)
+save v(xfe.xbias.pg) v(xfe.xbias.emitb) v(xfe.xbias.nb) v(xfe.xbias.po) v(xfe.vb1) v(xfe.vb2)
 
 * full gain first, then MODE low; the reference is the settled state's op and ac
 foreach mode full low
@@ -29,7 +30,7 @@ foreach mode full low
 
   tran 0.35p 60n 0 0.7p
   set name = tran_{$mode}.txt
-  wrdata $name v(esrc) v(rfout) i(vsupply) i(l.xfe.xlq1.l1) i(l.xfe.xlout.l1) v(xfe.q1c) v(xfe.q1e) v(xfe.xstage2.q2c) v(xfe.q3c) v(xfe.txn) v(xfe.rxn) v(vcc)
+  wrdata $name v(esrc) v(rfout) i(vsupply) i(l.xfe.xlq1.l1) i(l.xfe.xlout.l1) v(xfe.q1c) v(xfe.q1e) v(xfe.xstage2.mid) v(xfe.q3c) v(xfe.txn) v(xfe.rxn) v(xfe.xbias.pg) v(xfe.xbias.emitb) v(xfe.xbias.nb) v(xfe.xbias.po) v(xfe.vb1) v(xfe.vb2)
 
   alterparam mode_on=0
   reset

@@ -10,11 +10,12 @@ BIAS_BAND = 0.05
 OFF_GAIN_DB = 20.0
 
 
-def tone_cycles(time, voltage, frequency=F0, start=None):
+def tone_cycles(time, voltage, frequency=F0, start=None, offsets=False):
     """Amplitude of the tone in each whole cycle, by a least-squares fit of a sine and an offset.
 
     Works on ngspice's uneven time steps as they are, so no resampling error enters the
-    amplitude. Returns the cycle centres and amplitudes.
+    amplitude. Returns the cycle centres and amplitudes, and the offsets (the cycle means)
+    when asked.
     """
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
@@ -42,6 +43,8 @@ def tone_cycles(time, voltage, frequency=F0, start=None):
     solution = np.linalg.solve(normal, right[:, :, None])[:, :, 0]
     amplitude = np.hypot(solution[:, 0], solution[:, 1])
     centres = start + (np.arange(count) + 0.5) * period
+    if offsets:
+        return centres, amplitude, solution[:, 2]
     return centres, amplitude
 
 
@@ -97,8 +100,12 @@ def current_settled(transient_mean, operating, tolerance=TAIL_CURRENT):
     return abs(transient_mean - operating) <= tolerance * abs(operating)
 
 
-def bias_settle_ns(time, currents, finals, edge, band=BIAS_BAND):
-    """Time from the edge until every current stays within band of its final value."""
+def bias_settle_ns(time, currents, finals, edge, band=BIAS_BAND, frequency=F0):
+    """Time from the edge until the cycle mean of every current stays within band of its final value.
+
+    The collector currents carry the tone, so each is averaged over its own 73.5 GHz cycles
+    before it is compared.
+    """
     time = np.asarray(time, dtype=float)
     last = edge
     for current, final in zip(currents, finals):
@@ -107,9 +114,11 @@ def bias_settle_ns(time, currents, finals, edge, band=BIAS_BAND):
             raise ValueError("current and time differ in length")
         if not final:
             raise ValueError("final current is zero")
-        off = (time > edge) & (np.abs(current - final) > band * abs(final))
+        centres, _, mean = tone_cycles(time, current, frequency, offsets=True)
+        period = 1.0 / frequency
+        off = (centres > edge) & (np.abs(mean - final) > band * abs(final))
         if off.any():
-            last = max(last, time[off][-1])
+            last = max(last, centres[off][-1] + period / 2)
     if last >= time[-1] - TAIL_NS * 1e-9:
         return RUN_END_NS
     return (last - edge) * 1e9

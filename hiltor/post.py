@@ -81,9 +81,16 @@ HBT_NODES = [
     ("q3c", "q2c"),
     ("", "txn"),
     ("", "rxn"),
-    ("vcc", ""),
+    ("core_pg", "core_emitter"),
+    ("core_nb", ""),
+    ("master", ""),
+    ("vb1", ""),
+    ("vb2", ""),
 ]
-TRAN_NAMES = ["esrc", "rfout", "isupply", "iq1", "iq3", "q1c", "q1e", "q2c", "q3c", "txn", "rxn", "vcc"]
+TRAN_NAMES = [
+    "esrc", "rfout", "isupply", "iq1", "iq3", "q1c", "q1e", "q2c", "q3c", "txn", "rxn",
+    "core_pg", "core_emitter", "core_nb", "master", "vb1", "vb2",
+]
 OP_NAMES = ["isupply", "iq1", "iq3"]
 
 

@@ -77,8 +77,15 @@ def test_bias_settle_takes_the_slower_current_in_either_order():
 
 
 def test_bias_that_never_starts_reads_sixty():
-    time = np.linspace(0, 60e-9, 6001)
+    time = np.linspace(0, 60e-9, 60001)
     assert envelope.bias_settle_ns(time, [np.zeros_like(time)], [5e-3], EDGE) == 60.0
+
+
+def test_tone_ripple_on_a_settled_current_is_averaged_out():
+    time = uneven_time()
+    settled = np.where(time > EDGE, 1 - np.exp(-(time - EDGE) / 1e-9), 0.0) * 5e-3
+    ripple = 1e-3 * np.sin(2 * np.pi * F0 * time)
+    assert envelope.bias_settle_ns(time, [settled + ripple], [5e-3], EDGE) == pytest.approx(np.log(20), abs=0.02)
 
 
 def test_current_check():

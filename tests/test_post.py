@@ -18,12 +18,12 @@ def write_mode(folder, mode, tau, supply_before=1e-6, reference=REFERENCE):
     emf, output = tone(time, recovery(time, REFERENCE, 6.0, tau, off_db=40.0))
     supply = np.where(time < EDGE, -supply_before, -20e-3)
     current = np.where(time < EDGE, 0.0, 5e-3)
-    columns = {
+    columns = {name: np.full_like(time, 0.5) for name in post.TRAN_NAMES}
+    columns.update({
         "esrc": emf, "rfout": output, "isupply": supply, "iq1": current, "iq3": 2 * current,
         "q1c": np.full_like(time, 1.2), "q1e": np.zeros_like(time), "q2c": np.full_like(time, 0.6),
-        "q3c": np.full_like(time, 1.4), "txn": np.zeros_like(time), "rxn": np.zeros_like(time),
-        "vcc": np.full_like(time, 1.5),
-    }
+        "q3c": np.full_like(time, 1.45), "txn": np.zeros_like(time), "rxn": np.zeros_like(time),
+    })
     table = np.stack(sum(([time, columns[name]] for name in post.TRAN_NAMES), []), axis=1)
     np.savetxt(folder / f"tran_{mode}.txt", table)
     gain = 10 ** (reference / 20) / 2
@@ -38,7 +38,7 @@ def test_settle_pd_reports_the_worse_mode(tmp_path, slow_mode):
     figures = post.figures_settle_pd(tmp_path, 1.5)
     assert figures["settle_ns"] == 60.0
     assert figures["power_mw"] == pytest.approx(30.0, rel=1e-6)
-    assert figures["vce_peak_v"] == pytest.approx(1.5)
+    assert figures["vce_peak_v"] == pytest.approx(1.2)
 
 
 def test_settle_pd_both_fast(tmp_path):

@@ -1,0 +1,35 @@
+.subckt lna2 in out vb vcc gnd
+* INPUT DC BLOCK
+* Runs above its 38 GHz self-resonance, so it adds a little series inductance to the interstage.
+XCin in base gnd cap_rfcmim w=24u l=24u   ; 0.86 pF
+
+* BASE FEED
+XRB base vb gnd rppd w=1u l=3.62u   ; 1 kohm, a tenth of the reference's base resistor
+
+* CASCODE
+XQ2a mid base gnd gnd npn13G2 Nx=5   ; 10 units at 10 mA
+XQ2b mid base gnd gnd npn13G2 Nx=5
+XQ3a out cbase mid gnd npn13G2 Nx=5   ; same size as Q2
+XQ3b out cbase mid gnd npn13G2 Nx=5
+
+* Q3 BASE BYPASS
+* Four small capacitors instead of one large one: each resonates near 75 GHz,
+* so the base stays under 1 ohm to ground across the band.
+XCb1 cbase gnd gnd cap_rfcmim w=14u l=14u   ; 0.29 pF each
+XCb2 cbase gnd gnd cap_rfcmim w=14u l=14u
+XCb3 cbase gnd gnd cap_rfcmim w=14u l=14u
+XCb4 cbase gnd gnd cap_rfcmim w=14u l=14u
+XRd vcc cbase gnd rppd w=1u l=2u   ; 580 ohm, damps the bypass against the supply network
+
+* OUTPUT DAMPING
+* The bare cascode has K below 1 in band (MSG 27 dB). This load brings K above 1
+* and lowers the output resistance toward what the output match can reach.
+XRo out vcc gnd rppd w=1u l=0.9u   ; 300 ohm
+
+* WIRE LOADS
+XCw1 in gnd cparasitic c=4f
+XCw2 base gnd cparasitic c=3f
+XCw3 mid gnd cparasitic c=4f
+XCw4 cbase gnd cparasitic c=3f
+XCw5 out gnd cparasitic c=4f
+.ends lna2
