@@ -1,15 +1,101 @@
 Design notes
 ============
 
-Each failure met while building Hiltor, with its cause and its fix.
+Each failure met while building Hiltor, with its cause and its fix. Figures
+are schematic, from ``signoff sim`` or from plain ngspice decks of the same
+circuits.
+
+Switch and drivers
+------------------
+
+- The first base-drive PMOS (6 um) passed only 0.15 mA. The HV PMOS gives
+  about 30 uA/um at 1.5 V, so the switch is now 100 um wide and drops about
+  0.11 V at 0.9 mA.
+- With 2 mA of drive, only about 600 ohm fit in each base, and the off QR
+  group then cost 0.49 dB. We run about 0.9 mA with 1.9 kohm per base
+  instead. R_on hardly depends on the base current (9.2 ohm a device at
+  0.8 mA against 11.4 ohm at 0.1 mA), so the drive budget of 2 mA is not
+  used. A base choke would let the drive rise without the loss.
+- The PMOS drain capacitance grounded the off base line at RF. The source
+  resistor now sits between the PMOS drain and the base line.
+- Minimum-size HV gates and a 2 um pull-down took 1.95 ns to switch. Larger
+  buffers and an 8 um pull-down give 1.36 ns.
+- A longer junction resistor raised the loss through its own capacitance,
+  so it stays at about 10 kohm.
+- At slow_cold the power-down transient stopped at its first time point on
+  a shunt HBT, whose self-heating node went NaN at zero current. The shunt
+  devices dissipate under 0.2 mW each in any state (under 0.3 K), so their
+  self-heating is switched off with the kit's ``selft=0``.
+
+LNA
+---
+
+- With Le = 30 pH at 5.5 mA, Q1's MAG was only 6.9 dB. Le is now 10 pH,
+  little more than a ground strap, and the real part of the input comes
+  from the 91 pH shunt coil.
+- An optimisation used a 1.18 nH shunt coil for its end capacitance, though
+  it self-resonates near 27 GHz. It was replaced by the 91 pH shunt coil and
+  a 17.5 pH series coil.
+- The bare cascode had K of -0.05 at 73.5 GHz, even with an ideal Q3 base
+  bypass. A 300 ohm load from the output to VCC brings the stage K to about
+  2.
+- The smallest series rfcmim (about 80 fF) cannot bring the 200 ohm output
+  to 50 ohm, so S22 is about -4 dB. It is no row of the specification, but
+  the next stage sees it.
+- At fast_cold the turn-on of the Q2 base pushed charge through the
+  interstage DC block into Q1's collector and its 56 ohm feed, so V_CE1
+  reached 1.62 V. A 1.5 kohm bleed from the feed node to ground kept it
+  under 1.6 V but drew 1 mA in power-down, which failed ``pd_leakage``. It
+  was removed, and 2 pF on VB2 slows the Q2 base step instead (peak V_CE1
+  1.59 V).
+
+Bias
+----
+
+- With the leg-switch wells at VCC, the body effect dropped 0.28 V and
+  starved the legs at low supply. Each switch now sits in a well tied to its
+  source, and the supply coefficient fell from 3.9% to 2.7%.
+- A weak decode delayed the transmit-to-receive recovery by 2.2 ns. A
+  tapered buffer chain brings the edge-to-current delay to about 1 ns.
+- Switching the legs on pulled charge out of the master gate. The master
+  now runs at six times the core current, and the Ic2 recovery fell from
+  6.2 ns to 3.9 ns.
+- The kick ended late, so start-up took 8 to 10 ns with large current
+  spikes. A four times larger sense copy gives 3.2 ns.
+- The sense node was not cleared in power-down, which weakened the kick. An
+  NMOS clears it now.
+- Clamps and leg switches released together pulled VB to -0.5 V. The clamps
+  now let go two gate delays later. A dip of about -0.3 V remains.
+- The PTAT core's QB collector (pg) is held at VCC in power-down and is
+  lifted by the kick through QB's C_bc and XP1's C_gd at release. Its V_CE
+  peaks at 1.64 V at tt and 1.73 V at fast_cold, with almost no collector
+  current. First attempt: 0.15 pF from pg to VCC. It held pg down, but the
+  core then collapsed slowly after the kick, so it was removed. The row
+  ``vce_settle_pd`` stays open.
+
+Whole circuit
+-------------
+
+- The operating point of the whole circuit was chaotic at slow_hot. A
+  different option, a removed block or one device without self-heating each
+  flipped it between converging and failing. The first plain Newton pass
+  leaves a self-heating node at NaN, and every fallback after it fails.
+  ngspice's ``noopiter`` (start with gmin stepping) converges at every
+  corner and in 20 mismatch samples. The transient operating point with a
+  supply ramp also converged, but later analyses in the same run then saw
+  a dead supply, so it is not used.
+- ``bias_ns`` read 60 ns though both stage currents had settled. The -40
+  dBm tone puts a 73.5 GHz ripple on the collector currents that exceeds
+  the 5% band, so the currents are now averaged over each cycle before they
+  are compared.
 
 Benches
 -------
 
 - The check deck lost its S-parameters. A ``.save`` line in the netlist
-  limits every analysis, and ``sp`` then kept no ``S_i_j`` vectors. The
-  save list is now given by the ``save`` command in ``.control`` just before
-  the transient.
+  limits every analysis, and ``sp`` then kept no ``S_i_j`` vectors. The save
+  list is now given by the ``save`` command in ``.control`` just before the
+  transient.
 - The lumped line and coil models stopped with ``Formula() error``. ngspice
   does not know ``pi`` inside a subcircuit's default parameters, so the
   models carry 2 pi times 73.5 GHz as a number.
@@ -18,3 +104,6 @@ Benches
   compares vectors, not strings. Names are built with
   ``set name = op_{$mode}.txt``, and the loop switches MODE after each pass
   instead of testing the name.
+- With ``method=gear`` at a 0.7 ps step, one quarter-wave section read
+  -0.67 dB in a transient against -0.56 dB in S-parameters. The benches keep
+  the default trapezoidal method, which reads -0.566 dB.
