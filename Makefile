@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := check sp_full sp_low sp_tx noise settle_pd settle_trx p1db mirror
 CORES ?= $(shell nproc)
 
-.PHONY: all table test check
+.PHONY: all table plots test check
 
 all: table
 
@@ -11,6 +11,10 @@ all: table
 table:
 	signoff sim signoff/hiltor.toml $(BENCHES) --corner tt --samples 0 -j $(CORES) --out build/results_tt
 	cat build/results_tt/spec/table.md
+
+# Datasheet plots in doc/, drawn from the run that table leaves
+plots:
+	$(PYTHON) -m hiltor.plots --run build/results_tt/spec --out doc
 
 test:
 	$(PYTHON) -m pytest -q tests

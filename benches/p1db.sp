@@ -1,6 +1,6 @@
 p1db: three 20 ns tone levels at ANT (-40, -18, -16 dBm), full gain
 .include ../cells/hiltor_fe.spice
-.param pd_dc=0 pd_start=0 txen_dc=0 txen_start=0 mode_on=1
+.param pd_dc=0 pd_hold=0 pd_run=0 txen_dc=0 txen_hold=0 txen_run=0 mode_on=1 mode_second=1
 .include harness.inc
 
 * Each step starts on a whole number of cycles (1470 per 20 ns), so the sum stays one sine.

@@ -1,6 +1,6 @@
-settle_pd: power-down release at 5 ns, -40 dBm tone at ANT, both modes
+settle_pd: power-down release at 5 ns (full gain) and 80 ns (low power), -40 dBm tone at ANT
 .include ../cells/hiltor_fe.spice
-.param pd_dc=0 pd_start={vdd} txen_dc=0 txen_start=0 mode_on=1
+.param pd_dc=0 pd_hold={vdd} pd_run=0 txen_dc=0 txen_hold=0 txen_run=0 mode_on=1 mode_second=0
 .include harness.inc
 
 Vsrc esrc 0 dc 0 ac 1 sin(0 6.325m 73.5e9)
@@ -13,7 +13,10 @@ save v(esrc) v(rfout) i(vsupply) l.xfe.xlq1.l1#branch l.xfe.xlout.l1#branch
 save v(xfe.q1c) v(xfe.q1e) v(xfe.xstage2.mid) v(xfe.q3c) v(xfe.txn) v(xfe.rxn)
 save v(xfe.xbias.pg) v(xfe.xbias.emitb) v(xfe.xbias.nb) v(xfe.xbias.po) v(xfe.vb1) v(xfe.vb2)
 
-* full gain first, then MODE low; the reference is the settled state's op and ac
+* REFERENCES
+* The settled state's op and ac, full gain and then low power. Each operating point starts from
+* the one before. A fresh one (after a reset or a transient) meets the self-heating NaN again,
+* and ngspice forgives only the first NaN of a run.
 foreach mode full low
   op
   let isupply = i(vsupply)
@@ -28,12 +31,11 @@ foreach mode full low
   set name = ac_{$mode}.txt
   wrdata $name v(rfout)
 
-  tran 0.35p 60n 0 0.7p
-  set name = tran_{$mode}.txt
-  wrdata $name v(esrc) v(rfout) i(vsupply) i(l.xfe.xlq1.l1) i(l.xfe.xlout.l1) v(xfe.q1c) v(xfe.q1e) v(xfe.xstage2.mid) v(xfe.q3c) v(xfe.txn) v(xfe.rxn) v(xfe.xbias.pg) v(xfe.xbias.emitb) v(xfe.xbias.nb) v(xfe.xbias.po) v(xfe.vb1) v(xfe.vb2)
-
-  alterparam mode_on=0
-  reset
+  alter vmode dc=0
 end
+
+* BOTH MODES IN ONE TRANSIENT
+tran 0.35p 135n 0 0.7p
+wrdata tran.txt v(esrc) v(rfout) i(vsupply) i(l.xfe.xlq1.l1) i(l.xfe.xlout.l1) v(xfe.q1c) v(xfe.q1e) v(xfe.xstage2.mid) v(xfe.q3c) v(xfe.txn) v(xfe.rxn) v(xfe.xbias.pg) v(xfe.xbias.emitb) v(xfe.xbias.nb) v(xfe.xbias.po) v(xfe.vb1) v(xfe.vb2)
 .endc
 .end

@@ -1,6 +1,6 @@
 sp_low: receive in low power, ANT RFOUT TX as ports 1 2 3
 .include ../cells/hiltor_fe.spice
-.param pd_dc=0 pd_start=0 txen_dc=0 txen_start=0 mode_on=1
+.param pd_dc=0 pd_hold=0 pd_run=0 txen_dc=0 txen_hold=0 txen_run=0 mode_on=1 mode_second=1
 .include harness.inc
 
 Vant ant 0 dc 0 ac 1 portnum 1 z0 50
@@ -12,8 +12,7 @@ Vtx tx 0 dc 0 ac 1 portnum 3 z0 50
 op
 let isupply_full = -i(vsupply)
 print isupply_full > op.txt
-alterparam mode_on=0
-reset
+alter vmode dc=0
 op
 let isupply_low = -i(vsupply)
 print isupply_low >> op.txt

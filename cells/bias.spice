@@ -43,7 +43,9 @@ XQB8 pg nb emitb gnd npn13G2 Nx=1 $ eight units give delta V_BE = VT ln 8
 XRe emitb gnd gnd rppd w=1u l=4u $ 1.1 kohm, I0 = VT ln 8 / Re
 XP1 nb pg vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ I0 at 12.5 uA per 5 um finger, as in the master
 XP2 pg pg vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ matches XP1
-XPoffpg pg pdb vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds pg at VCC in power-down
+* pg is held until sense rises, because the kick lifts nb fast and would couple pg
+* well above VCC through QB and XP1. Any wider, and the core no longer latches when the kick ends.
+XPoffpg pg sense vcc vcc sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ holds pg at VCC in power-down and through the kick
 XNoffnb nb pdi gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds nb at GND in power-down
 
 * START-UP

@@ -66,24 +66,54 @@ Bias
   NMOS clears it now.
 - Clamps and leg switches released together pulled VB to -0.5 V. The clamps
   now let go two gate delays later. A dip of about -0.3 V remains.
-- The PTAT core's QB collector (pg) is held at VCC in power-down and is
+- The PTAT core's QB collector (pg) was held at VCC in power-down and was
   lifted by the kick through QB's C_bc and XP1's C_gd at release. Its V_CE
-  peaks at 1.64 V at tt and 1.73 V at fast_cold, with almost no collector
-  current. First attempt: 0.15 pF from pg to VCC. It held pg down, but the
-  core then collapsed slowly after the kick, so it was removed. The row
-  ``vce_settle_pd`` stays open.
+  peaked at 1.64 V at tt and 1.73 V at fast_cold, with almost no collector
+  current. Three attempts:
+
+  1. 0.15 pF from pg to VCC, run on the whole circuit at tt and fast_cold
+     (16 ns release transients). It held pg down, but the core then sagged
+     after the kick and started again only on a second kick. Removed.
+  Attempts 2 and 3 ran on the bias with stage stand-ins (2 pF on VB2) at
+  tt, slow_hot, slow_cold and fast_cold in both modes.
+
+  2. The pg hold (2 um) is now released by sense, at the end of the kick,
+     instead of by PD. Peak V_CE 1.57 V at tt, still 1.65 V at fast_cold.
+  3. A wider hold: 4 um gave 1.61 V at fast_cold, 5 um 1.597 V, 6 um
+     1.586 V, and 8 um again sagged after the kick. The Ic2 start-up grows
+     with the width (15 ns after release at slow_cold for 5 um, 19 ns for
+     6 um). In the whole circuit 5 um read 1.603 V at fast_cold, because
+     VCC rings a little above its nominal level, so 6 um is kept.
 
 Whole circuit
 -------------
 
 - The operating point of the whole circuit was chaotic at slow_hot. A
   different option, a removed block or one device without self-heating each
-  flipped it between converging and failing. The first plain Newton pass
-  leaves a self-heating node at NaN, and every fallback after it fails.
-  ngspice's ``noopiter`` (start with gmin stepping) converges at every
-  corner and in 20 mismatch samples. The transient operating point with a
-  supply ramp also converged, but later analyses in the same run then saw
-  a dead supply, so it is not used.
+  flipped it between converging and failing. The cause is in ngspice's
+  temperature limiter: an npn13G2 with self-heating at zero power feeds it
+  NaN, and it replaces only the first NaN of a process with zero. Every
+  later NaN stops the analysis, and every fallback after it fails. Four
+  measures together hold it at every corner:
+
+  - ``noopiter``, so the operating point starts with gmin stepping;
+  - a nodeset of 1 K on every self-heated HBT's thermal node, and one near
+    the bias core's on state (both in ``benches/harness.inc``);
+  - no ``reset`` between analyses, and each operating point chained to the
+    one before (MODE is changed with ``alter``);
+  - one transient for both modes in the settle benches, full gain in 0 to
+    60 ns and low power in 75 to 135 ns with power-down or transmit held
+    from 60 to 80 ns, instead of one transient a mode.
+
+  Without ``noopiter``, plain Newton iteration once settled at slow_cold on
+  a state with the bias core dead (1.3 uA from the supply). The transient
+  release from power-down starts the core at every corner, but a DC
+  solution with a dead core exists there, which the start-up design should
+  rule out. It is kept as an open point of the bias.
+
+  The transient operating point with a supply ramp (``optran``) also
+  converged, but later analyses in the same run then saw a dead supply, so
+  it is not used.
 - ``bias_ns`` read 60 ns though both stage currents had settled. The -40
   dBm tone puts a 73.5 GHz ripple on the collector currents that exceeds
   the 5% band, so the currents are now averaged over each cycle before they

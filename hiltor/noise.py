@@ -1,5 +1,3 @@
-"""Spot noise figure from ngspice .noise output."""
-
 import math
 
 BOLTZMANN = 1.380649e-23

@@ -8,7 +8,6 @@ import numpy as np
 
 from hiltor import envelope, noise, sparams
 
-EDGE = 5e-9
 TONE_DBM = -40.0
 P1DB_LEVELS_DBM = (-40.0, -18.0, -16.0)
 P1DB_LEVEL_NS = 20.0
@@ -94,21 +93,31 @@ TRAN_NAMES = [
 OP_NAMES = ["isupply", "iq1", "iq3"]
 
 
-def settle_mode(folder, mode, require_off):
-    """One mode of a settle deck: the reference, the transient and its figures."""
+# Each settle record carries both modes: (window start, control edge, window end) in seconds.
+WINDOWS = {"full": (0.0, 5e-9, 60e-9), "low": (75e-9, 80e-9, 135e-9)}
+
+
+def settle_mode(folder, mode, record, require_off):
+    """One mode of a settle deck: the reference, its window of the transient and its figures."""
     reference = ac_gain_db(folder / f"ac_{mode}.txt")
     operating = read_scalars(folder / f"op_{mode}.txt", OP_NAMES)
-    time, columns = read_columns(folder / f"tran_{mode}.txt", TRAN_NAMES)
+    start, edge, end = WINDOWS[mode]
+    all_time, all_columns = record
+    if all_time[-1] < end - 1e-12:
+        raise ValueError(f"the record ends at {all_time[-1] * 1e9:.1f} ns, before {end * 1e9:.0f} ns")
+    keep = (all_time >= start) & (all_time <= end)
+    time = all_time[keep]
+    columns = {name: values[keep] for name, values in all_columns.items()}
     centres, gain = envelope.cycle_gain_db(time, columns["esrc"], columns["rfout"])
-    settle = envelope.settle_time_ns(centres, gain, EDGE, reference, end=time[-1])
+    settle = envelope.settle_time_ns(centres, gain, edge, reference, end=time[-1])
     tail = time >= time[-1] - envelope.TAIL_NS * 1e-9
     for name in OP_NAMES:
         if not envelope.current_settled(float(np.mean(columns[name][tail])), operating[name]):
             settle = envelope.RUN_END_NS
-    if require_off and not envelope.was_off(centres, gain, EDGE, reference):
+    if require_off and not envelope.was_off(centres, gain, edge, reference):
         settle = envelope.RUN_END_NS
     bias = envelope.bias_settle_ns(
-        time, [columns["iq1"], columns["iq3"]], [operating["iq1"], operating["iq3"]], EDGE
+        time, [columns["iq1"], columns["iq3"]], [operating["iq1"], operating["iq3"]], edge
     )
     final_gain = envelope.window_mean(centres, gain, time[-1] - envelope.TAIL_NS * 1e-9, time[-1])
     supply = -float(np.mean(columns["isupply"][tail]))
@@ -118,10 +127,13 @@ def settle_mode(folder, mode, require_off):
         "reference": reference,
         "final_gain": final_gain,
         "supply": supply,
-        "before": envelope.window_mean(centres, gain, EDGE - 3e-9, EDGE),
-        "supply_before": -float(np.mean(columns["isupply"][(time > EDGE - 3e-9) & (time < EDGE)])),
+        "supply_before": -float(np.mean(columns["isupply"][(time > edge - 3e-9) & (time < edge)])),
         "vce": peak_vce(columns, HBT_NODES),
     }
+
+
+def settle_record(folder):
+    return read_columns(folder / "tran.txt", TRAN_NAMES)
 
 
 def figures_check(folder):
@@ -170,8 +182,9 @@ def figures_noise(folder):
 
 
 def figures_settle_pd(folder, vdd):
-    full = settle_mode(folder, "full", require_off=True)
-    low = settle_mode(folder, "low", require_off=True)
+    record = settle_record(folder)
+    full = settle_mode(folder, "full", record, require_off=True)
+    low = settle_mode(folder, "low", record, require_off=True)
     settle = max(full["settle"], low["settle"])
     # A power-down that still draws current has not powered down, whatever the gain did.
     if max(full["supply_before"], low["supply_before"]) > PD_LEAKAGE:
@@ -186,8 +199,9 @@ def figures_settle_pd(folder, vdd):
 
 
 def figures_settle_trx(folder, vdd):
-    full = settle_mode(folder, "full", require_off=True)
-    low = settle_mode(folder, "low", require_off=True)
+    record = settle_record(folder)
+    full = settle_mode(folder, "full", record, require_off=True)
+    low = settle_mode(folder, "low", record, require_off=True)
     return {
         "settle_ns": max(full["settle"], low["settle"]),
         "rx_gain_db": full["final_gain"],

@@ -1,5 +1,3 @@
-"""S-parameter figures of the front end, read from ngspice's wrdata output."""
-
 import numpy as np
 import skrf
 
