@@ -104,7 +104,7 @@ The project's own rows sit in `signoff/hiltor.toml` beside the locked limits. Th
 
 - `make` runs every bench at tt and prints the results table (`build/results_tt/spec/table.md`).
 - `make check` runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
-- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. CI_TIME
+- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. A whole run from a clean clone with an empty HOME took 608 s on this 8-core machine on 2026-12-22 (pytest 52 s, `signoff run` about 550 s). It has not been timed on 2 cores.
 
 ## Layout of the repository
 
