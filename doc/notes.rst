@@ -85,6 +85,13 @@ Bias
      6 um). In the whole circuit 5 um read 1.603 V at fast_cold, because
      VCC rings a little above its nominal level, so 6 um is kept.
 
+  The first measurement of the row looked only at the two 60 ns windows
+  and missed the assertion of power-down at 60 ns. Over the whole record
+  QB reaches 1.6015 V at fast_cold about 2 ns after that edge, as pg is
+  pulled to VCC while nb and the QB emitter are pulled down. A larger VCC
+  decoupling capacitor (8.4 pF instead of 2.4 pF) read 1.6024 V, so it
+  was not kept. ``vce_settle_pd`` stays open at fast_cold.
+
 Whole circuit
 -------------
 

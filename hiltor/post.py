@@ -8,7 +8,6 @@ import numpy as np
 
 from hiltor import envelope, noise, sparams
 
-TONE_DBM = -40.0
 P1DB_LEVELS_DBM = (-40.0, -18.0, -16.0)
 P1DB_LEVEL_NS = 20.0
 PD_LEAKAGE = 50e-6
@@ -43,12 +42,6 @@ def read_scalars(path, names):
     if missing:
         raise ValueError(f"{path}: missing {', '.join(missing)}")
     return values
-
-
-def source_amplitude(level_dbm, resistance=50.0):
-    """EMF amplitude that makes the given available power into a matched load."""
-    power = 10 ** (level_dbm / 10) * 1e-3
-    return 2 * np.sqrt(2 * resistance * power)
 
 
 def ac_gain_db(path):
@@ -97,8 +90,11 @@ OP_NAMES = ["isupply", "iq1", "iq3"]
 WINDOWS = {"full": (0.0, 5e-9, 60e-9), "low": (75e-9, 80e-9, 135e-9)}
 
 
-def settle_mode(folder, mode, record, require_off):
-    """One mode of a settle deck: the reference, its window of the transient and its figures."""
+def settle_mode(folder, mode, record):
+    """One mode of a settle deck: the reference, its window of the transient and its figures.
+
+    The gain before the edge must lie 20 dB under the reference, or the record reads 60 ns.
+    """
     reference = ac_gain_db(folder / f"ac_{mode}.txt")
     operating = read_scalars(folder / f"op_{mode}.txt", OP_NAMES)
     start, edge, end = WINDOWS[mode]
@@ -114,7 +110,7 @@ def settle_mode(folder, mode, record, require_off):
     for name in OP_NAMES:
         if not envelope.current_settled(float(np.mean(columns[name][tail])), operating[name]):
             settle = envelope.RUN_END_NS
-    if require_off and not envelope.was_off(centres, gain, edge, reference):
+    if not envelope.was_off(centres, gain, edge, reference):
         settle = envelope.RUN_END_NS
     bias = envelope.bias_settle_ns(
         time, [columns["iq1"], columns["iq3"]], [operating["iq1"], operating["iq3"]], edge
@@ -128,7 +124,6 @@ def settle_mode(folder, mode, record, require_off):
         "final_gain": final_gain,
         "supply": supply,
         "supply_before": -float(np.mean(columns["isupply"][(time > edge - 3e-9) & (time < edge)])),
-        "vce": peak_vce(columns, HBT_NODES),
     }
 
 
@@ -183,8 +178,8 @@ def figures_noise(folder):
 
 def figures_settle_pd(folder, vdd):
     record = settle_record(folder)
-    full = settle_mode(folder, "full", record, require_off=True)
-    low = settle_mode(folder, "low", record, require_off=True)
+    full = settle_mode(folder, "full", record)
+    low = settle_mode(folder, "low", record)
     settle = max(full["settle"], low["settle"])
     # A power-down that still draws current has not powered down, whatever the gain did.
     if max(full["supply_before"], low["supply_before"]) > PD_LEAKAGE:
@@ -194,18 +189,18 @@ def figures_settle_pd(folder, vdd):
         "bias_ns": max(full["bias"], low["bias"]),
         "power_mw": full["supply"] * vdd * 1e3,
         "pd_current_ua": max(full["supply_before"], low["supply_before"]) * 1e6,
-        "vce_peak_v": max(full["vce"], low["vce"]),
+        "vce_peak_v": peak_vce(record[1], HBT_NODES),
     }
 
 
 def figures_settle_trx(folder, vdd):
     record = settle_record(folder)
-    full = settle_mode(folder, "full", record, require_off=True)
-    low = settle_mode(folder, "low", record, require_off=True)
+    full = settle_mode(folder, "full", record)
+    low = settle_mode(folder, "low", record)
     return {
         "settle_ns": max(full["settle"], low["settle"]),
         "rx_gain_db": full["final_gain"],
-        "vce_peak_v": max(full["vce"], low["vce"]),
+        "vce_peak_v": peak_vce(record[1], HBT_NODES),
     }
 
 
