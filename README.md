@@ -38,7 +38,7 @@ Hiltor is a 71 to 76 GHz receive front end for an E-band point-to-point backhaul
 | Full-gain noise figure at 73.5 GHz | at most 8 | 5.18 | dB |
 | ANT return loss, worst 71 to 76 GHz | at least 7 | 15.5 | dB |
 | Low-power gain at 73.5 GHz | at least 9 | 18.9 | dB |
-| TX-to-ANT insertion loss | at most 2.5 | 1.61 | dB |
+| TX-to-ANT insertion loss | at most 2.5 | 1.6093 | dB |
 | Settling after power-down release (worse mode) | at most 40 | 12.0 | ns |
 | Settling after a TX-to-RX toggle (worse mode) | at most 40 | 7.88 | ns |
 | DC power, full gain | at most 40 | 27.4 | mW |
@@ -50,13 +50,13 @@ Hiltor is a 71 to 76 GHz receive front end for an E-band point-to-point backhaul
 | Stage currents within 5% after release | at most 40 | 13.4 | ns |
 | TX isolation while receiving (stretch) | at least 25 | 25.7 | dB |
 | Input P1dB (stretch) | at least -20 | -16.4 | dBm |
-| Peak V_CE, power-down release | at most 1.6 | 1.52 | V |
+| Peak V_CE, power-down release and assertion | at most 1.6 | 1.52 | V |
 | Peak V_CE, TX-to-RX toggle | at most 1.6 | 1.51 | V |
 | Peak V_CE at -16 dBm | at most 1.6 | 1.24 | V |
 | Supply current in power-down | at most 50 | 2.21 | uA |
 | Low-power over full-gain supply current | at most 0.85 | 0.682 |  |
 
-Every figure in this section and the next is schematic, with the kit's wire-load estimates. No layout exists yet, so nothing is extracted. They come from one run of `signoff run signoff/hiltor.toml` on 2026-12-22, the run that `make check` makes, and the tt column is at 1.5 V and 27 C. `make` repeats the tt column alone.
+Every figure in this section and the next is schematic, with the kit's wire-load estimates. No layout exists yet, so nothing is extracted. They come from one run of `.ci/run` (`make check`, which runs `signoff run signoff/hiltor.toml`) on a clean clone on 2026-12-22, and the tt column is at 1.5 V and 27 C. `make` repeats the tt column alone.
 
 ![S-parameters at tt](doc/sparams_tt.png)
 
@@ -74,7 +74,7 @@ The corners are tt, slow_hot (ss, wcs, 1.425 V, 85 C), slow_cold (ss, wcs, 1.425
 | Full-gain noise figure at 73.5 GHz | at most 8 | 5.18 | 7.04 | 5.08 | 3.70 | dB |
 | ANT return loss, worst 71 to 76 GHz | at least 7 | 15.5 | 15.9 | 15.2 | 13.6 | dB |
 | Low-power gain at 73.5 GHz | at least 9 | 18.9 | 12.9 | 15.9 | 24.7 | dB |
-| TX-to-ANT insertion loss | at most 2.5 | 1.61 | 1.83 | 1.77 | 1.47 | dB |
+| TX-to-ANT insertion loss | at most 2.5 | 1.6093 | 1.83 | 1.77 | 1.47 | dB |
 | Settling after power-down release (worse mode) | at most 40 | 12.0 | 11.9 | 24.8 | 15.2 | ns |
 | Settling after a TX-to-RX toggle (worse mode) | at most 40 | 7.88 | 8.21 | 11.3 | 7.69 | ns |
 | DC power, full gain | at most 40 | 27.4 | tt only | tt only | tt only | mW |
@@ -86,17 +86,17 @@ The corners are tt, slow_hot (ss, wcs, 1.425 V, 85 C), slow_cold (ss, wcs, 1.425
 | Stage currents within 5% after release | at most 40 | 13.4 | 13.4 | 26.0 | 16.5 | ns |
 | TX isolation while receiving (stretch) | at least 25 | 25.7 | 23.3 | 24.3 | 28.2 | dB |
 | Input P1dB (stretch) | at least -20 | -16.4 | -5.89 | -16.9 | -19.4 | dBm |
-| Peak V_CE, power-down release | at most 1.6 | 1.52 | 1.44 | 1.44 | 1.59 | V |
-| Peak V_CE, TX-to-RX toggle | at most 1.6 | 1.51 | 1.44 | 1.44 | 1.59 | V |
+| Peak V_CE, power-down release and assertion | at most 1.6 | 1.52 | 1.44 | 1.44 | 1.6015 | V |
+| Peak V_CE, TX-to-RX toggle | at most 1.6 | 1.51 | 1.44 | 1.44 | 1.5917 | V |
 | Peak V_CE at -16 dBm | at most 1.6 | 1.24 | 1.12 | 1.23 | 1.57 | V |
 | Supply current in power-down | at most 50 | 2.21 | 16.0 | 6.12 | 0.128 | uA |
 | Low-power over full-gain supply current | at most 0.85 | 0.682 | 0.679 | 0.681 | 0.687 |  |
 
-In 20 fixed-seed mismatch samples at tt the full-gain gain lies between 20.13 and 21.12 dB and the noise figure between 5.07 and 5.63 dB. The untrimmed stage currents spread by 14.1% (sigma over mean) in both stages, from the kit's per-instance HBT area mismatch. Isolation misses its stretch goal at slow_hot and slow_cold. The slow_hot P1dB is an extrapolation, because the gain there compresses by less than 1 dB at -16 dBm.
+In 20 fixed-seed mismatch samples at tt the full-gain gain lies between 20.13 and 21.12 dB and the noise figure between 5.07 and 5.63 dB. The untrimmed stage currents spread by 14.1% (sigma over mean) in both stages, from the kit's per-instance HBT area mismatch. Isolation misses its stretch goal at slow_hot and slow_cold. The peak V_CE of 1.6015 V at fast_cold misses the project's own 1.6 V row and is listed as open. The slow_hot P1dB is an extrapolation, because the gain there compresses by less than 1 dB at -16 dBm.
 
 ## Sign-off
 
-The project needs the `signoff` command (the machine's tested sign-off tool), ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/hiltor.toml` judges every row of the specification at every corner. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The project is at `SIGNOFF OPEN`: everything that fails is listed with its reason in `signoff/pending`, which CI prints. That list also holds every part of the specification not built yet (the path model, the source-match helper, the layout and its extraction, the datasheet, and the faults that need them).
+The project needs the `signoff` command (the machine's tested sign-off tool), ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/hiltor.toml` judges every row of the specification at every corner. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The project is at `SIGNOFF OPEN`: everything that fails is listed with its reason in `signoff/pending`, which CI prints. The open rows are `model_full` and `model_low` (no path model yet) and `vce_settle_pd`, whose peak of 1.6015 V at fast_cold, about 2 ns after power-down is asserted, misses 1.6 V. That list also holds every part of the specification not built yet (the path model, the source-match helper, the layout and its extraction, the datasheet, and the faults that need them).
 
 The project's own rows sit in `signoff/hiltor.toml` beside the locked limits. They hold the check deck to the hand figures of one quarter-wave section, the peak V_CE of every HBT in the transients under 1.6 V, the supply current in power-down under 50 uA, and the low-power supply current under 0.85 of full gain's.
 
@@ -104,7 +104,7 @@ The project's own rows sit in `signoff/hiltor.toml` beside the locked limits. Th
 
 - `make` runs every bench at tt and prints the results table (`build/results_tt/spec/table.md`).
 - `make check` runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
-- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. A whole run from a clean clone with an empty HOME took 608 s on this 8-core machine on 2026-12-22 (pytest 52 s, `signoff run` about 550 s). It has not been timed on 2 cores.
+- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. A whole run from a clean clone with an empty HOME took 623 s on this 8-core machine on 2026-12-22 (pytest 47 s, `signoff run` about 570 s). It has not been timed on 2 cores.
 
 ## Layout of the repository
 
