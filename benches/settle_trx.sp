@@ -14,9 +14,9 @@ save v(xfe.q1c) v(xfe.q1e) v(xfe.xstage2.mid) v(xfe.q3c) v(xfe.txn) v(xfe.rxn)
 save v(xfe.xbias.pg) v(xfe.xbias.emitb) v(xfe.xbias.nb) v(xfe.xbias.po) v(xfe.vb1) v(xfe.vb2)
 
 * REFERENCES
-* The settled state's op and ac, full gain and then low power. Each operating point starts from
-* the one before. A fresh one (after a reset or a transient) meets the self-heating NaN again,
-* and ngspice forgives only the first NaN of a run.
+* The settled state's op and ac, full gain and then low power, before the transient. MODE is
+* switched with alter, with no reset, and no operating point follows the transient: each of those
+* brought the self-heating NaN back, and ngspice forgives only the first NaN of a run.
 foreach mode full low
   op
   let isupply = i(vsupply)

@@ -43,7 +43,7 @@ Xstage2 q1c q3c vb2 vcc gnd lna2
 
 * OUTPUT MATCH
 XLout vcc q3c coil l=108.1p
-XCout q3c rfout gnd cap_rfcmim w=21u l=21u $ smallest series value that keeps the band; the 200 ohm output stays mostly unmatched
+XCout q3c rfout gnd cap_rfcmim w=21u l=21u $ output series arm; even the smallest rfcmim leaves the 200 ohm output mostly unmatched
 
 * BIAS
 Xbias vb1 vb2 pd txen mode vcc gnd bias

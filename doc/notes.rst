@@ -106,8 +106,8 @@ Whole circuit
   - ``noopiter``, so the operating point starts with gmin stepping;
   - a nodeset of 1 K on every self-heated HBT's thermal node, and one near
     the bias core's on state (both in ``benches/harness.inc``);
-  - no ``reset`` between analyses, and each operating point chained to the
-    one before (MODE is changed with ``alter``);
+  - no ``reset`` between analyses (MODE is changed with ``alter``) and no
+    operating point after a transient, since both brought the NaN back;
   - one transient for both modes in the settle benches, full gain in 0 to
     60 ns and low power in 75 to 135 ns with power-down or transmit held
     from 60 to 80 ns, instead of one transient a mode.
