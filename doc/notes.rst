@@ -144,3 +144,7 @@ Benches
 - With ``method=gear`` at a 0.7 ps step, one quarter-wave section read
   -0.67 dB in a transient against -0.56 dB in S-parameters. The benches keep
   the default trapezoidal method, which reads -0.566 dB.
+- The first planted circuit fault (Le typed as 100 pH) moved the DC
+  solution, and its operating point failed at slow_hot, so signoff counted
+  no catch. It was replaced by the input-match series coil typed as 175 pH,
+  which leaves the DC solution alone and fails ``s11`` at tt and fast_cold.
