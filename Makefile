@@ -3,7 +3,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := check sp_full sp_low sp_tx noise settle_pd settle_trx p1db mirror
 CORES ?= $(shell nproc)
 
-.PHONY: all table plots test check
+KLAYOUT ?= klayout
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all table plots test check gds
 
 all: table
 
@@ -11,6 +14,10 @@ all: table
 table:
 	signoff sim signoff/hiltor.toml $(BENCHES) --corner tt --samples 0 -j $(CORES) --out build/results_tt
 	cat build/results_tt/spec/table.md
+
+# Drawn core and its leaves, one GDS a cell
+gds:
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/core.py -rd out=build/gds
 
 # Datasheet plots in doc/, drawn from the run that table leaves
 plots:
