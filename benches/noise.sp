@@ -1,6 +1,6 @@
 noise: receive at full gain, spot noise at 73.5 GHz
 .include ../cells/hiltor_fe.spice
-.param pd_dc=0 pd_hold=0 pd_run=0 txen_dc=0 txen_hold=0 txen_run=0 mode_on=1 mode_second=1
+.param pd_dc=0 pd_hold=0 pd_run=0 txen_dc=0 txen_hold=0 txen_run=0 mode_on=1 mode_second=1 supply_from=1 supply_rise=1n
 .include harness.inc
 
 * source and load noiseless, so every noise in the output is the front end's own

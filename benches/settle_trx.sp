@@ -1,6 +1,6 @@
 settle_trx: transmit to receive at 5 ns (full gain) and 80 ns (low power), -40 dBm tone at ANT
 .include ../cells/hiltor_fe.spice
-.param pd_dc=0 pd_hold=0 pd_run=0 txen_dc=0 txen_hold={vdd} txen_run=0 mode_on=1 mode_second=0
+.param pd_dc=0 pd_hold=0 pd_run=0 txen_dc=0 txen_hold={vdd} txen_run=0 mode_on=1 mode_second=0 supply_from=1 supply_rise=1n
 .include harness.inc
 
 Vsrc esrc 0 dc 0 ac 1 sin(0 6.325m 73.5e9)
@@ -10,8 +10,8 @@ Rtx tx 0 50
 
 .control
 save v(esrc) v(rfout) i(vsupply) l.xfe.xlq1.l1#branch l.xfe.xlout.l1#branch
-save v(xfe.q1c) v(xfe.q1e) v(xfe.xstage2.mid) v(xfe.q3c) v(xfe.txn) v(xfe.rxn)
-save v(xfe.xbias.pg) v(xfe.xbias.emitb) v(xfe.xbias.nb) v(xfe.xbias.po) v(xfe.vb1) v(xfe.vb2)
+save v(xfe.q1c) v(xfe.q1e) v(xfe.xcore.xstage2_mid) v(xfe.q3c) v(xfe.txn) v(xfe.rxn)
+save v(xfe.xcore.xbias_pg) v(xfe.xcore.xbias_emitb) v(xfe.xcore.xbias_nb) v(xfe.xcore.xbias_po) v(xfe.xcore.vb1) v(xfe.xcore.vb2)
 
 * REFERENCES
 * The settled state's op and ac, full gain and then low power, before the transient. MODE is
@@ -36,6 +36,6 @@ end
 
 * BOTH MODES IN ONE TRANSIENT
 tran 0.35p 135n 0 0.7p
-wrdata tran.txt v(esrc) v(rfout) i(vsupply) i(l.xfe.xlq1.l1) i(l.xfe.xlout.l1) v(xfe.q1c) v(xfe.q1e) v(xfe.xstage2.mid) v(xfe.q3c) v(xfe.txn) v(xfe.rxn) v(xfe.xbias.pg) v(xfe.xbias.emitb) v(xfe.xbias.nb) v(xfe.xbias.po) v(xfe.vb1) v(xfe.vb2)
+wrdata tran.txt v(esrc) v(rfout) i(vsupply) i(l.xfe.xlq1.l1) i(l.xfe.xlout.l1) v(xfe.q1c) v(xfe.q1e) v(xfe.xcore.xstage2_mid) v(xfe.q3c) v(xfe.txn) v(xfe.rxn) v(xfe.xcore.xbias_pg) v(xfe.xcore.xbias_emitb) v(xfe.xcore.xbias_nb) v(xfe.xcore.xbias_po) v(xfe.xcore.vb1) v(xfe.xcore.vb2)
 .endc
 .end

@@ -1,6 +1,6 @@
 sp_tx: transmit, ANT RFOUT TX as ports 1 2 3
 .include ../cells/hiltor_fe.spice
-.param pd_dc=0 pd_hold=0 pd_run=0 txen_dc={vdd} txen_hold={vdd} txen_run={vdd} mode_on=1 mode_second=1
+.param pd_dc=0 pd_hold=0 pd_run=0 txen_dc={vdd} txen_hold={vdd} txen_run={vdd} mode_on=1 mode_second=1 supply_from=1 supply_rise=1n
 .include harness.inc
 
 Vant ant 0 dc 0 ac 1 portnum 1 z0 50

@@ -1,63 +1,40 @@
 .include coil.spice
 .include qwl.spice
-.include spdt.spice
-.include swdrv.spice
-.include lna1.spice
-.include lna2.spice
-.include bias.spice
+.include hiltor_core.spice
 
 .subckt hiltor_fe ant tx rfout vcc gnd pd txen mode
 
-* ANTENNA JUNCTION
-XCant ant j gnd cap_rfcmim w=20u l=20u $ 0.6 pF DC block, its feed inductance absorbed in the match
-XRj j gnd gnd rppd w=0.5u l=20u $ about 10 kohm, holds the junction near 0 V; longer adds loss through its own capacitance
+Xcore ant tx j txn rxn lna_in q1e q1c vf q3c rfcore vcc gnd pd txen mode hiltor_core
 
 * QUARTER-WAVE ARMS
 * Each off group is already 42 fF, so the line keeps only 1 fF of its own at the device end.
 XLtx j txn qwl cb=1f
 XLrx j rxn qwl cb=1f
-XCtx txn tx gnd cap_rfcmim w=20u l=20u $ 0.6 pF DC block toward the transmit buffer
 
-* SWITCH AND DRIVERS
-Xswitch txn rxn bt br gnd spdt
-Xdriver bt br pd txen vcc gnd swdrv
-XCwbt bt gnd cparasitic c=3f $ route between driver and switch
-XCwbr br gnd cparasitic c=3f
+* STRAP ESTIMATES
+* Magic extracts no inductance, so each core strap that carries RF current gets a series coil from
+* the length that layout/core.py draws (about 0.45 pH per um of top metal over ground), and the
+* discrete coil behind it is shorter by the same amount.
+XSq1e q1e q1e_pad coil l=3p
+XSin lna_in lna_pad coil l=5p
+XSvf vf vf_pad coil l=5p
+XSq1c q1c q1c_pad coil l=5p
+XSq3c q3c q3c_pad coil l=5p
+XSout rfcore rfout_pad coil l=5p
 
 * INPUT MATCH
-* The shunt coil sets the 32 ohm noise optimum of Q1; Le is little more than a ground strap.
-XLg rxn lna_in coil l=17.5p
-XLsh lna_in gnd coil l=91.4p
-Xstage1 lna_in q1c q1e vb1 gnd lna1
-XLe q1e gnd coil l=10p
+* The shunt coil sets the 32 ohm noise optimum of Q1, and Le is little more than a ground strap.
+XLg rxn lna_pad coil l=10.5p
+XLsh lna_pad gnd coil l=80.3p
+XLe q1e_pad gnd coil l=7p
 
-* Q1 COLLECTOR FEED
-XLq1 vf q1c coil l=30p
-XRfeed vcc vf gnd rppd w=4u l=0.6u $ 56 ohm, drops about 0.3 V at 5.5 mA to keep V_CE1 near 1.25 V
-XCfeed1 vf gnd gnd cap_rfcmim w=14u l=14u
-XCfeed2 vf gnd gnd cap_rfcmim w=14u l=14u
-
-* SECOND STAGE
-* The interstage is Q1's collector coil and the DC block inside lna2.
-Xstage2 q1c q3c vb2 vcc gnd lna2
+* INTERSTAGE
+XLq1 vf_pad q1c_pad coil l=8.6p
 
 * OUTPUT MATCH
-XLout vcc q3c coil l=108.1p
-XCout q3c rfout gnd cap_rfcmim w=21u l=21u $ output series arm; even the smallest rfcmim leaves the 200 ohm output mostly unmatched
-
-* BIAS
-Xbias vb1 vb2 pd txen mode vcc gnd bias
-XCwvb1 vb1 gnd cparasitic c=5f $ bias route to stage one
-XCwvb2 vb2 gnd cparasitic c=5f $ bias route to stage two
-XCvb2 vb2 gnd cap_cmim w=36u l=36u $ 2 pF slows the Q2 base step, whose charge through the interstage block lifts Q1's collector above VCC
-
-* VCC DECOUPLING
-XCdec1 vcc gnd gnd cap_rfcmim w=14u l=14u $ four small rfcmims stay capacitive through the band
-XCdec2 vcc gnd gnd cap_rfcmim w=14u l=14u
-XCdec3 vcc gnd gnd cap_rfcmim w=14u l=14u
-XCdec4 vcc gnd gnd cap_rfcmim w=14u l=14u
-XCdec5 vcc gnd cap_cmim w=40u l=40u
-XRdamp vcc vdamp gnd rppd w=8u l=1u $ 32 ohm damps the package resonance with the large cmim
-XCdec6 vdamp gnd cap_cmim w=60u l=60u
+* The shunt coil leaves the output node a little capacitive, and the series coil turns the
+* 200 ohm of the cascode and its damping load down to 50 ohm.
+XLout vcc q3c_pad coil l=109p
+XLso rfout_pad rfout coil l=169p
 
 .ends hiltor_fe

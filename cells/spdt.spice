@@ -32,14 +32,4 @@ XRR2 br br2 gnd rppd w=1u l=7u $ 1.9 kohm, set by headroom at 0.22 mA
 XRR3 br br3 gnd rppd w=1u l=7u $ 1.9 kohm, set by headroom at 0.22 mA
 XRR4 br br4 gnd rppd w=1u l=7u $ 1.9 kohm, set by headroom at 0.22 mA
 
-* WIRE LOADS
-XCwt1 bt1 gnd cparasitic c=1f $ short base stub
-XCwt2 bt2 gnd cparasitic c=1f $ short base stub
-XCwt3 bt3 gnd cparasitic c=1f $ short base stub
-XCwt4 bt4 gnd cparasitic c=1f $ short base stub
-XCwr1 br1 gnd cparasitic c=1f $ short base stub
-XCwr2 br2 gnd cparasitic c=1f $ short base stub
-XCwr3 br3 gnd cparasitic c=1f $ short base stub
-XCwr4 br4 gnd cparasitic c=1f $ short base stub
-
 .ends spdt

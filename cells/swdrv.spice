@@ -36,15 +36,4 @@ XMP8 srcr onrb vcc vcc sg13_hv_pmos w=100u l=0.45u ng=10 as=22p ad=19p ps=124.4u
 XRSR srcr br gnd rppd w=4u l=1u $ 82 ohm
 XMN8 br onrb gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=12.72u pd=8.76u $ about 0.5 kohm on, sized for discharge speed
 
-* WIRE LOADS
-XCw1 txenb gnd cparasitic c=2f
-XCw2 ntt gnd cparasitic c=1f
-XCw3 ntr gnd cparasitic c=1f
-XCw4 ont gnd cparasitic c=2f
-XCw5 onr gnd cparasitic c=2f
-XCw6 ontb gnd cparasitic c=5f
-XCw7 onrb gnd cparasitic c=5f
-XCw8 srct gnd cparasitic c=3f
-XCw9 srcr gnd cparasitic c=3f
-
 .ends swdrv

@@ -131,21 +131,41 @@ def was_off(centres, gain_db, edge, reference_db, depth_db=OFF_GAIN_DB, window_n
 
 
 def p1db_dbm(levels_dbm, gains_db):
-    """Input 1 dB compression point from a small-signal level and two large ones.
+    """Input 1 dB compression point from a small-signal level and rising large ones.
 
-    The first level is the small-signal reference. The compression of the other two is
-    interpolated (or extrapolated) linearly in input power.
+    The first level is the small-signal reference. The point is interpolated linearly in input
+    power between the two levels that bracket 1 dB of compression, and None is returned where
+    no pair brackets it (never compressed by 1 dB, or already past it at the first large level).
     """
     levels = np.asarray(levels_dbm, dtype=float)
     gains = np.asarray(gains_db, dtype=float)
-    if levels.shape != (3,) or gains.shape != (3,):
-        raise ValueError("three levels and three gains are needed")
-    if not (levels[0] < levels[1] < levels[2]):
+    if levels.ndim != 1 or levels.shape != gains.shape or levels.size < 3:
+        raise ValueError("a small-signal level and at least two large ones are needed")
+    if not np.all(np.isfinite(gains)):
+        raise ValueError("a gain is not finite")
+    if not np.all(np.diff(levels) > 0):
         raise ValueError("levels must rise: small signal first")
     compression = gains[0] - gains[1:]
-    if compression[1] == compression[0]:
-        raise ValueError("both large levels compress alike, so no slope")
-    slope = (compression[1] - compression[0]) / (levels[2] - levels[1])
-    if slope <= 0:
-        raise ValueError("compression does not grow with input power")
-    return float(levels[1] + (1.0 - compression[0]) / slope)
+    for k in range(1, compression.size):
+        low, high = compression[k - 1], compression[k]
+        if low < 1.0 <= high:
+            return float(levels[k] + (1.0 - low) / (high - low) * (levels[k + 1] - levels[k]))
+    return None
+
+
+def settled_after(time, currents, finals, start, band=BIAS_BAND):
+    """Seconds after start until every current stays within band of its final value, or None."""
+    time = np.asarray(time, dtype=float)
+    last = start
+    for current, final in zip(currents, finals):
+        current = np.asarray(current, dtype=float)
+        if current.shape != time.shape:
+            raise ValueError("current and time differ in length")
+        if not final:
+            raise ValueError("final current is zero")
+        off = (time >= start) & (np.abs(current - final) > band * abs(final))
+        if off.any():
+            last = max(last, time[off][-1])
+    if last >= time[-1]:
+        return None
+    return last - start

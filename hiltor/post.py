@@ -8,8 +8,11 @@ import numpy as np
 
 from hiltor import envelope, noise, sparams
 
-P1DB_LEVELS_DBM = (-40.0, -18.0, -16.0)
-P1DB_LEVEL_NS = 20.0
+# Small signal from 0 to 14 ns, then one level every 8 ns; each gain is the mean of a level's last 4 ns.
+P1DB_LEVELS_DBM = (-40.0, -22.0, -19.0, -16.0, -13.0, -10.0)
+P1DB_STEPS_NS = (0.0, 14.0, 22.0, 30.0, 38.0, 46.0, 54.0)
+P1DB_WINDOW_NS = 4.0
+P1DB_VCE_LEVEL_DBM = -16.0
 PD_LEAKAGE = 50e-6
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -147,7 +150,9 @@ def figures_sp_full(folder):
     path = sparams.two_port(network, (1, 2))
     return {
         "gain_db": sparams.transfer_db(network, 2, 1),
+        "gain_min_db": sparams.lowest_transfer_db(network, 2, 1),
         "rl_db": sparams.worst_return_loss_db(network, 1),
+        "rl_out_db": sparams.worst_return_loss_db(network, 2),
         "k_min": sparams.k_min(path),
         "b_min": sparams.b_min(path),
         "iso_db": -max(sparams.transfer_db(network, 3, 1), sparams.transfer_db(network, 1, 3)),
@@ -206,13 +211,40 @@ def figures_settle_trx(folder, vdd):
 
 def figures_p1db(folder):
     time, columns = read_columns(folder / "tran.txt", TRAN_NAMES)
+    if time[-1] < P1DB_STEPS_NS[-1] * 1e-9 - 1e-12:
+        raise ValueError(f"the record ends at {time[-1] * 1e9:.1f} ns, before {P1DB_STEPS_NS[-1]:.0f} ns")
     centres, gain = envelope.cycle_gain_db(time, columns["esrc"], columns["rfout"])
-    step = P1DB_LEVEL_NS * 1e-9
-    gains = [envelope.window_mean(centres, gain, (k + 0.5) * step, (k + 1) * step) for k in range(3)]
-    return {
-        "ip1db_dbm": envelope.p1db_dbm(P1DB_LEVELS_DBM, gains),
-        "vce_peak_v": peak_vce(columns, HBT_NODES),
-    }
+    ends = [end * 1e-9 for end in P1DB_STEPS_NS[1:]]
+    gains = [envelope.window_mean(centres, gain, end - P1DB_WINDOW_NS * 1e-9, end) for end in ends]
+    # V_CE is held at the levels up to -16 dBm only; the higher ones are there to bracket P1dB.
+    last = ends[P1DB_LEVELS_DBM.index(P1DB_VCE_LEVEL_DBM)]
+    upto = time <= last
+    figures = {"vce_peak_v": peak_vce({name: values[upto] for name, values in columns.items()}, HBT_NODES)}
+    for level, level_gain in zip(P1DB_LEVELS_DBM, gains):
+        figures[f"gain_m{-int(level)}dbm_db"] = level_gain
+    point = envelope.p1db_dbm(P1DB_LEVELS_DBM, gains)
+    if point is None:
+        print(f"p1db: no pair of levels from {P1DB_LEVELS_DBM[1]:.0f} to {P1DB_LEVELS_DBM[-1]:.0f} dBm "
+              "brackets 1 dB of compression, so no P1dB is printed", file=sys.stderr)
+    else:
+        figures["ip1db_dbm"] = point
+    return figures
+
+
+POWERUP_RAMP_END = 1e-6
+
+
+def figures_powerup(folder):
+    time, columns = read_columns(folder / "tran.txt", ["iq1", "iq3"])
+    operating = read_scalars(folder / "op.txt", ["iq1", "iq3"])
+    end_ns = (time[-1] - POWERUP_RAMP_END) * 1e9
+    if end_ns <= 0:
+        raise ValueError("the record ends before the supply ramp does")
+    settled = envelope.settled_after(
+        time, [columns["iq1"], columns["iq3"]], [operating["iq1"], operating["iq3"]], POWERUP_RAMP_END
+    )
+    # A current that never enters its band reads as the whole record after the ramp.
+    return {"startup_ns": end_ns if settled is None else settled * 1e9}
 
 
 def figures_mirror(folder):
@@ -234,6 +266,7 @@ BENCHES = {
     "settle_trx": figures_settle_trx,
     "p1db": figures_p1db,
     "mirror": figures_mirror,
+    "powerup": figures_powerup,
 }
 
 

@@ -56,6 +56,12 @@ def transfer_db(network, to_port, from_port, frequency=F0):
     return float(network.s_db[index, to_port - 1, from_port - 1])
 
 
+def lowest_transfer_db(network, to_port, from_port, band=BAND):
+    """Lowest |S(to, from)| in dB over the band."""
+    mask = _span(network, band)
+    return float(np.min(network.s_db[mask, to_port - 1, from_port - 1]))
+
+
 def worst_return_loss_db(network, port=1, band=BAND):
     """Smallest return loss (-20 log |Sii|) over the band."""
     mask = _span(network, band)

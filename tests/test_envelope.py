@@ -95,19 +95,48 @@ def test_current_check():
         envelope.current_settled(1e-3, 0.0)
 
 
-def test_p1db_interpolates():
-    assert envelope.p1db_dbm([-40, -18, -16], [20.0, 19.5, 18.5]) == pytest.approx(-17.0)
-    assert envelope.p1db_dbm([-40, -18, -16], [20.0, 18.5, 17.5]) == pytest.approx(-19.0)
+def test_p1db_interpolates_between_bracketing_levels():
+    levels = [-40, -22, -19, -16, -13]
+    assert envelope.p1db_dbm(levels, [20.0, 19.9, 19.5, 18.5, 17.0]) == pytest.approx(-17.5)
+    assert envelope.p1db_dbm(levels, [20.0, 19.8, 18.0, 17.0, 16.0]) == pytest.approx(-22 + 3 * 0.8 / 1.8)
+
+
+def test_p1db_takes_the_first_crossing():
+    # compression 0.2, 1.5, 0.5, 2.0: the first bracket is -22 to -19 dBm
+    levels = [-40, -22, -19, -16, -13]
+    assert envelope.p1db_dbm(levels, [20.0, 19.8, 18.5, 19.5, 18.0]) == pytest.approx(-22 + 3 * 0.8 / 1.3)
+
+
+def test_p1db_without_a_bracket_is_none():
+    levels = [-40, -22, -19, -16]
+    assert envelope.p1db_dbm(levels, [20.0, 19.9, 19.7, 19.5]) is None
+    assert envelope.p1db_dbm(levels, [20.0, 18.5, 17.0, 16.0]) is None
 
 
 @pytest.mark.parametrize("levels, gains", [
     ([-18, -40, -16], [20.0, 19.5, 18.5]),
-    ([-40, -18, -16], [20.0, 18.5, 19.5]),
     ([-40, -18], [20.0, 19.5]),
+    ([-40, -18, -16], [20.0, 19.5]),
+    ([-40, -18, -16], [20.0, float("nan"), 18.5]),
 ])
 def test_p1db_rejects_bad_input(levels, gains):
     with pytest.raises(ValueError):
         envelope.p1db_dbm(levels, gains)
+
+
+def test_settled_after_both_orders():
+    time = np.linspace(0, 2e-6, 2001)
+    fast = np.where(time < 1.1e-6, 0.0, 10e-3)
+    slow = np.where(time < 1.3e-6, 0.0, 5e-3)
+    for currents, finals in (([fast, slow], [10e-3, 5e-3]), ([slow, fast], [5e-3, 10e-3])):
+        assert envelope.settled_after(time, currents, finals, 1e-6) == pytest.approx(0.3e-6, abs=2e-9)
+
+
+def test_settled_after_never_settling_is_none():
+    time = np.linspace(0, 2e-6, 2001)
+    assert envelope.settled_after(time, [np.full_like(time, 9e-3)], [10e-3], 1e-6) is None
+    with pytest.raises(ValueError):
+        envelope.settled_after(time, [time[:-1]], [10e-3], 1e-6)
 
 
 def test_too_coarse_steps_fail():

@@ -45,12 +45,23 @@ def test_worst_return_loss_either_order():
         assert sparams.worst_return_loss_db(net) == pytest.approx(-20 * np.log10(0.3), abs=1e-6)
 
 
+def test_lowest_gain_either_order():
+    for values in ([10.0, 5.0, 8.0], [8.0, 10.0, 5.0], [5.0, 8.0, 10.0]):
+        frequency = np.array([70e9, 71e9, 73.5e9, 76e9, 77e9])
+        s21 = np.array([1.0, *values, 1.0])
+        net = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"),
+                           s=network(frequency, s21=s21), z0=50)
+        assert sparams.lowest_transfer_db(net, 2, 1) == pytest.approx(20 * np.log10(5.0), abs=1e-6)
+
+
 def test_band_not_covered_fails():
     frequency = np.array([72e9, 73.5e9, 76e9])
     net = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"),
                        s=network(frequency, s11=0.1), z0=50)
     with pytest.raises(ValueError):
         sparams.worst_return_loss_db(net)
+    with pytest.raises(ValueError):
+        sparams.lowest_transfer_db(net, 2, 1)
 
 
 def test_k_minimum_either_order():

@@ -1,0 +1,48 @@
+blk_switch: shunt switch with both quarter-wave arms, ANT rxn TX as ports 1 2 3
+.include ../cells/qwl.spice
+
+* ANTENNA JUNCTION AND ARMS
+XCant ant j 0 cap_rfcmim w=20u l=20u
+XRj j 0 0 rppd w=0.5u l=20u
+XLtx j txn qwl cb=1f
+XLrx j rxn qwl cb=1f
+XCtx txn tx 0 cap_rfcmim w=20u l=20u
+
+Xdut txn rxn bt br 0 spdt
+
+* BASE DRIVE
+* Each line is fed from the supply through the driver's 82 ohm source resistor while its group
+* is on, and held at ground through the 0.5 kohm pull-down NMOS while it is off. The 1 mohm and
+* 1 Tohm resistors stand in for the driver's PMOS and NMOS switches.
+Vbt supply_t 0 dc {vdd}
+Rpmos_t supply_t src_t 1m
+XRst src_t bt 0 rppd w=4u l=1u
+Rnmos_t bt 0 1T
+Vbr supply_r 0 dc {vdd}
+Rpmos_r supply_r src_r 1T
+XRsr src_r br 0 rppd w=4u l=1u
+Rnmos_r br 0 500
+
+* PORTS
+Vant ant 0 dc 0 ac 1 portnum 1 z0 50
+Vrx rxn 0 dc 0 ac 1 portnum 2 z0 50
+Vtx tx 0 dc 0 ac 1 portnum 3 z0 50
+
+.control
+* RECEIVE, QT ON
+sp lin 1 73.5e9 73.5e9
+let rx_loss = -db(S_2_1)
+let iso = -db(S_3_1)
+echo "rx_loss_db = $&rx_loss"
+echo "iso_db = $&iso"
+
+* TRANSMIT, QR ON
+alter Rpmos_t = 1T
+alter Rnmos_t = 500
+alter Rpmos_r = 1m
+alter Rnmos_r = 1T
+sp lin 1 73.5e9 73.5e9
+let tx_loss = -db(S_1_3)
+echo "tx_loss_db = $&tx_loss"
+.endc
+.end

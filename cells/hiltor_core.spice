@@ -1,0 +1,43 @@
+.include spdt.spice
+.include swdrv.spice
+.include lna1.spice
+.include lna2.spice
+.include bias.spice
+
+.subckt hiltor_core ant tx j txn rxn lna_in q1e q1c vf q3c rfout vcc gnd pd txen mode
+
+* ANTENNA JUNCTION
+XCant ant j gnd cap_rfcmim w=20u l=20u $ 0.6 pF DC block, its feed inductance absorbed in the match
+XRj j gnd gnd rppd w=0.5u l=20u $ about 10 kohm, holds the junction near 0 V; longer adds loss through its own capacitance
+XCtx txn tx gnd cap_rfcmim w=20u l=20u $ 0.6 pF DC block toward the transmit buffer
+
+* SWITCH AND DRIVERS
+Xswitch txn rxn bt br gnd spdt
+Xdriver bt br pd txen vcc gnd swdrv
+
+* LNA STAGES
+Xstage1 lna_in q1c q1e vb1 gnd lna1
+Xstage2 q1c q3c vb2 vcc gnd lna2
+
+* Q1 COLLECTOR FEED
+XRfeed vcc vf gnd rppd w=4u l=0.6u $ 56 ohm, drops about 0.3 V at 5.5 mA to keep V_CE1 near 1.25 V
+XCfeed1 vf gnd gnd cap_rfcmim w=14u l=14u
+XCfeed2 vf gnd gnd cap_rfcmim w=14u l=14u
+
+* OUTPUT DC BLOCK
+XCout q3c rfout gnd cap_rfcmim w=21u l=21u $ 0.66 pF, a few ohm in series with the output coil
+
+* BIAS
+Xbias vb1 vb2 pd txen mode vcc gnd bias
+XCvb2 vb2 gnd cap_cmim w=36u l=36u $ 2 pF slows the Q2 base step, whose charge through the interstage block lifts Q1's collector above VCC
+
+* VCC DECOUPLING
+XCdec1 vcc gnd gnd cap_rfcmim w=14u l=14u $ four small rfcmims stay capacitive through the band
+XCdec2 vcc gnd gnd cap_rfcmim w=14u l=14u
+XCdec3 vcc gnd gnd cap_rfcmim w=14u l=14u
+XCdec4 vcc gnd gnd cap_rfcmim w=14u l=14u
+XCdec5 vcc gnd cap_cmim w=40u l=40u
+XRdamp vcc vdamp gnd rppd w=8u l=1u $ 32 ohm damps the package resonance with the large cmim
+XCdec6 vdamp gnd cap_cmim w=60u l=60u
+
+.ends hiltor_core
