@@ -8,10 +8,4 @@ XRB base vb gnd rppd w=1u l=7.5u   ; 2 kohm, a tenth of the reference's base res
 * Q1
 XQ1a out base emit gnd npn13G2 Nx=5   ; two Nx=5 at 5.5 mA put the optimum noise source near 32 ohm
 XQ1b out base emit gnd npn13G2 Nx=5
-
-* WIRE LOADS
-XCw1 in gnd cparasitic c=4f
-XCw2 base gnd cparasitic c=3f
-XCw3 out gnd cparasitic c=4f
-XCw4 emit gnd cparasitic c=3f
 .ends lna1

@@ -25,11 +25,4 @@ XRd vcc cbase gnd rppd w=1u l=2u   ; 580 ohm, damps the bypass against the suppl
 * The bare cascode has K below 1 in band (MSG 27 dB). This load brings K above 1
 * and lowers the output resistance toward what the output match can reach.
 XRo out vcc gnd rppd w=1u l=0.9u   ; 300 ohm
-
-* WIRE LOADS
-XCw1 in gnd cparasitic c=4f
-XCw2 base gnd cparasitic c=3f
-XCw3 mid gnd cparasitic c=4f
-XCw4 cbase gnd cparasitic c=3f
-XCw5 out gnd cparasitic c=4f
 .ends lna2

@@ -1,0 +1,92 @@
+blk_stage1: stage one with its input match, Le, Q1 feed and the input of stage two at 73.5 GHz
+.include ../cells/coil.spice
+
+* On an extracted cell these figures hold no strap inductance, because Magic extracts
+* capacitance only.
+
+Vdd vdd 0 dc {vdd}
+
+* BIAS STAND-INS
+* One unit reference as the bias block draws it, fed from vdd through a resistor sized for
+* 5.5 mA in Q1 or 10 mA in Q2 at tt. Every copy below has its own.
+.subckt reference vdd vb gnd wfeed=1u lfeed=4.2u lbase=39u
+XRfeed vdd vb gnd rppd w={wfeed} l={lfeed}
+XQref vb base gnd gnd npn13G2 Nx=1
+XRbase vb base gnd rppd w=0.5u l={lbase}
+.ends reference
+
+* GAIN COPY
+* The source is on the receive arm node, and stage two with its output match loads q1c.
+* gt1_db is the power delivered into stage two over the power available from the source,
+* and pair_db the transducer gain of both stages into the 50 ohm load.
+Vsrc esrc 0 dc 0 ac 1
+Rsrc esrc rxn 50
+Xref1 vdd vb1 0 reference
+XLg rxn lna_in coil l=17.5p
+XLsh lna_in 0 coil l=91.4p
+Xstage1 lna_in q1c q1e vb1 0 lna1
+XLe q1e 0 coil l=10p
+XLq1 vf q1c coil l=30p
+Vic1 vdd feed 0
+XRfeed feed vf 0 rppd w=4u l=0.6u
+XCfeed1 vf 0 0 cap_rfcmim w=14u l=14u
+XCfeed2 vf 0 0 cap_rfcmim w=14u l=14u
+Vin2 q1c in2 0
+Xref2 vdd vb2 0 reference wfeed=2u lfeed=4.25u lbase=19.5u
+Xstage2 in2 q3c vb2 vdd 0 lna2
+XLout vdd q3c coil l=108.1p
+XCout q3c rfout 0 cap_rfcmim w=21u l=21u
+Rload rfout 0 50
+
+* OPEN COPY
+* Stage one with q1c open, for the open-circuit voltage and for noise. g1_db is the
+* available gain at q1c, so it cascades with g2_db of blk_stage2 to the gain of the pair.
+* A two-port's noise figure does not depend on its load, so the open output serves.
+Vsrco esrco 0 dc 0 ac 1
+Rsrco esrco rxno 50 noisy=0
+Xref1o vdd vb1o 0 reference
+XLgo rxno lna_ino coil l=17.5p
+XLsho lna_ino 0 coil l=91.4p
+Xstage1o lna_ino q1co q1eo vb1o 0 lna1
+XLeo q1eo 0 coil l=10p
+XLq1o vfo q1co coil l=30p
+XRfeedo vdd vfo 0 rppd w=4u l=0.6u
+XCfeed1o vfo 0 0 cap_rfcmim w=14u l=14u
+XCfeed2o vfo 0 0 cap_rfcmim w=14u l=14u
+
+* OUTPUT IMPEDANCE COPY
+Rsrcz rxnz 0 50
+Xref1z vdd vb1z 0 reference
+XLgz rxnz lna_inz coil l=17.5p
+XLshz lna_inz 0 coil l=91.4p
+Xstage1z lna_inz q1cz q1ez vb1z 0 lna1
+XLez q1ez 0 coil l=10p
+XLq1z vfz q1cz coil l=30p
+XRfeedz vdd vfz 0 rppd w=4u l=0.6u
+XCfeed1z vfz 0 0 cap_rfcmim w=14u l=14u
+XCfeed2z vfz 0 0 cap_rfcmim w=14u l=14u
+Iz 0 q1cz dc 0 ac 1
+
+.control
+set num_threads=1
+ac lin 1 73.5e9 73.5e9
+let vr = real(v(q1c))
+let vi = imag(v(q1c))
+let ir = real(i(vin2))
+let ii = imag(i(vin2))
+let delivered = 0.5*(vr*ir + vi*ii)
+let available = 1/(8*50)
+let gt1_db = 10*log10(delivered/available)
+let available_out = mag(v(q1co))^2/(8*real(v(q1cz)))
+let g1_db = 10*log10(available_out/available)
+let s11_db = db(2*v(rxn) - 1)
+let pair_db = 10*log10(4*mag(v(rfout))^2)
+print g1_db gt1_db s11_db pair_db
+op
+let ic1_ma = 1e3*i(vic1)
+print ic1_ma
+noise v(q1co) vsrco lin 1 73.5e9 73.5e9
+let f1_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+print f1_db
+.endc
+.end
