@@ -100,31 +100,4 @@ XNkg clampg rxd gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68
 XPkg clampg rxd vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the two clamp gates
 XNK1 vb1 clampg gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ empties vb1 and the Q1 base in about 1.5 ns
 XNK2 vb2 clampg gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ empties vb2 and the Q2 base in about 1.5 ns
-
-* WIRE LOADS
-XCw1 nb gnd cparasitic c=5f
-XCw2 emitb gnd cparasitic c=3f
-XCw3 pg gnd cparasitic c=3f
-XCw4 po gnd cparasitic c=10f
-XCw5 sense gnd cparasitic c=2f
-XCw6 kick gnd cparasitic c=2f
-XCw7 pdb gnd cparasitic c=2f
-XCw8 pdi gnd cparasitic c=2f
-XCw9 rx gnd cparasitic c=2f
-XCw10 rxn gnd cparasitic c=2f
-XCw11 rxp gnd cparasitic c=3f
-XCw12 rxb gnd cparasitic c=8f
-XCw13 lon gnd cparasitic c=2f
-XCw14 lop gnd cparasitic c=2f
-XCw15 lowb gnd cparasitic c=5f
-XCw16 vb1 gnd cparasitic c=5f
-XCw17 vb2 gnd cparasitic c=5f
-XCw18 d1a gnd cparasitic c=3f
-XCw19 d1b gnd cparasitic c=3f
-XCw20 d2a gnd cparasitic c=3f
-XCw21 d2b gnd cparasitic c=3f
-XCw22 base1 gnd cparasitic c=2f
-XCw23 base2 gnd cparasitic c=2f
-XCw24 rxd gnd cparasitic c=2f
-XCw25 clampg gnd cparasitic c=2f
 .ends bias
