@@ -744,27 +744,227 @@ def draw_bias(layout):
 
 
 # ASSEMBLED CORE
+# The RF row (switch, junction, stage one, stage two) runs along the top with its coil and line
+# pins. A TopMetal2 ground trunk and a Metal5 supply trunk run under it, one over the other, and
+# the drivers, the bias and the decoupling sit below. Control and bias lines cross the trunks on
+# TopMetal1, between the two.
+TRUNK = (-16.0, -8.0)
+
+
 def draw_core(layout, leaves):
     sheet = Sheet(layout, "hiltor_core")
 
     def rfcmim(side, x, y, rotation):
-        """An rfcmim with the 2 um feed of the kit model; returns its two feed centres, top plate first."""
+        """An rfcmim with the 2 um feed of the kit model: the instance and both feed centres, top plate first."""
         placed = sheet.device("rfcmim", x, y, rotation, w=f"{side}u", l=f"{side}u", wfeed="2u")
         top = placed.transform * pya.DPoint(-4.6, side / 2)
         bottom = placed.transform * pya.DPoint(side + 4.6, side / 2)
         return placed, top, bottom
 
-    def tie(layer, name, x, y, half=0.5):
-        """A label on a small plate of the top cell, so the pin lies on metal drawn here."""
+    def cmim(side, x, y):
+        sheet.device("cmim", x, y, w=f"{side}u", l=f"{side}u")
+
+    def pin(layer, name, x, y, half=0.5):
+        """A label on a plate of the top cell, so that it lies on metal drawn here."""
         sheet.rect(layer, x - half, y - half, x + half, y + half)
         sheet.label(layer, name, x, y)
 
-    # SWITCH, ANTENNA JUNCTION AND DC BLOCKS
-    # The shunt groups are mirror images about x = 0, where the junction sits above them.
+    def line(layer, points, width):
+        sheet.path(layer, points, width)
+
+    def stack(bottom, top, x, y, count=2):
+        """A kit via stack with pads on the thin metals between, which alone fall under the minimum area."""
+        x, y = round(x, 3), round(y, 3)
+        sheet.via(bottom, top, x, y, columns=count, rows=count)
+        for layer in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
+            if layer in ("Metal2", "Metal3", "Metal4"):
+                sheet.rect(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def bottom_plate_to_ring(point):
+        """A cap's bottom-plate feed tied down to its own substrate ring."""
+        sheet.strap("Metal1", "Metal5", point.x - 1.0, point.y - 1.0, point.x + 1.0, point.y + 1.0)
+
+    # SWITCH
+    # The shunt groups are mirror images about x = 0, with the junction above them.
     switch = sheet.place(leaves["spdt"], 0, 0)
+
+    # ANTENNA JUNCTION
     _, ant, junction = rfcmim(20, -10, 55.6, 3)
-    _, txn, tx = rfcmim(20, -23.6, 33.6, 1)
+    pin("TopMetal1", "ant", ant.x, ant.y)
+    pin("Metal5", "j", junction.x, junction.y)
     sheet.device("rppd", 20, 28, w="0.5u", l="20u")
+    sheet.rect("Metal5", 10.0, 47.8, 20.8, 48.8)
+    stack("Metal1", "Metal5", 20.25, 48.28, 1)
+    sheet.rect("Metal1", 20.02, 25.6, 20.48, 27.9)
+    sheet.rect("Metal1", -3.0, 25.5, 3.0, 30.4)
+
+    # TX DC BLOCK
+    _, txn, tx = rfcmim(20, -23.6, 33.6, 1)
+    pin("Metal5", "tx", tx.x, tx.y)
+    sheet.rect("TopMetal1", txn.x - 1.0, 20.4, txn.x + 1.0, txn.y + 1.0)
+    sheet.rect("TopMetal1", txn.x - 1.0, 20.4, -8.87, 22.42)
+    pin("TopMetal1", "txn", -20.0, 21.41)
+    sheet.rect("Metal1", -30.0, 25.9, -26.0, 28.3)
+    arm = switch.pin("rxn")
+    pin("TopMetal1", "rxn", arm[1], 20.0)
+
+    # BASE LINES FROM THE DRIVERS
+    driver = sheet.place(leaves["swdrv"], 0, -52)
+    for name, side in (("bt", -1), ("br", 1)):
+        _, _, driver_y = driver.pin(name)
+        _, base_x, base_y = switch.pin(name)
+        sheet.rect("Metal4", side * 37.0, driver_y - 0.3, side * 38.9, driver_y + 0.3)
+        stack("Metal4", "TopMetal1", base_x, driver_y, 1)
+        sheet.rect("TopMetal1", base_x - 0.9, driver_y, base_x + 0.9, base_y)
+        stack("Metal1", "TopMetal1", base_x, base_y, 1)
+
+    # STAGE ONE
+    stage1 = sheet.place(leaves["lna1"], 72.6, 12)
+    for core_name, leaf_name in (("lna_in", "in"), ("q1e", "emit"), ("q1c", "out")):
+        layer, x, y = stage1.pin(leaf_name)
+        pin(layer, core_name, x, y)
+    sheet.strap("Metal1", "TopMetal2", 46.0, 0.0, 60.0, 3.5)
+    sheet.rect("TopMetal2", 46.0, TRUNK[0], 60.0, 3.5)
+
+    # STAGE TWO AND THE INTERSTAGE
+    stage2 = sheet.place(leaves["lna2"], 142.7, 16.84)
+    _, q1c_x, q1c_y = stage1.pin("out")
+    _, in2_x, in2_y = stage2.pin("in")
+    sheet.rect("TopMetal2", q1c_x, q1c_y - 1.0, in2_x + 1.0, q1c_y + 1.0)
+    stack("TopMetal1", "TopMetal2", in2_x, in2_y, 1)
+    _, ground2_x, ground2_y = stage2.pin("gnd")
+    sheet.rect("TopMetal2", ground2_x - 11.45, TRUNK[0], ground2_x + 11.45, ground2_y)
+    _, mid_x, _ = stage2.pin("out")
+    pin("Metal2", "xstage2_mid", mid_x, 21.0)
+
+    # Q1 FEED
+    # The two decoupling caps hang from a TopMetal1 bar (vf) above stage one, fed through the
+    # 56 ohm resistor from VCC.
+    for x in (64.6, 91.6):
+        _, feed, ground = rfcmim(14, x, 31.6, 1)
+        sheet.rect("TopMetal1", feed.x - 1.0, 24.0, feed.x + 1.0, feed.y + 1.0)
+        bottom_plate_to_ring(ground)
+    sheet.rect("TopMetal1", 31.2, 24.0, 92.6, 26.5)
+    pin("TopMetal1", "vf", 71.1, 25.25)
+    sheet.rect("Metal1", 46.0, 21.8, 50.0, 26.4)
+    sheet.device("rppd", 30, 40, w="4u", l="0.6u")
+    sheet.rect("TopMetal1", 31.1, 24.0, 32.9, 41.6)
+    stack("Metal1", "TopMetal1", 32.0, 40.88, 1)
+    stack("Metal1", "Metal5", 32.0, 39.72, 1)
+
+    # OUTPUT DC BLOCK
+    _, out_x, out_y = stage2.pin("out")
+    _, q3c, rfcore = rfcmim(21, out_x + 10.5, 58.0, 1)
+    sheet.rect("TopMetal2", out_x - 3.0, out_y, out_x + 3.0, q3c.y + 1.0)
+    stack("TopMetal1", "TopMetal2", q3c.x, q3c.y, 1)
+    pin("TopMetal2", "q3c", out_x, 30.5)
+    pin("Metal5", "rfout", rfcore.x, rfcore.y)
+    sheet.strap("Metal1", "TopMetal2", 160.0, 52.6, 168.0, 56.5)
+    sheet.rect("TopMetal2", 160.0, 52.6, 230.0, 56.5)
+    sheet.rect("TopMetal2", 226.0, TRUNK[0], 230.0, 56.5)
+
+    # SUPPLY TO STAGE TWO AND THE Q1 FEED
+    _, vcc2_x, vcc2_y = stage2.pin("vcc")
+    line("Metal5", [(98.3, TRUNK[1]), (98.3, 29.8), (vcc2_x - 0.2, 29.8)], 1.0)
+    stack("Metal1", "Metal5", vcc2_x - 0.2, vcc2_y, 1)
+    line("Metal5", [(98.3, 29.8), (32.0, 29.8), (32.0, 39.72)], 1.0)
+
+    # TRUNKS
+    sheet.rect("TopMetal2", -52.1, TRUNK[0], 326.0, TRUNK[1])
+    sheet.rect("Metal5", -45.0, TRUNK[0], 326.0, TRUNK[1])
+    pin("TopMetal2", "gnd", 100.0, -12.0)
+    pin("Metal5", "vcc", 100.0, -12.0)
+    sheet.strap("Metal2", "TopMetal2", -3.5, -4.3, 3.5, -1.9)
+    sheet.rect("TopMetal2", -3.5, TRUNK[1] - 0.1, 3.5, -1.9)
+
+    # DRIVER SUPPLY, GROUND AND CONTROL
+    for name, x in (("gnd", -50.5), ("vcc", -40.5), ("pd", -42.0), ("txen", -45.5)):
+        _, _, y = driver.pin(name)
+        sheet.rect("Metal4", x - 0.5, y - 0.3, -37.0, y + 0.3)
+    _, _, y = driver.pin("gnd")
+    stack("Metal4", "TopMetal2", -50.5, y, 2)
+    sheet.rect("TopMetal2", -52.1, y, -48.9, TRUNK[1])
+    _, _, y = driver.pin("vcc")
+    stack("Metal4", "Metal5", -40.5, y, 1)
+    sheet.rect("Metal5", -41.0, y, -40.0, TRUNK[1])
+
+    # BIAS
+    # Drawn upside down, so its legs and outputs face the LNA and its decode faces the control pins.
+    bias = sheet.place(leaves["bias"], 45, -21, mirror=True)
+
+    def drop(name, x_track, top="TopMetal1"):
+        """A via stack from one of the bias's Metal4 tracks, at a point clear of its Metal5 trunks."""
+        _, _, y = bias.pin(name)
+        stack("Metal4", top, x_track, y, 1)
+        return x_track, y
+
+    vb1 = drop("vb1", 61.0)
+    _, vb1_x, vb1_y = stage1.pin("vb")
+    line("TopMetal1", [vb1, (vb1[0], -18.0), (vb1_x, -18.0), (vb1_x, vb1_y)], 1.64)
+    stack("Metal1", "TopMetal1", vb1_x, vb1_y, 1)
+    pin("TopMetal1", "vb1", vb1_x, -4.0)
+    vb2 = drop("vb2", 105.0)
+    _, vb2_x, vb2_y = stage2.pin("vb")
+    line("TopMetal1", [vb2, (vb2[0], -18.0), (vb2_x, -18.0), (vb2_x, vb2_y)], 1.64)
+    stack("Metal1", "TopMetal1", vb2_x, vb2_y, 1)
+    pin("TopMetal1", "vb2", vb2_x, -4.0)
+    supply = drop("vcc", 165.0, "Metal5")
+    sheet.rect("Metal5", supply[0] - 0.5, supply[1], supply[0] + 0.5, TRUNK[1])
+    ground = drop("gnd", 75.0, "TopMetal2")
+    sheet.rect("TopMetal2", ground[0] - 1.6, ground[1], ground[0] + 1.6, TRUNK[1])
+    for name in ("nb", "pg", "po", "emitb", "sense", "kick"):
+        _, x, y = bias.pin(name)
+        sheet.label("Metal4", f"xbias_{name}", x, y)
+
+    # CONTROL PINS
+    _, _, pd_y = driver.pin("pd")
+    _, _, txen_y = driver.pin("txen")
+    stack("Metal4", "TopMetal1", -42.0, pd_y, 1)
+    stack("Metal4", "TopMetal1", -45.5, txen_y, 1)
+    pd = drop("pd", 48.5)
+    txen = drop("txen", 63.3)
+    mode = drop("mode", 101.3)
+    line("TopMetal1", [(-42.0, pd_y), (-42.0, -150.0), (pd[0], -150.0), pd], 1.64)
+    line("TopMetal1", [(-45.5, txen_y), (-45.5, -154.0), (txen[0], -154.0), txen], 1.64)
+    line("TopMetal1", [mode, (mode[0], -156.0)], 1.64)
+    pin("TopMetal1", "pd", 0.0, -150.0)
+    pin("TopMetal1", "txen", 0.0, -154.0)
+    pin("TopMetal1", "mode", mode[0], -155.5)
+
+    # VB2 CAPACITOR IN THE BIAS'S EMPTY CORNER
+    cmim(36, 158.0, -96.0)
+    line("TopMetal1", [vb2, (vb2[0], -62.0), (170.0, -62.0), (170.0, -64.0)], 1.64)
+    sheet.rect("Metal5", 194.0, -90.0, 203.0, -74.0)
+    sheet.strap("Metal5", "TopMetal2", 198.5, -89.5, 202.5, -74.5)
+    sheet.rect("TopMetal2", 198.5, -89.5, 202.5, TRUNK[1])
+
+    # DAMPED DECOUPLING
+    # The 40 um cmim sits on VCC, and the 60 um one behind the 32 ohm damping resistor.
+    cmim(40, 212.0, -100.0)
+    sheet.rect("TopMetal1", 237.8, -60.5, 239.44, -11.0)
+    stack("Metal5", "TopMetal1", 238.62, -12.0, 1)
+    sheet.rect("Metal5", 205.0, -90.0, 212.0, -70.0)
+    sheet.strap("Metal5", "TopMetal2", 206.0, -89.5, 210.5, -70.5)
+    sheet.rect("TopMetal2", 206.0, -89.5, 210.5, TRUNK[1])
+    sheet.device("rppd", 262.0, -95.0, w="8u", l="1u")
+    stack("Metal1", "TopMetal1", 263.5, -93.72, 1)
+    sheet.rect("TopMetal1", 251.0, -94.6, 264.4, -92.8)
+    stack("Metal1", "TopMetal1", 268.5, -95.28, 1)
+    sheet.rect("TopMetal1", 267.6, -100.5, 269.4, -95.0)
+    cmim(60, 258.0, -160.0)
+    sheet.rect("Metal5", 318.0, -140.0, 326.0, -120.0)
+    sheet.strap("Metal5", "TopMetal2", 320.0, -139.5, 324.5, -120.5)
+    sheet.rect("TopMetal2", 320.0, -139.5, 324.5, TRUNK[1])
+
+    # RF DECOUPLING
+    for index in range(4):
+        x = 217.6 + 28.0 * index
+        _, feed, ground = rfcmim(14, x, -28.6, 3)
+        sheet.rect("TopMetal1", feed.x - 0.9, feed.y, feed.x + 0.9, -11.0)
+        stack("Metal5", "TopMetal1", feed.x, -12.0, 1)
+        bottom_plate_to_ring(ground)
+        sheet.strap("Metal1", "TopMetal2", x - 4.0, -27.0, x + 1.0, -23.4)
+        sheet.rect("TopMetal2", x - 4.0, -27.0, x + 1.0, TRUNK[1])
     return sheet.cell
 
 
