@@ -6,18 +6,23 @@ CORES ?= $(shell nproc)
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all table plots test check gds
+.PHONY: all table plots test check gds extract
 
 all: table
 
 # TYPICAL-CORNER RESULTS
-table:
+table: extract
 	signoff sim signoff/hiltor.toml $(BENCHES) --corner tt --samples 0 -j $(CORES) --out build/results_tt
 	cat build/results_tt/spec/table.md
 
 # Drawn core and its leaves, one GDS a cell
 gds:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/core.py -rd out=build/gds
+
+# Own extraction of the core: Magic's wiring capacitance on the schematic's devices
+extract: gds
+	signoff extract signoff/core.toml hiltor_core
+	$(PYTHON) -m hiltor.extraction cells/hiltor_core.spice build/extracted/hiltor_core.spice build/own/hiltor_core.spice
 
 # Datasheet plots in doc/, drawn from the run that table leaves
 plots:
@@ -27,7 +32,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Only SIGNOFF PASS or SIGNOFF OPEN may close a configuration's run.
-check: test
+check: test extract
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -85,6 +85,14 @@ XS1B vb1 lowb d1b d1b sg13_hv_pmos w=70u l=0.4u ng=7 as=14.8p ad=14.8p ps=83u pd
 XS2A vb2 rxb d2a d2a sg13_hv_pmos w=240u l=0.4u ng=24 as=48.6p ad=45.6p ps=270u pd=249u $ drops about 80 mV at 0.66 mA
 XS2B vb2 lowb d2b d2b sg13_hv_pmos w=130u l=0.4u ng=13 as=26.2p ad=26.2p ps=145u pd=145u $ drops about 80 mV at 0.36 mA
 
+* LEG HOLDS
+* In power-down both PMOS around each leg node are off, and at slow_cold the operating point
+* then found no DC solution and fell back to a transient one. These hold the nodes at VCC.
+XPh1a d1a pdb vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum size, off in operation
+XPh1b d1b pdb vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum size, off in operation
+XPh2a d2a pdb vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum size, off in operation
+XPh2b d2b pdb vcc vcc sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum size, off in operation
+
 * REFERENCE DEVICES
 XQR1 vb1 base1 gnd gnd npn13G2 Nx=1 $ one unit against the ten of Q1
 XRR1 vb1 base1 gnd rppd w=0.5u l=39u $ 20 kohm, ten times the Q1 feed, cancels the base-current drop

@@ -504,10 +504,12 @@ def draw_bias(layout):
     rows = [
         # output legs, interdigitated about XP1B
         [dummy, leg_2a, leg_1a, leg_2b, leg_2a, leg_1b, leg_2a, leg_2b, leg_1a, leg_2a, dummy],
-        # leg switches, each in a well of its own, and the master diode
+        # leg switches, each in a well of its own, the master diode and the leg holds
         [("p", "vb1", "rxb", "d1a", "d1a", 130, 0.4, 13), ("p", "vb1", "lowb", "d1b", "d1b", 70, 0.4, 7),
          ("p", "vb2", "rxb", "d2a", "d2a", 240, 0.4, 24), ("p", "vb2", "lowb", "d2b", "d2b", 130, 0.4, 13),
-         ("p", "po", "po", "vcc", "vcc", 120, 0.5, 24), ("p", "po", "pdb", "vcc", "vcc", 4, 0.4, 1)],
+         ("p", "po", "po", "vcc", "vcc", 120, 0.5, 24), ("p", "po", "pdb", "vcc", "vcc", 4, 0.4, 1),
+         ("p", "d1a", "pdb", "vcc", "vcc", 1, 0.4, 1), ("p", "d1b", "pdb", "vcc", "vcc", 1, 0.4, 1),
+         ("p", "d2a", "pdb", "vcc", "vcc", 1, 0.4, 1), ("p", "d2b", "pdb", "vcc", "vcc", 1, 0.4, 1)],
         # PTAT array, master devices and references
         [qb, qb, qb, ("r", "emitb", "gnd", 1, 4), ("q", "vb1", "base1", "gnd"), ("r", "vb1", "base1", 0.5, 39)],
         [qb, ("q", "nb", "nb", "gnd"), qb, qm, qm, qm, qm, qm, qm],
@@ -923,7 +925,7 @@ def draw_core(layout, leaves):
     stack("Metal4", "TopMetal1", -45.5, txen_y, 1)
     pd = drop("pd", 48.5)
     txen = drop("txen", 63.3)
-    mode = drop("mode", 101.3)
+    mode = drop("mode", 100.9)
     line("TopMetal1", [(-42.0, pd_y), (-42.0, -150.0), (pd[0], -150.0), pd], 1.64)
     line("TopMetal1", [(-45.5, txen_y), (-45.5, -154.0), (txen[0], -154.0), txen], 1.64)
     line("TopMetal1", [mode, (mode[0], -156.0)], 1.64)
