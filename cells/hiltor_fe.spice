@@ -7,34 +7,38 @@
 Xcore ant tx j txn rxn lna_in q1e q1c vf q3c rfcore vcc gnd pd txen mode hiltor_core
 
 * QUARTER-WAVE ARMS
-* Each off group is already 42 fF, so the line keeps only 1 fF of its own at the device end.
-XLtx j txn qwl cb=1f
-XLrx j rxn qwl cb=1f
+* Each arm's device end already holds the off group and its drawn arm, about 70 fF on the TX
+* side and 63 fF on the RX side, so the sections run at about 39 ohm with their end capacitance
+* taken up by the devices, and 55 fF or 47 fF of their own at the junction.
+XLtx j txn qwl z0=39 ca=55f cb=1f
+XLrx j rxn qwl z0=38.5 ca=47f cb=1f
 
 * STRAP ESTIMATES
 * Magic extracts no inductance, so each core strap that carries RF current gets a series coil from
 * the length that layout/core.py draws (about 0.45 pH per um of top metal over ground), and the
-* discrete coil behind it is shorter by the same amount.
-XSq1e q1e q1e_pad coil l=3p
-XSin lna_in lna_pad coil l=5p
-XSvf vf vf_pad coil l=5p
-XSq1c q1c q1c_pad coil l=5p
-XSq3c q3c q3c_pad coil l=5p
-XSout rfcore rfout_pad coil l=5p
+* discrete coil behind it is shorter by the same amount. XSout also carries the 27 um strap from
+* the cascode to the output capacitor, which sits in the same series path.
+XSq1e q1e q1e_pad coil l=1p
+XSin lna_in lna_pad coil l=0.5p
+XSvf vf vf_pad coil l=3p
+XSq1c q1c q1c_pad coil l=1p
+XSq3c q3c q3c_pad coil l=2p
+XSout rfcore rfout_pad coil l=12p
 
 * INPUT MATCH
-* The shunt coil sets the 32 ohm noise optimum of Q1, and Le is little more than a ground strap.
-XLg rxn lna_pad coil l=10.5p
-XLsh lna_pad gnd coil l=80.3p
-XLe q1e_pad gnd coil l=7p
+* The shunt coil sets the noise optimum of Q1, and Le is little more than a ground strap.
+XLg rxn lna_pad coil l=12.5p
+XLsh lna_pad gnd coil l=68p
+XLe q1e_pad gnd coil l=5p
 
 * INTERSTAGE
-XLq1 vf_pad q1c_pad coil l=8.6p
+* Tuned a little below the band, where Q2 sees its noise optimum; the output match centres the gain.
+XLq1 vf_pad q1c_pad coil l=27p
 
 * OUTPUT MATCH
 * The shunt coil leaves the output node a little capacitive, and the series coil turns the
-* 200 ohm of the cascode and its damping load down to 50 ohm.
-XLout vcc q3c_pad coil l=109p
-XLso rfout_pad rfout coil l=169p
+* output resistance of the cascode and its damping load down to 50 ohm.
+XLout vcc q3c_pad coil l=85p
+XLso rfout_pad rfout coil l=190p
 
 .ends hiltor_fe

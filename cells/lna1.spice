@@ -1,6 +1,6 @@
 .subckt lna1 in out emit vb gnd
 * INPUT DC BLOCK
-XCin in base gnd cap_rfcmim w=11.4u l=11.4u   ; 0.2 pF, self-resonant near 96 GHz, part of the noise match
+XCin in base gnd cap_rfcmim w=14.8u l=14.8u   ; 0.33 pF, part of the noise match with the shunt coil
 
 * BASE FEED
 XRB base vb gnd rppd w=1u l=7.5u   ; 2 kohm, a tenth of the reference's base resistor

@@ -1,7 +1,6 @@
 .subckt lna2 in out vb vcc gnd
 * INPUT DC BLOCK
-* Runs above its 38 GHz self-resonance, so it adds a little series inductance to the interstage.
-XCin in base gnd cap_rfcmim w=24u l=24u   ; 0.86 pF
+XCin in base gnd cap_rfcmim w=10u l=10u   ; 0.15 pF, with the Q1 collector coil it matches Q2 for noise at 73.5 GHz
 
 * BASE FEED
 XRB base vb gnd rppd w=1u l=3.62u   ; 1 kohm, a tenth of the reference's base resistor
@@ -24,5 +23,5 @@ XRd vcc cbase gnd rppd w=1u l=2u   ; 580 ohm, damps the bypass against the suppl
 * OUTPUT DAMPING
 * The bare cascode has K below 1 in band (MSG 27 dB). This load brings K above 1
 * and lowers the output resistance toward what the output match can reach.
-XRo out vcc gnd rppd w=1u l=0.9u   ; 300 ohm
+XRo out vcc gnd rppd w=1u l=1.4u   ; 450 ohm
 .ends lna2

@@ -324,7 +324,7 @@ def draw_swdrv(layout):
 def draw_lna1(layout):
     sheet = Sheet(layout, "lna1")
     q1_fingers = 5  # each of Q1a and Q1b
-    cin_side = 11.4  # 0.2 pF
+    cin_side = 14.8  # 0.33 pF
     rb_width, rb_length = 1.0, 7.5  # 2 kohm
 
     # Q1
@@ -382,11 +382,11 @@ def draw_lna1(layout):
 def draw_lna2(layout):
     sheet = Sheet(layout, "lna2")
     q2_fingers = q3_fingers = 5  # each of the four devices
-    cin_side = 24.0  # 0.86 pF
+    cin_side = 10.0  # 0.15 pF
     bypass_side = 14.0  # 0.29 pF each, four in parallel
     rb_width, rb_length = 1.0, 3.62  # 1 kohm
     rd_width, rd_length = 1.0, 2.0  # 580 ohm
-    ro_width, ro_length = 1.0, 0.9  # 300 ohm
+    ro_width, ro_length = 1.0, 1.4  # 450 ohm
 
     # CASCODE
     # Q3 sits on Q2 with their substrate rings shared, so the cascode node is one Metal2
@@ -821,15 +821,16 @@ def draw_core(layout, leaves):
         stack("Metal1", "TopMetal1", base_x, base_y, 1)
 
     # STAGE ONE
-    stage1 = sheet.place(leaves["lna1"], 72.6, 12)
+    stage1 = sheet.place(leaves["lna1"], 76.1, 12)
     for core_name, leaf_name in (("lna_in", "in"), ("q1e", "emit"), ("q1c", "out")):
         layer, x, y = stage1.pin(leaf_name)
         pin(layer, core_name, x, y)
-    sheet.strap("Metal1", "TopMetal2", 46.0, 0.0, 60.0, 3.5)
-    sheet.rect("TopMetal2", 46.0, TRUNK[0], 60.0, 3.5)
+    sheet.strap("Metal1", "TopMetal2", 46.0, -1.9, 60.0, 1.8)
+    sheet.rect("TopMetal2", 46.0, TRUNK[0], 60.0, 1.8)
 
     # STAGE TWO AND THE INTERSTAGE
-    stage2 = sheet.place(leaves["lna2"], 142.7, 16.84)
+    gap = stage1.bbox().right + 1.25
+    stage2 = sheet.place(leaves["lna2"], gap + 1.25 - leaves["lna2"].dbbox().left, 16.84)
     _, q1c_x, q1c_y = stage1.pin("out")
     _, in2_x, in2_y = stage2.pin("in")
     sheet.rect("TopMetal2", q1c_x, q1c_y - 1.0, in2_x + 1.0, q1c_y + 1.0)
@@ -861,15 +862,15 @@ def draw_core(layout, leaves):
     stack("TopMetal1", "TopMetal2", q3c.x, q3c.y, 1)
     pin("TopMetal2", "q3c", out_x, 30.5)
     pin("Metal5", "rfout", rfcore.x, rfcore.y)
-    sheet.strap("Metal1", "TopMetal2", 160.0, 52.6, 168.0, 56.5)
-    sheet.rect("TopMetal2", 160.0, 52.6, 230.0, 56.5)
+    sheet.strap("Metal1", "TopMetal2", q3c.x + 6.3, 52.6, q3c.x + 14.3, 56.5)
+    sheet.rect("TopMetal2", q3c.x + 6.3, 52.6, 230.0, 56.5)
     sheet.rect("TopMetal2", 226.0, TRUNK[0], 230.0, 56.5)
 
     # SUPPLY TO STAGE TWO AND THE Q1 FEED
     _, vcc2_x, vcc2_y = stage2.pin("vcc")
-    line("Metal5", [(98.3, TRUNK[1]), (98.3, 29.8), (vcc2_x - 0.2, 29.8)], 1.0)
+    line("Metal5", [(gap, TRUNK[1]), (gap, 29.8), (vcc2_x - 0.2, 29.8)], 1.0)
     stack("Metal1", "Metal5", vcc2_x - 0.2, vcc2_y, 1)
-    line("Metal5", [(98.3, 29.8), (32.0, 29.8), (32.0, 39.72)], 1.0)
+    line("Metal5", [(gap, 29.8), (32.0, 29.8), (32.0, 39.72)], 1.0)
 
     # TRUNKS
     sheet.rect("TopMetal2", -52.1, TRUNK[0], 326.0, TRUNK[1])
