@@ -8,10 +8,10 @@ Xcore ant tx j txn rxn lna_in q1e q1c vf q3c rfcore vcc gnd pd txen mode hiltor_
 
 * QUARTER-WAVE ARMS
 * Each arm's device end already holds the off group and its drawn arm, about 70 fF on the TX
-* side and 63 fF on the RX side, so the sections run at about 39 ohm with their end capacitance
-* taken up by the devices, and 55 fF or 47 fF of their own at the junction.
-XLtx j txn qwl z0=39 ca=55f cb=1f
-XLrx j rxn qwl z0=38.5 ca=47f cb=1f
+* side and 63 fF on the RX side, so the sections run at 37 ohm and 36 ohm with their end
+* capacitance taken up by the devices, and 58 fF or 48 fF of their own at the junction.
+XLtx j txn qwl z0=37.4 ca=58f cb=1f
+XLrx j rxn qwl z0=36 ca=48.4f cb=1f
 
 * STRAP ESTIMATES
 * Magic extracts no inductance, so each core strap that carries RF current gets a series coil from
@@ -27,18 +27,18 @@ XSout rfcore rfout_pad coil l=12p
 
 * INPUT MATCH
 * The shunt coil sets the noise optimum of Q1, and Le is little more than a ground strap.
-XLg rxn lna_pad coil l=12.5p
-XLsh lna_pad gnd coil l=68p
-XLe q1e_pad gnd coil l=5p
+XLg rxn lna_pad coil l=10.2p
+XLsh lna_pad gnd coil l=60.2p
+XLe q1e_pad gnd coil l=5.9p
 
 * INTERSTAGE
-* Tuned a little below the band, where Q2 sees its noise optimum; the output match centres the gain.
-XLq1 vf_pad q1c_pad coil l=27p
+* Tuned below the band, where Q2 sees its noise optimum; the output match flattens the gain.
+XLq1 vf_pad q1c_pad coil l=35.2p
 
 * OUTPUT MATCH
 * The shunt coil leaves the output node a little capacitive, and the series coil turns the
 * output resistance of the cascode and its damping load down to 50 ohm.
-XLout vcc q3c_pad coil l=85p
-XLso rfout_pad rfout coil l=190p
+XLout vcc q3c_pad coil l=85.8p
+XLso rfout_pad rfout coil l=176.6p
 
 .ends hiltor_fe
