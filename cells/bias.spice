@@ -45,7 +45,7 @@ XP1 nb pg vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.
 XP2 pg pg vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ matches XP1
 * pg is held until sense rises, because the kick lifts nb fast and would couple pg
 * well above VCC through QB and XP1. Any wider, and the core no longer latches when the kick ends.
-XPoffpg pg sense vcc vcc sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ holds pg at VCC in power-down and through the kick
+XPoffpg pg sense vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds pg at VCC in power-down and through the kick; narrower lets the extracted core latch sooner
 XNoffnb nb pdi gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds nb at GND in power-down
 
 * START-UP
@@ -53,7 +53,7 @@ XNoffnb nb pdi gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u
 * then lifts sense to VCC, where the kick device is fully off (below 20 pA settled).
 XPen kick pdi vcc vcc sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u $ gates the kick with PD
 XPkick nb sense kick vcc sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u $ 0.2 to 0.5 mA kick, 6 times that in the master
-XPsense sense po vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u $ one sixth of the master, so the kick ends as po arrives
+XPsense sense po vcc vcc sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ one 24th of the master, so the kick lasts until the core has latched
 XNsense sense vcc gnd gnd sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 2 uA, far below the 50 uA copy
 XNsoff sense pdi gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clears sense in power-down
 

@@ -516,8 +516,8 @@ def draw_bias(layout):
         [qb, qb, qb, ("q", "vb2", "base2", "gnd"), ("r", "vb2", "base2", 0.5, 19.5)],
         # PTAT mirror, hold devices and start-up
         [("p", "nb", "pg", "vcc", "vcc", 20, 0.5, 2), ("p", "pg", "pg", "vcc", "vcc", 20, 0.5, 2),
-         ("p", "pg", "sense", "vcc", "vcc", 6, 0.4, 1), ("p", "kick", "pdi", "vcc", "vcc", 20, 0.4, 4),
-         ("p", "nb", "sense", "kick", "vcc", 20, 0.4, 4), ("p", "sense", "po", "vcc", "vcc", 20, 0.5, 4),
+         ("p", "pg", "sense", "vcc", "vcc", 4, 0.4, 1), ("p", "kick", "pdi", "vcc", "vcc", 20, 0.4, 4),
+         ("p", "nb", "sense", "kick", "vcc", 20, 0.4, 4), ("p", "sense", "po", "vcc", "vcc", 5, 0.5, 1),
          ("n", "nb", "pdi", "gnd", "gnd", 1, 0.45, 1), ("n", "sense", "vcc", "gnd", "gnd", 0.5, 8, 1),
          ("n", "sense", "pdi", "gnd", "gnd", 1, 0.45, 1)],
         # decode and clamp NMOS
