@@ -6,7 +6,7 @@ CORES ?= $(shell nproc)
 KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all table plots test check gds extract
+.PHONY: all table plots test check gds extract crossings
 
 all: table
 
@@ -23,6 +23,14 @@ gds:
 extract: gds
 	signoff extract signoff/core.toml hiltor_core
 	$(PYTHON) -m hiltor.extraction cells/hiltor_core.spice build/extracted/hiltor_core.spice build/own/hiltor_core.spice
+
+# Each block's shortest bench at the crossing corners, outside CI; results go to doc/notes.rst
+CROSSINGS := fast_hot_low slow_cold_high slow_hbt_low_passives fast_hbt_high_passives
+crossings: extract
+	@for corner in $(CROSSINGS); do \
+	  signoff sim crossings/leaves.toml blk_switch blk_driver blk_stage1 blk_stage2 blk_bias --corner $$corner --samples 0 -j $(CORES) --out build/crossings/leaves_$$corner; \
+	  signoff sim crossings/core.toml blk_core --corner $$corner --samples 0 --out build/crossings/core_$$corner; \
+	done
 
 # Datasheet plots in doc/, drawn from the run that table leaves
 plots:
