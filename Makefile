@@ -32,9 +32,10 @@ crossings: extract
 	  signoff sim crossings/core.toml blk_core --corner $$corner --samples 0 --out build/crossings/core_$$corner; \
 	done
 
-# Datasheet plots in doc/, drawn from the run that table leaves
+# Datasheet plots in doc/, drawn from the run that table leaves, and the drawn core
 plots:
 	$(PYTHON) -m hiltor.plots --run build/results_tt/spec --out doc
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/plot.py -rd gds=build/gds/hiltor_core.gds -rd png=doc/core_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests

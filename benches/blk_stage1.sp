@@ -1,8 +1,8 @@
 blk_stage1: stage one with its input match, Le, Q1 feed and the input of stage two at 73.5 GHz
 .include ../cells/coil.spice
 
-* On an extracted cell these figures hold no strap inductance, because Magic extracts
-* capacitance only.
+* Magic extracts capacitance only, so each coil here is the discrete coil of
+* cells/hiltor_fe.spice with its strap estimate added.
 
 Vdd vdd 0 dc {vdd}
 
@@ -22,11 +22,11 @@ XRbase vb base gnd rppd w=0.5u l={lbase}
 Vsrc esrc 0 dc 0 ac 1
 Rsrc esrc rxn 50
 Xref1 vdd vb1 0 reference
-XLg rxn lna_in coil l=17.5p
-XLsh lna_in 0 coil l=91.4p
+XLg rxn lna_in coil l=10.7p
+XLsh lna_in 0 coil l=60.2p
 Xstage1 lna_in q1c q1e vb1 0 lna1
-XLe q1e 0 coil l=10p
-XLq1 vf q1c coil l=30p
+XLe q1e 0 coil l=6.9p
+XLq1 vf q1c coil l=39.2p
 Vic1 vdd feed 0
 XRfeed feed vf 0 rppd w=4u l=0.6u
 XCfeed1 vf 0 0 cap_rfcmim w=14u l=14u
@@ -34,8 +34,9 @@ XCfeed2 vf 0 0 cap_rfcmim w=14u l=14u
 Vin2 q1c in2 0
 Xref2 vdd vb2 0 reference wfeed=2u lfeed=4.25u lbase=19.5u
 Xstage2 in2 q3c vb2 vdd 0 lna2
-XLout vdd q3c coil l=108.1p
-XCout q3c rfout 0 cap_rfcmim w=21u l=21u
+XLout vdd q3c coil l=87.8p
+XCout q3c rfcore 0 cap_rfcmim w=21u l=21u
+XLso rfcore rfout coil l=188.6p
 Rload rfout 0 50
 
 * OPEN COPY
@@ -45,11 +46,11 @@ Rload rfout 0 50
 Vsrco esrco 0 dc 0 ac 1
 Rsrco esrco rxno 50 noisy=0
 Xref1o vdd vb1o 0 reference
-XLgo rxno lna_ino coil l=17.5p
-XLsho lna_ino 0 coil l=91.4p
+XLgo rxno lna_ino coil l=10.7p
+XLsho lna_ino 0 coil l=60.2p
 Xstage1o lna_ino q1co q1eo vb1o 0 lna1
-XLeo q1eo 0 coil l=10p
-XLq1o vfo q1co coil l=30p
+XLeo q1eo 0 coil l=6.9p
+XLq1o vfo q1co coil l=39.2p
 XRfeedo vdd vfo 0 rppd w=4u l=0.6u
 XCfeed1o vfo 0 0 cap_rfcmim w=14u l=14u
 XCfeed2o vfo 0 0 cap_rfcmim w=14u l=14u
@@ -57,11 +58,11 @@ XCfeed2o vfo 0 0 cap_rfcmim w=14u l=14u
 * OUTPUT IMPEDANCE COPY
 Rsrcz rxnz 0 50
 Xref1z vdd vb1z 0 reference
-XLgz rxnz lna_inz coil l=17.5p
-XLshz lna_inz 0 coil l=91.4p
+XLgz rxnz lna_inz coil l=10.7p
+XLshz lna_inz 0 coil l=60.2p
 Xstage1z lna_inz q1cz q1ez vb1z 0 lna1
-XLez q1ez 0 coil l=10p
-XLq1z vfz q1cz coil l=30p
+XLez q1ez 0 coil l=6.9p
+XLq1z vfz q1cz coil l=39.2p
 XRfeedz vdd vfz 0 rppd w=4u l=0.6u
 XCfeed1z vfz 0 0 cap_rfcmim w=14u l=14u
 XCfeed2z vfz 0 0 cap_rfcmim w=14u l=14u

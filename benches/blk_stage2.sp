@@ -1,8 +1,8 @@
 blk_stage2: stage two and its output match into 50 ohm, fed from stage one's output impedance
 .include ../cells/coil.spice
 
-* On an extracted cell these figures hold no strap inductance, because Magic extracts
-* capacitance only.
+* Magic extracts capacitance only, so each coil here is the discrete coil of
+* cells/hiltor_fe.spice with its strap estimate added.
 
 Vdd vdd 0 dc {vdd}
 
@@ -19,12 +19,12 @@ XRbase vb base gnd rppd w=0.5u l={lbase}
 * Stage one with its match and collector feed, its source shorted through 50 ohm, driven
 * by a test current at q1c. The source network below is set to this impedance.
 Rsrcz rxnz 0 50
-XLgz rxnz lna_inz coil l=17.5p
-XLshz lna_inz 0 coil l=91.4p
+XLgz rxnz lna_inz coil l=10.7p
+XLshz lna_inz 0 coil l=60.2p
 Xref1z vdd vb1 0 reference
 Xstage1z lna_inz q1cz q1ez vb1 0 lna1
-XLez q1ez 0 coil l=10p
-XLq1z vfz q1cz coil l=30p
+XLez q1ez 0 coil l=6.9p
+XLq1z vfz q1cz coil l=39.2p
 XRfeedz vdd vfz 0 rppd w=4u l=0.6u
 XCfeed1z vfz 0 0 cap_rfcmim w=14u l=14u
 XCfeed2z vfz 0 0 cap_rfcmim w=14u l=14u
@@ -42,8 +42,9 @@ Rdc in2 0 1g noisy=0
 Vic2 vdd supply2 0
 Xref2 vdd vb2 0 reference wfeed=2u lfeed=4.25u lbase=19.5u
 Xstage2 in2 q3c vb2 supply2 0 lna2
-XLout supply2 q3c coil l=108.1p
-XCout q3c rfout 0 cap_rfcmim w=21u l=21u
+XLout supply2 q3c coil l=87.8p
+XCout q3c rfcore 0 cap_rfcmim w=21u l=21u
+XLso rfcore rfout coil l=188.6p
 Rload rfout 0 50 noisy=0
 
 * OUTPUT RETURN LOSS COPY
@@ -53,8 +54,9 @@ Csr s2r in2r 1
 Rdcr in2r 0 1g noisy=0
 Xref2r vdd vb2r 0 reference wfeed=2u lfeed=4.25u lbase=19.5u
 Xstage2r in2r q3cr vb2r vdd 0 lna2
-XLoutr vdd q3cr coil l=108.1p
-XCoutr q3cr rfoutr 0 cap_rfcmim w=21u l=21u
+XLoutr vdd q3cr coil l=87.8p
+XCoutr q3cr rfcorer 0 cap_rfcmim w=21u l=21u
+XLsor rfcorer rfoutr coil l=188.6p
 Vout eout 0 dc 0 ac 1
 Rout eout rfoutr 50
 

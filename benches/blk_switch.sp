@@ -4,8 +4,8 @@ blk_switch: shunt switch with both quarter-wave arms, ANT rxn TX as ports 1 2 3
 * ANTENNA JUNCTION AND ARMS
 XCant ant j 0 cap_rfcmim w=20u l=20u
 XRj j 0 0 rppd w=0.5u l=20u
-XLtx j txn qwl cb=1f
-XLrx j rxn qwl cb=1f
+XLtx j txn qwl z0=37.4 ca=58f cb=1f
+XLrx j rxn qwl z0=36 ca=48.4f cb=1f
 XCtx txn tx 0 cap_rfcmim w=20u l=20u
 
 Xdut txn rxn bt br 0 spdt

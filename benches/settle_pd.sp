@@ -35,7 +35,9 @@ foreach mode full low
 end
 
 * BOTH MODES IN ONE TRANSIENT
-tran 0.35p 135n 0 0.7p
+* TMAX is 0.35 ps: at 0.7 ps the trapezoidal steps read the tone 0.33 dB under the small-signal
+* gain of the tuned output network at tt, more than the 0.3 dB that marks a run as unsettled.
+tran 0.35p 135n 0 0.35p
 wrdata tran.txt v(esrc) v(rfout) i(vsupply) i(l.xfe.xlq1.l1) i(l.xfe.xlout.l1) v(xfe.q1c) v(xfe.q1e) v(xfe.xcore.xstage2_mid) v(xfe.q3c) v(xfe.txn) v(xfe.rxn) v(xfe.xcore.xbias_pg) v(xfe.xcore.xbias_emitb) v(xfe.xcore.xbias_nb) v(xfe.xcore.xbias_po) v(xfe.xcore.vb1) v(xfe.xcore.vb2)
 .endc
 .end

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. They worked concrete cases by hand from the kit's
 model and corner files and ran no simulation. A second reading of the plan
-and the specification added S1 and S2. Each case below held for the plan and
-was fixed in it, or is still open and listed in ``signoff/pending``.
+and the specification added S1 and S2. The review of the first circuit added
+C1 to C8, and the review of the drawn-core plan D1 to D5. Each case below held
+for the plan and was fixed in it, or is still open and listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +34,8 @@ was fixed in it, or is still open and listed in ``signoff/pending``.
        from the limit.
      - Typical NF target of 5.2 dB, G1 of 11 dB, receive-path loss under
        1.46 dB, PTAT reference.
-     - ``nf_full`` at slow_hot. A stage-one noise bench that prints F1 and
-       G1 at each corner is not built yet and is listed.
+     - ``nf_full`` at slow_hot. ``blk_stage1`` prints F1 and G1 of the
+       drawn stage one at tt, slow_hot and fast_cold (row ``stage1_noise``).
    * - R3
      - high
      - A clamped bias node charges from 0 V as a slew, about 22 C/gm, so the
@@ -91,8 +93,9 @@ was fixed in it, or is still open and listed in ``signoff/pending``.
      - Every kit passive goes into the drawn core, and the assembled core
        gets a configuration of kind analog with DRC, LVS and extraction, on
        whose netlist the whole-path rows are judged.
-     - Not built yet: the layout is later work, listed in
-       ``signoff/pending`` under ``layout_core``.
+     - ``signoff/core.toml``: DRC, LVS of ``hiltor_core`` against
+       ``cells/hiltor_core.spice`` and the ``core_gain`` row. Every row of
+       ``signoff/hiltor.toml`` is judged on the extracted core.
    * - S2
      - medium
      - A bias or LNA that ignores PD passes ``settle_pd``, because the gain
@@ -104,6 +107,108 @@ was fixed in it, or is still open and listed in ``signoff/pending``.
        gain's.
      - ``pd_leakage`` and ``low_mode_current`` (ratio at most 0.85), and
        ``tests/test_post.py`` for a power-down that draws current.
+
+   * - C1
+     - high
+     - Gain centre. \|S21\| peaked near 66 GHz and fell across the band
+       (21.5 dB at 71 GHz, 19.95 dB at 76 GHz at tt; 13.6 dB at the band
+       edge at slow_hot).
+     - Interstage, input and output networks retuned on the extracted core
+       with an output match. The gain is flat across the band (lowest
+       22.0 dB at tt, 15.9 dB at slow_hot) but still peaks at 69.5 GHz at
+       tt, because a higher interstage resonance costs about 1 dB of noise
+       figure at slow_hot.
+     - ``sp_full`` prints ``gain_min_db`` at every corner. The peak below
+       the band is listed in ``signoff/pending``.
+   * - C2
+     - medium
+     - Output return loss of 4.1 to 4.8 dB at every corner.
+     - A shunt coil to VCC and a series coil after the output DC block turn
+       the cascode's output down to 50 ohm.
+     - ``sp_full`` prints ``rl_out_db``: about 10 dB at tt, slow_hot and
+       slow_cold, 7.5 dB at fast_cold. No row holds it yet, because it is
+       not met at every corner.
+   * - C3
+     - high
+     - slow_hot kept 1.4 dB of gain margin and 0.96 dB of NF margin on the
+       schematic.
+     - Retune of C1 and C2 on the extracted core with the strap estimates
+       in place, a smaller stage-two DC block and a 450 ohm damping load.
+     - ``gain_full`` and ``nf_full`` at slow_hot on the extracted core
+       (17.3 dB and 6.97 dB).
+   * - C4
+     - medium
+     - In power-down the four bias leg nodes sat between two PMOS that are
+       both off, and the operating point at slow_cold fell back to a
+       transient one.
+     - Four minimum PMOS hold the leg nodes at VCC in power-down.
+     - The power-down operating point converges by gmin stepping at every
+       corner (``doc/notes.rst``).
+   * - C5
+     - medium
+     - 2 of 20 mismatch samples failed their operating point at slow_hot.
+     - Harness nodesets on every HBT's thermal node, the shunt devices'
+       selft=0 kept in the project's own extraction.
+     - 20-sample runs of ``sp_full`` at slow_hot and slow_cold, recorded in
+       ``doc/notes.rst``.
+   * - C6
+     - low
+     - The slow_hot P1dB was an extrapolation.
+     - Five levels from -22 to -10 dBm, and no figure where no pair of
+       levels brackets 1 dB of compression.
+     - The ``p1db`` stretch row and ``tests/test_envelope.py``.
+   * - C7
+     - medium
+     - Only the release from power-down was shown; a dead-core DC solution
+       had been found at slow_cold.
+     - The ``powerup`` bench ramps VCC from 0 in 1 us with PD low.
+     - ``power_up``: both stage currents within 5% by 0.5 us after the ramp
+       at every corner.
+   * - C8
+     - low
+     - ``vce_settle_pd`` at fast_cold after three recorded attempts.
+     - Stays listed.
+     - ``vce_settle_pd``.
+   * - D1
+     - high
+     - Magic's npn13G2 rule drops selft=0, so the extracted shunt devices
+       self-heat at zero current. On Magic's netlist the noise bench's
+       operating point failed at slow_cold.
+     - The project's own extraction (``hiltor/extraction.py``): the
+       schematic's devices on the drawn connectivity, with every wiring
+       capacitor Magic extracted, through ``extracted = "path"``.
+     - Every row at slow_cold on the extracted core, and
+       ``tests/test_extraction.py``.
+   * - D2
+     - high
+     - Magic writes one PSP103 device per finger (338 MOS in the core).
+     - The own extraction keeps one device per schematic MOS with its
+       fingers' junction areas summed, and every HBT as its own instance.
+     - One ``settle_pd`` run at slow_cold took 23.8 min on Magic's netlist
+       and 11.8 min on the own extraction; CI's time is in the README.
+   * - D3
+     - high
+     - Strap inductance is not extracted.
+     - A series coil for each strap at q1e, lna_in, vf, q1c, q3c and rfout in
+       ``cells/hiltor_fe.spice`` from the drawn lengths, with the discrete
+       coils shorter by as much.
+     - ``gain_full``, ``nf_full`` and ``s11`` with the estimates in place.
+   * - D4
+     - medium
+     - A patch to ``cells/swdrv.spice`` no longer changes anything
+       simulated, and only nets labelled in the top cell can be probed
+       under a layout fault.
+     - The layout fault is a patch to ``layout/core.py``; the probed and
+       nodeset bias nets are labelled in the core's top cell.
+     - ``txen_on_pd_track`` caught by the core's LVS; ``input_coil_tenfold``
+       caught by ``s11``.
+   * - D5
+     - medium
+     - A configuration that lists the core beside its leaves hides the
+       leaves' layouts.
+     - ``signoff/leaves.toml`` holds the five leaves with a row each;
+       ``signoff/core.toml`` holds the core alone.
+     - Both configurations' runs.
 
 Noted without a failing case shown, and kept as risks: loops through a shared
 supply (the benches feed VCC through a package estimate of 0.5 nH and 0.3

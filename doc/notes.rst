@@ -148,3 +148,70 @@ Benches
   solution, and its operating point failed at slow_hot, so signoff counted
   no catch. It was replaced by the input-match series coil typed as 175 pH,
   which leaves the DC solution alone and fails ``s11`` at tt and fast_cold.
+- A nodeset on a node that does not exist is ignored with a warning, unless
+  its value is an expression, which ngspice refuses as a syntax error. The
+  harness sets each bias node by its schematic and its extracted name, so
+  those values are plain numbers.
+- On the tuned output network the settle decks read the -40 dBm tone
+  0.33 dB under the small-signal gain at tt with TMAX 0.7 ps (0.18 dB at
+  0.35 ps, in a 6 ns run of the settled state), so every settle run read
+  60 ns on the 0.3 dB tail check. The settle decks now step at 0.35 ps.
+
+Drawn core
+----------
+
+Figures in this section are extracted (capacitance only, strap inductance
+from the estimates in ``cells/hiltor_fe.spice``), from ``signoff sim`` runs
+of ``signoff/hiltor.toml`` unless a schematic run is named.
+
+- Magic's netlist of the core holds 338 MOS devices (one per finger), 28
+  HBTs with the two Nx=5 halves of Q1, Q2 and Q3 merged into Nx=10, and the
+  switch HBTs without selft=0. On it the noise bench's operating point
+  failed at slow_cold, and one ``settle_pd`` run at slow_cold took 23.8 min.
+  The project's own extraction (``hiltor/extraction.py``, through
+  ``extracted = "path"``) keeps the schematic's devices on the drawn
+  connectivity with every wiring capacitor that Magic extracted. Each MOS is
+  one device with its fingers' junction areas summed and ``pre_layout=0``,
+  and every HBT is its own instance with its own name, so the thermal
+  nodesets reach it. The same run took 11.8 min and every operating point
+  converged.
+- In power-down the four bias leg nodes (d1a, d1b, d2a, d2b) sat between a
+  leg PMOS and a leg switch that are both off, and at slow_cold the
+  operating point fell back to a transient one (a schematic run with PD
+  high). A 1 Gohm resistor from those nodes alone cured it in a trial, so
+  four minimum PMOS now hold them at VCC in power-down, and the power-down
+  operating point converges by gmin stepping at all four corners.
+- The first extracted core read 12.9 dB of gain, 8.49 dB of noise figure
+  and 2.47 dB of transmit loss at slow_hot. The arms carry about 70 fF (TX)
+  and 63 fF (RX) at their device ends once drawn, against the 43 fF that a
+  50 ohm section allows, and the interstage that had centred the schematic
+  gain left Q2 far from its noise optimum. The arms now run at 37 and 36
+  ohm with the drawn capacitance as their device-end capacitor, the
+  interstage coil is 35 pH (tuned below the band), the output has a shunt
+  and a series coil, the stage-two DC block is 0.15 pF, its damping load
+  450 ohm, and the stage-one DC block 0.33 pF. slow_hot then reads 17.3 dB,
+  6.97 dB and 2.32 dB.
+- The first retune met the antenna return loss at tt and slow_hot but read
+  5.5 dB at fast_cold, where the higher gain of Q1 pulls its input through
+  C_bc. The retune was repeated with fast_cold in its goal, which moved the
+  gain peak at tt from 72.5 GHz to 69.5 GHz.
+- After the layout of the bias, its start-up at slow_cold took about 27 ns
+  from the release of PD to the stage currents within 5% (a 45 ns run
+  without the tone), because the core sagged after the kick and latched
+  only slowly. Trials on the extracted netlist, each one such run: a sense
+  copy of 10 um (23.8 ns), a pg hold of 4 um (22.0 ns), a sense pull-down
+  eight times stronger (17.1 ns, but with a stronger one the kick stayed on
+  and the currents doubled), a kick twice as wide (22.4 ns), a sense copy
+  of 5 um with a 2 um hold (13.4 ns) and with a 4 um hold (16.4 ns). The
+  sense copy is now 5 um and the hold 4 um, because the hold width also
+  sets the QB V_CE peak after release (see the bias attempts above).
+- The first interstage, output and stage-two DC block sizes moved the
+  ``stage1_gain`` row of ``signoff/leaves.toml`` out of reach: its 8 dB
+  limit came from the budget's 11 dB for stage one, while the circuit
+  splits about 7 dB and 15 dB between the stages. That row was replaced by
+  ``stage1_noise`` on the stage-one noise figure (2.9 dB budget).
+- Mismatch at the slow corners: ``signoff sim signoff/hiltor.toml sp_full
+  --corner slow_hot`` and ``--corner slow_cold`` ran 20 fixed-seed samples
+  each on the extracted core, and every sample converged. Full-gain gain
+  lay between 16.15 and 17.82 dB at slow_hot and between 18.67 and 21.38 dB
+  at slow_cold.
