@@ -16,6 +16,9 @@ let iq3 = i(l.xfe.xlout.l1)
 print iq1 > op.txt
 print iq3 >> op.txt
 
+* Gear integration: with the default method a switch HBT stopped the ramp at slow_hot with a
+* timestep too small. The deck carries no tone, so its loss does not matter here.
+option method=gear
 save l.xfe.xlq1.l1#branch l.xfe.xlout.l1#branch
 tran 1n 1.6u 0 2n
 wrdata tran.txt i(l.xfe.xlq1.l1) i(l.xfe.xlout.l1)

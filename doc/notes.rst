@@ -215,3 +215,12 @@ of ``signoff/hiltor.toml`` unless a schematic run is named.
   each on the extracted core, and every sample converged. Full-gain gain
   lay between 16.15 and 17.82 dB at slow_hot and between 18.67 and 21.38 dB
   at slow_cold.
+- The retune raised the gain, and three V_CE rows now miss on the extracted
+  core: Q3 reaches 1.72 V at -16 dBm at tt (1.45 V up to -22 dBm), since
+  -16 dBm lies past the new P1dB of -20.7 dBm; Q1 reaches 1.6036 V at
+  fast_cold about 1.6 ns after transmit is asserted; and QB reaches
+  1.6073 V at fast_cold after power-down is asserted. They are listed, with
+  no attempt made yet on the first two.
+- The power-up ramp stopped at slow_hot with a timestep too small on a
+  switch HBT at 0.61 us, as VCC passed about 0.9 V. The power-up deck now
+  integrates with Gear's method, which it can, because it carries no tone.
