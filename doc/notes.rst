@@ -224,3 +224,56 @@ of ``signoff/hiltor.toml`` unless a schematic run is named.
 - The power-up ramp stopped at slow_hot with a timestep too small on a
   switch HBT at 0.61 us, as VCC passed about 0.9 V. The power-up deck now
   integrates with Gear's method, which it can, because it carries no tone.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once on the extracted
+leaves and core at four crossing corners (``crossings/corners.toml``): ff
+with bcs passives at 1.425 V and 85 C, ss with wcs passives at 1.575 V and
+-40 C, the slow HBT with bcs passives at 1.5 V and 27 C, and the fast HBT
+with wcs passives at 1.5 V and 27 C. Every block works at each of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row limit)
+     - ff, 1.425 V, 85 C
+     - ss, 1.575 V, -40 C
+     - slow HBT, bcs passives
+     - fast HBT, wcs passives
+   * - ``rx_loss_db`` (at most 2.0 dB)
+     - 1.67
+     - 1.98
+     - 2.01
+     - 1.65
+   * - ``t_on_ns`` (at most 5 ns)
+     - 1.30
+     - 1.26
+     - 1.55
+     - 1.09
+   * - ``f1_db`` (at most 4.2 dB)
+     - 3.57
+     - 3.21
+     - 3.98
+     - 3.00
+   * - ``g2_db`` (at least 8 dB)
+     - 15.4
+     - 14.4
+     - 13.3
+     - 16.0
+   * - ``ic1_ref_ma`` (3.5 to 8 mA)
+     - 7.27
+     - 3.94
+     - 5.79
+     - 5.22
+   * - ``blk_core`` gain (at least 13 dB)
+     - 25.8
+     - 21.4
+     - 20.1
+     - 26.7
+
+The receive-arm loss of the switch bench misses its 2.0 dB row by 0.01 dB
+with the slow HBT and bcs passives, for the same reason as at slow_hot (the
+36 ohm arms end in the bench's 50 ohm). It is listed with the slow_hot miss
+under ``leaves:spec:switch_rx_loss``.
