@@ -122,7 +122,7 @@ In 20 fixed-seed mismatch samples the full-gain gain lies between 16.15 and 17.8
 
 ## Sign-off
 
-The project needs the `signoff` command (the machine's tested sign-off tool), ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` on each configuration ends in a verdict line, and only `SIGNOFF PASS` is signed off. `signoff/hiltor.toml` is at `SIGNOFF OPEN`: everything that fails is listed with its reason in `signoff/pending`, which CI prints. The open rows are `model_full` and `model_low` (no path model yet), the peak V_CE rows `vce_settle_pd` and `vce_settle_trx` (1.607 V and 1.604 V at fast_cold) and `vce_p1db` (1.72 V at tt at -16 dBm, now past P1dB), and in `signoff/leaves.toml` `switch_rx_loss` and `stage1_noise` at slow_hot. That list also holds every part of the specification not built yet (the path model, the source-match helper, the datasheet and the model fault) and the open points of the retune (the gain peak below the band at tt, the output match at fast_cold, isolation).
+The project needs the `signoff` command (the machine's tested sign-off tool), ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` on each configuration ends in a verdict line, and only `SIGNOFF PASS` is signed off. `signoff/hiltor.toml` is at `SIGNOFF OPEN`: everything that fails is listed with its reason in `signoff/pending`, which CI prints. The open rows are `model_full` and `model_low` (no path model yet), the peak V_CE rows `vce_settle_pd` and `vce_settle_trx` (1.607 V and 1.604 V at fast_cold) and `vce_p1db` (1.72 V at tt and 1.91 V at fast_cold at -16 dBm, now past P1dB), and in `signoff/leaves.toml` `switch_rx_loss` and `stage1_noise` at slow_hot. That list also holds every part of the specification not built yet (the path model, the source-match helper, the datasheet and the model fault) and the open points of the retune (the gain peak below the band at tt, the output match at fast_cold, isolation).
 
 The project's own rows sit in `signoff/hiltor.toml` beside the locked limits. They hold the check deck to the hand figures of one quarter-wave section, the peak V_CE of every HBT in the transients under 1.6 V, the supply current in power-down under 50 uA, the low-power supply current under 0.85 of full gain's, and both stage currents within 5% of their settled values 0.5 us after a 1 us supply ramp. The leaf rows of `signoff/leaves.toml` and the core row of `signoff/core.toml` are the project's own, from the budgets of the architecture.
 
@@ -134,7 +134,7 @@ Two planted faults are checked: the input-match series coil typed tenfold in `ce
 - `make gds` draws the layouts, and `make extract` writes Magic's and the project's own extraction of the core.
 - `make check` runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 - `make crossings` runs each block's shortest bench at the crossing corners of `crossings/corners.toml`, outside CI. The results are in `doc/notes.rst`.
-- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. The time of a whole run from a clean clone is given below once measured.
+- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. A whole run from a clean clone with an empty HOME took 1247 s of `make check` (pytest 47 s) on this 8-core machine on 2026-12-22, and ended with core at `SIGNOFF PASS`, hiltor and leaves at `SIGNOFF OPEN`. It has not been timed on 2 cores.
 
 ## Layout of the repository
 
