@@ -30,10 +30,14 @@ Vtx tx 0 dc 0 ac 1 portnum 3 z0 50
 
 .control
 * RECEIVE, QT ON
+* The receive arm feeds the noise match of stage one, not a 50 ohm load, so its loss is taken
+* as available loss (its share of the noise figure). rx_loss_50_db is the loss into 50 ohm.
 sp lin 1 73.5e9 73.5e9
-let rx_loss = -db(S_2_1)
+let rx_loss = -10*log10(mag(S_2_1)^2/(1 - mag(S_2_2)^2))
+let rx_loss_50 = -db(S_2_1)
 let iso = -db(S_3_1)
 echo "rx_loss_db = $&rx_loss"
+echo "rx_loss_50_db = $&rx_loss_50"
 echo "iso_db = $&iso"
 
 * TRANSMIT, QR ON

@@ -221,6 +221,23 @@ of ``signoff/hiltor.toml`` unless a schematic run is named.
   fast_cold about 1.6 ns after transmit is asserted; and QB reaches
   1.6073 V at fast_cold after power-down is asserted. They are listed, with
   no attempt made yet on the first two.
+- The leaf rows ``switch_rx_loss`` and ``stage1_noise`` missed at slow_hot
+  (2.04 dB and 4.46 dB) because both block benches met at a 50 ohm plane
+  that the core does not have. The switch bench took the transducer loss
+  into 50 ohm, which counts the mismatch of the 36 ohm arm against a load
+  it never sees, while the budget row is the arm's noise-figure share,
+  which is its available loss. ``blk_switch`` now prints the available
+  loss as ``rx_loss_db`` (1.62 dB at slow_hot, 1.46 dB at tt, 1.33 dB at
+  fast_cold, extracted spdt) and keeps the 50 ohm figure as
+  ``rx_loss_50_db`` (2.04, 1.81 and 1.63 dB). ``blk_stage1`` now feeds the
+  open copy from the receive arm's output impedance, worked out in the same
+  deck (28 - j9 ohm at slow_hot), and refers ``f1_db`` and ``g1_db`` to it.
+  F1 then reads 4.36 dB at slow_hot, 3.37 dB at tt and 2.40 dB at fast_cold
+  (``signoff sim signoff/leaves.toml blk_stage1 blk_switch``, extracted
+  leaves), so ``stage1_noise`` still misses at slow_hot. This is its first
+  recorded attempt. The input match was placed for the fast_cold return
+  loss and a flat gain rather than for F1, and the core's ``nf_full``
+  keeps 1.03 dB of margin at slow_hot.
 - The power-up ramp stopped at slow_hot with a timestep too small on a
   switch HBT at 0.61 us, as VCC passed about 0.9 V. The power-up deck now
   integrates with Gear's method, which it can, because it carries no tone.
@@ -276,4 +293,5 @@ with wcs passives at 1.5 V and 27 C. Every block works at each of them.
 The receive-arm loss of the switch bench misses its 2.0 dB row by 0.01 dB
 with the slow HBT and bcs passives, for the same reason as at slow_hot (the
 36 ohm arms end in the bench's 50 ohm). It is listed with the slow_hot miss
-under ``leaves:spec:switch_rx_loss``.
+under ``leaves:spec:switch_rx_loss``. Those crossing figures are losses into
+50 ohm, which ``blk_switch`` now prints as ``rx_loss_50_db``.

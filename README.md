@@ -42,7 +42,7 @@ The picture is drawn by `make plots` (`layout/plot.py`) from `build/gds/hiltor_c
 
 | Configuration | Cells | Checks | Last run |
 |---|---|---|---|
-| `signoff/leaves.toml` (analog) | `spdt`, `swdrv`, `lna1`, `lna2`, `bias` | DRC, LVS, extraction, one row each from `blk_switch`, `blk_driver`, `blk_stage1`, `blk_stage2`, `blk_bias` at tt, slow_hot and fast_cold | `SIGNOFF PASS` before the block benches took the retuned neighbours; `switch_rx_loss` and `stage1_noise` now miss at slow_hot and are listed |
+| `signoff/leaves.toml` (analog) | `spdt`, `swdrv`, `lna1`, `lna2`, `bias` | DRC, LVS, extraction, one row each from `blk_switch`, `blk_driver`, `blk_stage1`, `blk_stage2`, `blk_bias` at tt, slow_hot and fast_cold | `SIGNOFF OPEN`: `stage1_noise` misses at slow_hot (4.36 dB against 4.2 dB) and is listed |
 | `signoff/core.toml` (analog) | `hiltor_core` | DRC, LVS against `cells/hiltor_core.spice`, extraction, `core_gain` from `blk_core`, the layout fault | `SIGNOFF PASS`, layout fault caught by LVS |
 | `signoff/hiltor.toml` (models) | `hiltor_core` as extracted | every locked row at every corner | `SIGNOFF OPEN` (rows listed in `signoff/pending`) |
 
@@ -122,7 +122,7 @@ In 20 fixed-seed mismatch samples the full-gain gain lies between 16.15 and 17.8
 
 ## Sign-off
 
-The project needs the `signoff` command (the machine's tested sign-off tool), ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` on each configuration ends in a verdict line, and only `SIGNOFF PASS` is signed off. `signoff/hiltor.toml` is at `SIGNOFF OPEN`: everything that fails is listed with its reason in `signoff/pending`, which CI prints. The open rows are `model_full` and `model_low` (no path model yet), the peak V_CE rows `vce_settle_pd` and `vce_settle_trx` (1.607 V and 1.604 V at fast_cold) and `vce_p1db` (1.72 V at tt and 1.91 V at fast_cold at -16 dBm, now past P1dB), and in `signoff/leaves.toml` `switch_rx_loss` and `stage1_noise` at slow_hot. That list also holds every part of the specification not built yet (the path model, the source-match helper, the datasheet and the model fault) and the open points of the retune (the gain peak below the band at tt, the output match at fast_cold, isolation).
+The project needs the `signoff` command (the machine's tested sign-off tool), ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` on each configuration ends in a verdict line, and only `SIGNOFF PASS` is signed off. `signoff/hiltor.toml` is at `SIGNOFF OPEN`: everything that fails is listed with its reason in `signoff/pending`, which CI prints. The open rows are `model_full` and `model_low` (no path model yet), the peak V_CE rows `vce_settle_pd` and `vce_settle_trx` (1.607 V and 1.604 V at fast_cold) and `vce_p1db` (1.72 V at tt and 1.91 V at fast_cold at -16 dBm, now past P1dB), and in `signoff/leaves.toml` `stage1_noise` at slow_hot. That list also holds every part of the specification not built yet (the path model, the source-match helper, the datasheet and the model fault) and the open points of the retune (the gain peak below the band at tt, the output match at fast_cold, isolation).
 
 The project's own rows sit in `signoff/hiltor.toml` beside the locked limits. They hold the check deck to the hand figures of one quarter-wave section, the peak V_CE of every HBT in the transients under 1.6 V, the supply current in power-down under 50 uA, the low-power supply current under 0.85 of full gain's, and both stage currents within 5% of their settled values 0.5 us after a 1 us supply ramp. The leaf rows of `signoff/leaves.toml` and the core row of `signoff/core.toml` are the project's own, from the budgets of the architecture.
 
