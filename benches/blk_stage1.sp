@@ -60,7 +60,8 @@ Ia 0 rxna dc 0 ac 1
 * available gain at q1c, so it cascades with g2_db of blk_stage2 to the gain of the pair.
 * A two-port's noise figure does not depend on its load, so the open output serves. The
 * source is a noiseless R with an L or C, set to the receive arm's output impedance after the
-* first analysis, and f1_db and g1_db are referred to it.
+* first analysis, and f1_db and g1_db are referred to it. The output impedance copy gets the
+* same source.
 Vsrco esrco 0 dc 0 ac 1
 Rsrco esrco so1 50 noisy=0
 Lsrco so1 so2 1p
@@ -76,7 +77,9 @@ XCfeed1o vfo 0 0 cap_rfcmim w=14u l=14u
 XCfeed2o vfo 0 0 cap_rfcmim w=14u l=14u
 
 * OUTPUT IMPEDANCE COPY
-Rsrcz rxnz 0 50
+Rsrcz sz1 0 50
+Lsrcz sz1 sz2 1p
+Csrcz sz2 rxnz 1
 Xref1z vdd vb1z 0 reference
 XLgz rxnz lna_inz coil l=10.7p
 XLshz lna_inz 0 coil l=60.2p
@@ -104,6 +107,9 @@ end
 alter rsrco = zr
 alter lsrco = l_source
 alter csrco = c_source
+alter rsrcz = zr
+alter lsrcz = l_source
+alter csrcz = c_source
 print zr zi
 ac lin 1 73.5e9 73.5e9
 let vr = real(v(q1c))
