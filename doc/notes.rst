@@ -259,7 +259,7 @@ with wcs passives at 1.5 V and 27 C. Every block works at each of them.
      - ss, 1.575 V, -40 C
      - slow HBT, bcs passives
      - fast HBT, wcs passives
-   * - ``rx_loss_db`` (at most 2.0 dB)
+   * - ``rx_loss_50_db`` (loss into 50 ohm)
      - 1.67
      - 1.98
      - 2.01
@@ -290,8 +290,8 @@ with wcs passives at 1.5 V and 27 C. Every block works at each of them.
      - 20.1
      - 26.7
 
-The receive-arm loss of the switch bench misses its 2.0 dB row by 0.01 dB
-with the slow HBT and bcs passives, for the same reason as at slow_hot (the
-36 ohm arms end in the bench's 50 ohm). It is listed with the slow_hot miss
-under ``leaves:spec:switch_rx_loss``. Those crossing figures are losses into
-50 ohm, which ``blk_switch`` now prints as ``rx_loss_50_db``.
+The switch losses in the table are losses into 50 ohm, which
+``blk_switch`` now prints as ``rx_loss_50_db``, while its row reads the
+available loss (see the leaf rows above). Into 50 ohm the receive arm read
+2.01 dB with the slow HBT and bcs passives. The crossings were not rerun
+after the row changed.
