@@ -134,7 +134,7 @@ Two planted faults are checked: the input-match series coil typed tenfold in `ce
 - `make gds` draws the layouts, and `make extract` writes Magic's and the project's own extraction of the core.
 - `make check` runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 - `make crossings` runs each block's shortest bench at the crossing corners of `crossings/corners.toml`, outside CI. The results are in `doc/notes.rst`.
-- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. A whole run from a clean clone with an empty HOME took 1415 s of `make check` (pytest 58 s) on this 8-core machine on 2026-12-22 (commit f41faec), and ended with core at `SIGNOFF PASS`, hiltor and leaves at `SIGNOFF OPEN`. It has not been timed on 2 cores.
+- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. A whole run from a clean clone with an empty HOME took 1312 s of `make check` on this 8-core machine on 2026-12-22 (commit 40ffce1), and ended with core at `SIGNOFF PASS`, hiltor and leaves at `SIGNOFF OPEN`. It has not been timed on 2 cores.
 
 ## Layout of the repository
 
