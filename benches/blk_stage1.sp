@@ -35,7 +35,10 @@ XCfeed2 vf 0 0 cap_rfcmim w=14u l=14u
 Vin2 q1c in2 0
 Xref2 vdd vb2 0 reference wfeed=2u lfeed=4.25u lbase=19.5u
 Xstage2 in2 q3c vb2 vdd 0 lna2
-XLout vdd q3c coil l=87.8p
+XRfeed3 vdd vf3 0 rppd w=10u l=0.6u
+XCfeed3a vf3 0 0 cap_rfcmim w=14u l=14u
+XCfeed3b vf3 0 0 cap_rfcmim w=14u l=14u
+XLout vf3 q3c coil l=87.8p
 XCout q3c rfcore 0 cap_rfcmim w=21u l=21u
 XLso rfcore rfout coil l=188.6p
 Rload rfout 0 50

@@ -42,7 +42,10 @@ Rdc in2 0 1g noisy=0
 Vic2 vdd supply2 0
 Xref2 vdd vb2 0 reference wfeed=2u lfeed=4.25u lbase=19.5u
 Xstage2 in2 q3c vb2 supply2 0 lna2
-XLout supply2 q3c coil l=87.8p
+XRfeedo supply2 vfo 0 rppd w=10u l=0.6u
+XCfeedo1 vfo 0 0 cap_rfcmim w=14u l=14u
+XCfeedo2 vfo 0 0 cap_rfcmim w=14u l=14u
+XLout vfo q3c coil l=87.8p
 XCout q3c rfcore 0 cap_rfcmim w=21u l=21u
 XLso rfcore rfout coil l=188.6p
 Rload rfout 0 50 noisy=0
@@ -54,7 +57,10 @@ Csr s2r in2r 1
 Rdcr in2r 0 1g noisy=0
 Xref2r vdd vb2r 0 reference wfeed=2u lfeed=4.25u lbase=19.5u
 Xstage2r in2r q3cr vb2r vdd 0 lna2
-XLoutr vdd q3cr coil l=87.8p
+XRfeedor vdd vfor 0 rppd w=10u l=0.6u
+XCfeedo1r vfor 0 0 cap_rfcmim w=14u l=14u
+XCfeedo2r vfor 0 0 cap_rfcmim w=14u l=14u
+XLoutr vfor q3cr coil l=87.8p
 XCoutr q3cr rfcorer 0 cap_rfcmim w=21u l=21u
 XLsor rfcorer rfoutr coil l=188.6p
 Vout eout 0 dc 0 ac 1

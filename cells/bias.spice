@@ -104,8 +104,8 @@ XRR2 vb2 base2 gnd rppd w=0.5u l=19.5u $ 10 kohm, ten times the Q2 feed
 * charge is not pulled out of vb1 and vb2.
 XNrxd rxd rxb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ delay stage, minimum size
 XPrxd rxd rxb vcc vcc sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ delay stage, minimum size
-XNkg clampg rxd gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the two clamp gates
-XPkg clampg rxd vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the two clamp gates
+XNkg clampg rxd gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ lets the clamps go fast for the receive release
+XPkg clampg rxd vcc vcc sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak: raises the clamp gates over about 1 ns, so the stage currents fall slowly enough that the package coil lifts VCC by about 20 mV, not 36 mV
 XNK1 vb1 clampg gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ empties vb1 and the Q1 base in about 1.5 ns
 XNK2 vb2 clampg gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ empties vb2 and the Q2 base in about 1.5 ns
 .ends bias

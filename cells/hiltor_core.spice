@@ -4,7 +4,7 @@
 .include lna2.spice
 .include bias.spice
 
-.subckt hiltor_core ant tx j txn rxn lna_in q1e q1c vf q3c rfout vcc gnd pd txen mode
+.subckt hiltor_core ant tx j txn rxn lna_in q1e q1c vf q3c vfo rfout vcc gnd pd txen mode
 
 * ANTENNA JUNCTION
 XCant ant j gnd cap_rfcmim w=20u l=20u $ 0.6 pF DC block, its feed inductance absorbed in the match
@@ -23,6 +23,14 @@ Xstage2 q1c q3c vb2 vcc gnd lna2
 XRfeed vcc vf gnd rppd w=4u l=0.6u $ 56 ohm, drops about 0.3 V at 5.5 mA to keep V_CE1 near 1.25 V
 XCfeed1 vf gnd gnd cap_rfcmim w=14u l=14u
 XCfeed2 vf gnd gnd cap_rfcmim w=14u l=14u
+
+* Q3 COLLECTOR FEED
+* The output coil returns to vfo, 0.2 V below VCC at 8.6 mA, so Q3's collector sits near V_BE3 -
+* 0.2 V from its emitter. A clipped swing reaches about twice that DC V_CE, which must stay under
+* the 1.6 V vce_max at -16 dBm (1.91 V at fast_cold with the coil at VCC).
+XRfeedo vcc vfo gnd rppd w=10u l=0.6u $ 22 ohm, drops about 0.2 V at fast_cold's 8.6 mA
+XCfeedo1 vfo gnd gnd cap_rfcmim w=14u l=14u $ two small rfcmims, as on vf, return the output coil's RF current
+XCfeedo2 vfo gnd gnd cap_rfcmim w=14u l=14u
 
 * OUTPUT DC BLOCK
 XCout q3c rfout gnd cap_rfcmim w=21u l=21u $ 0.66 pF, a few ohm in series with the output coil

@@ -4,7 +4,7 @@
 
 .subckt hiltor_fe ant tx rfout vcc gnd pd txen mode
 
-Xcore ant tx j txn rxn lna_in q1e q1c vf q3c rfcore vcc gnd pd txen mode hiltor_core
+Xcore ant tx j txn rxn lna_in q1e q1c vf q3c vfo rfcore vcc gnd pd txen mode hiltor_core
 
 * QUARTER-WAVE ARMS
 * Each arm's device end already holds the off group and its drawn arm, about 70 fF on the TX
@@ -37,8 +37,9 @@ XLq1 vf_pad q1c_pad coil l=35.2p
 
 * OUTPUT MATCH
 * The shunt coil leaves the output node a little capacitive, and the series coil turns the
-* output resistance of the cascode and its damping load down to 50 ohm.
-XLout vcc q3c_pad coil l=85.8p
+* output resistance of the cascode and its damping load down to 50 ohm. The shunt coil returns
+* to vfo, the core's decoupled feed 0.2 V below VCC, which also sets Q3's DC V_CE.
+XLout vfo q3c_pad coil l=85.8p
 XLso rfout_pad rfout coil l=176.6p
 
 .ends hiltor_fe

@@ -73,7 +73,9 @@ for the plan and was fixed in it, or is still open and listed in
      - medium
      - With Q1's coil fed from VCC, V_CE1 is about 1.55 V at fast_cold and
        its RF peak passes the 1.6 V vce_max from about -27 dBm.
-     - Q1's coil fed from a decoupled node about 0.3 V below VCC.
+     - Q1's coil fed from a decoupled node about 0.3 V below VCC. The
+       output coil got the same treatment (vfo, 0.2 V below VCC) once the
+       higher gain put -16 dBm past P1dB and Q3 reached 1.91 V.
      - ``vce_settle_pd``, ``vce_settle_trx`` and ``vce_p1db``, which hold
        the peak V_CE of the RF and switch HBTs under 1.6 V.
    * - R8
@@ -154,8 +156,9 @@ for the plan and was fixed in it, or is still open and listed in
    * - C6
      - low
      - The slow_hot P1dB was an extrapolation.
-     - Five levels from -22 to -10 dBm, and no figure where no pair of
-       levels brackets 1 dB of compression.
+     - Levels that bracket 1 dB of compression, and no figure where no
+       pair does. Since Q3's collector feed lowered P1dB, six levels from
+       -28 to -13 dBm bracket it at all four corners.
      - The ``p1db`` stretch row and ``tests/test_envelope.py``.
    * - C7
      - medium
@@ -167,7 +170,9 @@ for the plan and was fixed in it, or is still open and listed in
    * - C8
      - low
      - ``vce_settle_pd`` at fast_cold after three recorded attempts.
-     - Stays listed.
+     - Stayed listed until the clamp gate's slower pull-up (the repair of
+       ``vce_settle_trx``) removed the VCC overshoot at the assertion of
+       power-down: 1.596 V at fast_cold, met.
      - ``vce_settle_pd``.
    * - D1
      - high

@@ -215,12 +215,45 @@ of ``signoff/hiltor.toml`` unless a schematic run is named.
   each on the extracted core, and every sample converged. Full-gain gain
   lay between 16.15 and 17.82 dB at slow_hot and between 18.67 and 21.38 dB
   at slow_cold.
-- The retune raised the gain, and three V_CE rows now miss on the extracted
-  core: Q3 reaches 1.72 V at -16 dBm at tt (1.45 V up to -22 dBm), since
-  -16 dBm lies past the new P1dB of -20.7 dBm; Q1 reaches 1.6036 V at
-  fast_cold about 1.6 ns after transmit is asserted; and QB reaches
-  1.6073 V at fast_cold after power-down is asserted. They are listed, with
-  no attempt made yet on the first two.
+- The retune raised the gain, and three V_CE rows missed on the extracted
+  core: Q3 reached 1.72 V at -16 dBm at tt and 1.91 V at fast_cold, since
+  -16 dBm lay past the new P1dB of -20.7 dBm; Q1 reached 1.6036 V at
+  fast_cold about 1.6 ns after transmit was asserted; and the settle_pd
+  record read 1.6073 V at fast_cold after power-down was asserted.
+- ``vce_settle_trx``, attempt 1 (closed it). A tone-free copy of the
+  settle_trx deck at fast_cold, run to 64 ns on the extracted core, showed
+  VCC itself rising to 1.6105 V at 61.6 ns: the clamp gate rose within
+  0.2 ns, both stage currents fell from 17 mA to 1.5 mA in about 0.5 ns,
+  and the 0.5 nH package coil lifted VCC by 36 mV, with Q1's collector
+  (off, at VCC through its feed) on top of it. A smaller damping resistor
+  on the decoupling did not help (16, 11 and 8 ohm read 1.6029 to
+  1.6035 V); weaker clamps (1 um) read 1.588 V but hold the bases less
+  firmly. The clamp gate's pull-up PMOS went from 4 um to 0.5 um instead,
+  so the clamps close over about 1 ns while they still let go as fast as
+  before: 1.5757 V in the tone-free copy. With the tone, ``signoff sim
+  signoff/hiltor.toml settle_trx --corner fast_cold`` reads 1.5895 V (now
+  Q1 at the low-power release, 81 ns) and ``settle_pd`` 1.5962 V (Q1 at
+  the full-gain release, 7.9 ns), so this repair also closed
+  ``vce_settle_pd``, which its three earlier attempts had left open.
+  Settling is unchanged (4.65 ns and 8.56 ns at fast_cold).
+- ``vce_p1db``, attempt 1 (closed it). In the -22 to -13 dBm levels at
+  fast_cold Q3's collector swung from about 0.5 V to 2.7 V around VCC: the
+  swing clips when Q3 saturates at the bottom, and the top then reaches
+  about twice the DC V_CE, which with the coil at VCC is V_BE3 (0.9 V
+  cold). The output coil now returns to vfo, a decoupled node fed from VCC
+  through 22 ohm (two 14 um rfcmims, drawn right of stage two), 0.2 V
+  below VCC. Trials with the feed in the coil deck at fast_cold: 28 ohm
+  read 1.469 V, 19 ohm 1.603 V, 22 ohm 1.538 V. On the extracted core with
+  the feed drawn, ``signoff sim signoff/hiltor.toml p1db`` reads 1.386 V
+  at tt, 1.160 V at slow_hot, 1.346 V at slow_cold and 1.537 V at
+  fast_cold. The cost is compression: P1dB moves from -20.7 to -23.6 dBm
+  at tt (-18.8 dBm at slow_hot, -19.3 dBm at slow_cold, -26.7 dBm at
+  fast_cold), so the p1db bench now steps -28, -25, -22, -19, -16 and
+  -13 dBm and brackets 1 dB of compression at every corner. Small-signal
+  gain fell by 0.2 dB at tt; K stays above 5.5 (sp_full at tt and
+  fast_cold). The 1.6 V row bounds the clipped swing to about
+  (1.6 + V_CE,sat) / 2 - V_CE,sat, near 0.7 V, so a higher P1dB needs more
+  stage-two current into a lower load rather than more headroom.
 - The leaf rows ``switch_rx_loss`` and ``stage1_noise`` missed at slow_hot
   (2.04 dB and 4.46 dB) because both block benches met at a 50 ohm plane
   that the core does not have. The switch bench took the transducer loss

@@ -9,8 +9,8 @@ import numpy as np
 from hiltor import envelope, noise, sparams
 
 # Small signal from 0 to 14 ns, then one level every 8 ns; each gain is the mean of a level's last 4 ns.
-P1DB_LEVELS_DBM = (-40.0, -22.0, -19.0, -16.0, -13.0, -10.0)
-P1DB_STEPS_NS = (0.0, 14.0, 22.0, 30.0, 38.0, 46.0, 54.0)
+P1DB_LEVELS_DBM = (-40.0, -28.0, -25.0, -22.0, -19.0, -16.0, -13.0)
+P1DB_STEPS_NS = (0.0, 14.0, 22.0, 30.0, 38.0, 46.0, 54.0, 62.0)
 P1DB_WINDOW_NS = 4.0
 P1DB_VCE_LEVEL_DBM = -16.0
 PD_LEAKAGE = 50e-6

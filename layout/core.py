@@ -536,7 +536,7 @@ def draw_bias(layout):
          ("p", "rxb", "rxp", "vcc", "vcc", 80, 0.4, 8), ("p", "lon", "rxp", "vcc", "vcc", 4, 0.4, 2),
          ("p", "lon", "mode", "vcc", "vcc", 4, 0.4, 2), ("p", "lop", "lon", "vcc", "vcc", 16, 0.4, 2),
          ("p", "lowb", "lop", "vcc", "vcc", 48, 0.4, 4), ("p", "rxd", "rxb", "vcc", "vcc", 2, 0.4, 1),
-         ("p", "clampg", "rxd", "vcc", "vcc", 4, 0.4, 1)],
+         ("p", "clampg", "rxd", "vcc", "vcc", 0.5, 0.4, 1)],
     ]
 
     def draw_rows(sheet, channel_heights):
@@ -865,6 +865,25 @@ def draw_core(layout, leaves):
     sheet.strap("Metal1", "TopMetal2", q3c.x + 6.3, 52.6, q3c.x + 14.3, 56.5)
     sheet.rect("TopMetal2", q3c.x + 6.3, 52.6, 230.0, 56.5)
     sheet.rect("TopMetal2", 226.0, TRUNK[0], 230.0, 56.5)
+
+    # Q3 FEED
+    # Right of stage two, over the trunks: the resistor rises from the VCC trunk to a TopMetal1
+    # bar (vfo) that the two decoupling caps hang from; each ring's right side drops to the
+    # ground trunk on TopMetal2.
+    sheet.device("rppd", 236.0, -4.0, w="10u", l="0.6u")
+    for x in (239.0, 241.0, 243.0):
+        stack("Metal1", "Metal5", x, -4.28, 1)
+        sheet.rect("Metal5", x - 0.5, TRUNK[1] - 0.1, x + 0.5, -4.28)
+        stack("Metal1", "TopMetal1", x, -3.12, 1)
+    sheet.rect("TopMetal1", 237.5, -4.0, 244.5, 8.0)
+    for x in (262.0, 290.0):
+        _, feed, ground = rfcmim(14, x, 10.6, 1)
+        sheet.rect("TopMetal1", feed.x - 1.0, 5.0, feed.x + 1.0, feed.y + 1.0)
+        bottom_plate_to_ring(ground)
+        sheet.strap("Metal1", "TopMetal2", x + 3.6, 12.0, x + 6.0, 20.0)
+        sheet.rect("TopMetal2", x + 3.6, TRUNK[1], x + 6.0, 20.0)
+    sheet.rect("TopMetal1", 237.5, 5.0, 284.0, 8.0)
+    pin("TopMetal1", "vfo", 270.0, 6.5)
 
     # SUPPLY TO STAGE TWO AND THE Q1 FEED
     _, vcc2_x, vcc2_y = stage2.pin("vcc")

@@ -13,12 +13,12 @@ Hiltor is a 71 to 76 GHz receive front end for an E-band point-to-point backhaul
                     |
         10.7 pH series, 60 pH shunt --> 0.33 pF --> Q1 (2 x Nx=5, Le 6.9 pH)
             --> 39 pH coil from VF (VCC - 0.3 V) --> 0.15 pF --> Q2/Q3 cascode (2 x Nx=5 each)
-            --> 88 pH to VCC, 0.66 pF, 189 pH series --> RFOUT o
+            --> 88 pH from VFO (VCC - 0.2 V), 0.66 pF, 189 pH series --> RFOUT o
 
    PD, TXEN --> swdrv --> BT, BR          PD, TXEN, MODE --> bias --> VB1, VB2
 ```
 
-The coil values include the strap estimates. Every kit device and every kit passive (DC blocks, junction resistor, Q1 feed resistor and its decoupling, output capacitor, VB2 capacitor, VCC decoupling) is drawn in one core, `hiltor_core`. The coils and the quarter-wave lines are lumped pi models with a Q of 15 outside it, in `cells/hiltor_fe.spice`.
+The coil values include the strap estimates. Every kit device and every kit passive (DC blocks, junction resistor, the Q1 and Q3 feed resistors and their decoupling, output capacitor, VB2 capacitor, VCC decoupling) is drawn in one core, `hiltor_core`. The coils and the quarter-wave lines are lumped pi models with a Q of 15 outside it, in `cells/hiltor_fe.spice`.
 
 ## Ports
 
@@ -162,7 +162,7 @@ Every RF port is terminated exactly once. In `.sp` the port source's own 50 ohm 
 | `noise` | `.noise` at 73.5 GHz, source noise at 290 K | `nf_db` |
 | `settle_pd` | PD released at 5 ns (full gain) and at 80 ns (low power), -40 dBm tone | `settle_ns`, `bias_ns`, `power_mw`, `pd_current_ua`, `vce_peak_v` |
 | `settle_trx` | TXEN falls at 5 ns (full gain) and at 80 ns (low power), -40 dBm tone | `settle_ns`, `rx_gain_db`, `vce_peak_v` |
-| `p1db` | one 54 ns transient, -40 dBm for 14 ns, then -22, -19, -16, -13 and -10 dBm for 8 ns each | `ip1db_dbm`, `vce_peak_v` (up to -16 dBm) |
+| `p1db` | one 62 ns transient, -40 dBm for 14 ns, then -28, -25, -22, -19, -16 and -13 dBm for 8 ns each | `ip1db_dbm`, `vce_peak_v` (up to -16 dBm) |
 | `mirror` | 10 ns transient, receive, full gain | `ic1_ma`, `ic2_ma` |
 | `powerup` | VCC ramped from 0 in 1 us with PD low, 1.6 us transient | `startup_ns` |
 | `blk_*` | one leaf (or the core) with its neighbours, in `leaves.toml` and `core.toml` | see `signoff/leaves.toml` |
