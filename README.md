@@ -54,32 +54,32 @@ The extraction holds capacitance only. Magic extracts no inductance and no wire 
 
 | Figure | Limit | tt | Unit |
 |---|---|---|---|
-| Full-gain gain at 73.5 GHz | at least 13 | 23.2 | dB |
-| Lowest full-gain gain, 71 to 76 GHz |  | 22 | dB |
+| Full-gain gain at 73.5 GHz | at least 13 | 23 | dB |
+| Lowest full-gain gain, 71 to 76 GHz |  | 21.7 | dB |
 | Full-gain noise figure at 73.5 GHz | at most 8 | 5.42 | dB |
-| ANT return loss, worst 71 to 76 GHz | at least 7 | 11.8 | dB |
-| RFOUT return loss, worst 71 to 76 GHz |  | 10 | dB |
-| Low-power gain at 73.5 GHz | at least 9 | 21.6 | dB |
+| ANT return loss, worst 71 to 76 GHz | at least 7 | 11.9 | dB |
+| RFOUT return loss, worst 71 to 76 GHz |  | 11.5 | dB |
+| Low-power gain at 73.5 GHz | at least 9 | 21.4 | dB |
 | TX-to-ANT insertion loss | at most 2.5 | 2.06 | dB |
-| Settling after power-down release (worse mode) | at most 40 | 8.46 | ns |
-| Settling after a TX-to-RX toggle (worse mode) | at most 40 | 5.15 | ns |
+| Settling after power-down release (worse mode) | at most 40 | 8.44 | ns |
+| Settling after a TX-to-RX toggle (worse mode) | at most 40 | 5.12 | ns |
 | DC power, full gain | at most 40 | 27.5 | mW |
-| Lowest K, 1 to 150 GHz, full gain | above 1 | 8.18 |  |
-| Lowest B, 1 to 150 GHz, full gain | above 0 | 0.075 |  |
-| Lowest K, low power | above 1 | 7.52 |  |
-| Lowest B, low power | above 0 | 0.074 |  |
-| Tone gain at the end of the TX-to-RX transient | at least 13 | 23.1 | dB |
+| Lowest K, 1 to 150 GHz, full gain | above 1 | 8.52 |  |
+| Lowest B, 1 to 150 GHz, full gain | above 0 | 0.0977 |  |
+| Lowest K, low power | above 1 | 7.95 |  |
+| Lowest B, low power | above 0 | 0.0977 |  |
+| Tone gain at the end of the TX-to-RX transient | at least 13 | 22.8 | dB |
 | Stage currents within 5% after release | at most 40 | 10.3 | ns |
 | Stage currents within 5% after a 1 us supply ramp | at most 500 | 0 | ns |
 | TX isolation while receiving (stretch) | at least 25 | 23 | dB |
-| Input P1dB (stretch) | at least -20 | -20.7 | dBm |
+| Input P1dB (stretch) | at least -20 | -23.6 | dBm |
 | Peak V_CE, power-down release and assertion | at most 1.6 | 1.516 | V |
-| Peak V_CE, TX-to-RX toggle | at most 1.6 | 1.513 | V |
-| Peak V_CE up to -16 dBm | at most 1.6 | 1.72 | V |
-| Supply current in power-down | at most 50 | 0.183 | uA |
+| Peak V_CE, TX-to-RX toggle | at most 1.6 | 1.51 | V |
+| Peak V_CE up to -16 dBm | at most 1.6 | 1.386 | V |
+| Supply current in power-down | at most 50 | 0.279 | uA |
 | Low-power over full-gain supply current | at most 0.85 | 0.682 |  |
 
-Every figure in this section and the next is extracted, on the project's own extraction of the drawn core (capacitance only, strap inductance from the estimates above). They come from one run of `signoff run signoff/hiltor.toml` on 2026-12-22, stopped before its last transient (p1db at fast_cold, which was still running after 8 min, so that column reads "not run"); the power-up row comes from `signoff sim signoff/hiltor.toml powerup` at each corner after its deck moved to Gear integration, and all four read 0 ns, and the tt column is at 1.5 V and 27 C. `make` repeats the tt column alone.
+Every figure in this section and the next is extracted, on the project's own extraction of the drawn core (capacitance only, strap inductance from the estimates above). They come from the `signoff run signoff/hiltor.toml` of `make check` in one clean-clone CI run of commit 35d31a5 on 2026-12-22, read from each bench's post log, and the tt column is at 1.5 V and 27 C. `make` repeats the tt column alone.
 
 ![S-parameters at tt](doc/sparams_tt.png)
 
@@ -93,36 +93,36 @@ The corners are tt, slow_hot (ss, wcs, 1.425 V, 85 C), slow_cold (ss, wcs, 1.425
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Unit |
 |---|---|---|---|---|---|---|
-| Full-gain gain at 73.5 GHz | at least 13 | 23.2 | 17.3 | 20.4 | 28.4 | dB |
-| Lowest full-gain gain, 71 to 76 GHz |  | 22 | 15.9 | 19 | 27.3 | dB |
-| Full-gain noise figure at 73.5 GHz | at most 8 | 5.42 | 6.97 | 5.24 | 4.05 | dB |
-| ANT return loss, worst 71 to 76 GHz | at least 7 | 11.8 | 13.9 | 12.9 | 9.93 | dB |
-| RFOUT return loss, worst 71 to 76 GHz |  | 10 | 9.95 | 11.4 | 7.46 | dB |
-| Low-power gain at 73.5 GHz | at least 9 | 21.6 | 15.8 | 18.5 | 26.9 | dB |
+| Full-gain gain at 73.5 GHz | at least 13 | 23 | 16.7 | 20.3 | 28.3 | dB |
+| Lowest full-gain gain, 71 to 76 GHz |  | 21.7 | 15.1 | 18.9 | 27.2 | dB |
+| Full-gain noise figure at 73.5 GHz | at most 8 | 5.42 | 6.98 | 5.24 | 4.05 | dB |
+| ANT return loss, worst 71 to 76 GHz | at least 7 | 11.9 | 14.1 | 13 | 9.81 | dB |
+| RFOUT return loss, worst 71 to 76 GHz |  | 11.5 | 7.96 | 10.7 | 7.64 | dB |
+| Low-power gain at 73.5 GHz | at least 9 | 21.4 | 15.5 | 18.3 | 26.8 | dB |
 | TX-to-ANT insertion loss | at most 2.5 | 2.06 | 2.32 | 2.24 | 1.87 | dB |
-| Settling after power-down release (worse mode) | at most 40 | 8.46 | 9.37 | 13.7 | 8.56 | ns |
-| Settling after a TX-to-RX toggle (worse mode) | at most 40 | 5.15 | 5.63 | 7.23 | 4.67 | ns |
+| Settling after power-down release (worse mode) | at most 40 | 8.44 | 9.31 | 13.7 | 8.56 | ns |
+| Settling after a TX-to-RX toggle (worse mode) | at most 40 | 5.12 | 5.59 | 7.19 | 4.65 | ns |
 | DC power, full gain | at most 40 | 27.5 | tt only | tt only | tt only | mW |
-| Lowest K, 1 to 150 GHz, full gain | above 1 | 8.18 | 12.1 | 7.89 | 5.53 |  |
-| Lowest B, 1 to 150 GHz, full gain | above 0 | 0.075 | 0.088 | 0.088 | 0.062 |  |
-| Lowest K, low power | above 1 | 7.52 | 11.8 | 8.06 | 4.45 |  |
-| Lowest B, low power | above 0 | 0.074 | 0.088 | 0.088 | 0.061 |  |
-| Tone gain at the end of the TX-to-RX transient | at least 13 | 23.1 | 17.1 | 20.2 | 28.2 | dB |
+| Lowest K, 1 to 150 GHz, full gain | above 1 | 8.52 | 12.4 | 8.45 | 5.58 |  |
+| Lowest B, 1 to 150 GHz, full gain | above 0 | 0.0977 | 0.11 | 0.0996 | 0.0935 |  |
+| Lowest K, low power | above 1 | 7.95 | 12.6 | 8.65 | 4.45 |  |
+| Lowest B, low power | above 0 | 0.0977 | 0.107 | 0.0999 | 0.0942 |  |
+| Tone gain at the end of the TX-to-RX transient | at least 13 | 22.8 | 16.4 | 20 | 28.1 | dB |
 | Stage currents within 5% after release | at most 40 | 10.3 | 10.8 | 15.3 | 11.3 | ns |
 | Stage currents within 5% after a 1 us supply ramp | at most 500 | 0 | 0 | 0 | 0 | ns |
 | TX isolation while receiving (stretch) | at least 25 | 23 | 21.5 | 22.1 | 24.8 | dB |
-| Input P1dB (stretch) | at least -20 | -20.7 | -15.9 | -18.3 | no bracket | dBm |
-| Peak V_CE, power-down release and assertion | at most 1.6 | 1.516 | 1.436 | 1.438 | 1.607 | V |
-| Peak V_CE, TX-to-RX toggle | at most 1.6 | 1.513 | 1.432 | 1.432 | 1.604 | V |
-| Peak V_CE up to -16 dBm | at most 1.6 | 1.72 | 1.41 | 1.59 | 1.91 | V |
-| Supply current in power-down | at most 50 | 0.183 | 1.76 | 0.317 | 0.0788 | uA |
+| Input P1dB (stretch) | at least -20 | -23.6 | -18.8 | -19.3 | -26.7 | dBm |
+| Peak V_CE, power-down release and assertion | at most 1.6 | 1.516 | 1.436 | 1.438 | 1.596 | V |
+| Peak V_CE, TX-to-RX toggle | at most 1.6 | 1.51 | 1.432 | 1.432 | 1.589 | V |
+| Peak V_CE up to -16 dBm | at most 1.6 | 1.386 | 1.16 | 1.346 | 1.537 | V |
+| Supply current in power-down | at most 50 | 0.279 | 3.16 | 0.713 | 0.0861 | uA |
 | Low-power over full-gain supply current | at most 0.85 | 0.682 | 0.679 | 0.681 | 0.687 |  |
 
-In 20 fixed-seed mismatch samples the full-gain gain lies between 16.15 and 17.82 dB at slow_hot and between 18.67 and 21.38 dB at slow_cold, and every sample converged (`signoff sim signoff/hiltor.toml sp_full --corner slow_hot` and `slow_cold`). The untrimmed stage currents spread widely at tt (3.9 to 7.0 mA in stage one, 6.6 to 12.8 mA in stage two over the 20 samples of the `mirror` bench), from the kit's per-instance HBT area mismatch. Isolation misses its stretch goal at every corner, and P1dB at tt and slow_cold. Three of the project's V_CE rows miss on the extracted core and are listed.
+In 20 fixed-seed mismatch samples the full-gain gain lies between 16.15 and 17.82 dB at slow_hot and between 18.67 and 21.38 dB at slow_cold, and every sample converged (`signoff sim signoff/hiltor.toml sp_full --corner slow_hot` and `slow_cold`). The untrimmed stage currents spread widely at tt (3.9 to 7.0 mA in stage one, 6.6 to 12.8 mA in stage two over the 20 samples of the `mirror` bench), from the kit's per-instance HBT area mismatch. Isolation misses its stretch goal at every corner, and P1dB at tt and fast_cold, because Q3's collector feed 0.2 V below VCC, which holds its V_CE under 1.6 V at -16 dBm, narrows the swing before Q3 saturates (see `doc/notes.rst`).
 
 ## Sign-off
 
-The project needs the `signoff` command (the machine's tested sign-off tool), ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` on each configuration ends in a verdict line, and only `SIGNOFF PASS` is signed off. `signoff/hiltor.toml` is at `SIGNOFF OPEN`: everything that fails is listed with its reason in `signoff/pending`, which CI prints. The open rows are `model_full` and `model_low` (no path model yet), the peak V_CE rows `vce_settle_pd` and `vce_settle_trx` (1.607 V and 1.604 V at fast_cold) and `vce_p1db` (1.72 V at tt and 1.91 V at fast_cold at -16 dBm, now past P1dB), and in `signoff/leaves.toml` `stage1_noise` at slow_hot. That list also holds every part of the specification not built yet (the path model, the source-match helper, the datasheet and the model fault) and the open points of the retune (the gain peak below the band at tt, the output match at fast_cold, isolation).
+The project needs the `signoff` command (the machine's tested sign-off tool), ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` on each configuration ends in a verdict line, and only `SIGNOFF PASS` is signed off. `signoff/hiltor.toml` is at `SIGNOFF OPEN`: everything that fails is listed with its reason in `signoff/pending`, which CI prints. The open rows are `model_full` and `model_low` (no path model yet) and, in `signoff/leaves.toml`, `stage1_noise` at slow_hot. That list also holds every part of the specification not built yet (the path model, the source-match helper, the datasheet and the model fault) and the open points of the retune (the gain peak below the band at tt, the output match at slow_hot and fast_cold, isolation and P1dB).
 
 The project's own rows sit in `signoff/hiltor.toml` beside the locked limits. They hold the check deck to the hand figures of one quarter-wave section, the peak V_CE of every HBT in the transients under 1.6 V, the supply current in power-down under 50 uA, the low-power supply current under 0.85 of full gain's, and both stage currents within 5% of their settled values 0.5 us after a 1 us supply ramp. The leaf rows of `signoff/leaves.toml` and the core row of `signoff/core.toml` are the project's own, from the budgets of the architecture.
 
@@ -134,7 +134,7 @@ Two planted faults are checked: the input-match series coil typed tenfold in `ce
 - `make gds` draws the layouts, and `make extract` writes Magic's and the project's own extraction of the core.
 - `make check` runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 - `make crossings` runs each block's shortest bench at the crossing corners of `crossings/corners.toml`, outside CI. The results are in `doc/notes.rst`.
-- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. A whole run from a clean clone with an empty HOME took 1312 s of `make check` on this 8-core machine on 2026-12-22 (commit 40ffce1), and ended with core at `SIGNOFF PASS`, hiltor and leaves at `SIGNOFF OPEN`. It has not been timed on 2 cores.
+- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. A whole run from a clean clone with an empty HOME took 1434 s of `make check` on this 8-core machine on 2026-12-22 (commit 35d31a5, with three other simulation jobs sharing the cores), and ended with core at `SIGNOFF PASS`, hiltor and leaves at `SIGNOFF OPEN`. It has not been timed on 2 cores.
 
 ## Layout of the repository
 
