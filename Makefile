@@ -7,6 +7,7 @@ KLAYOUT ?= klayout
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all table plots test check gds extract crossings
+.PHONY: touchstone txpower supply datasheet-plots source_match
 
 all: table
 
@@ -32,10 +33,74 @@ crossings: extract
 	  signoff sim crossings/core.toml blk_core --corner $$corner --samples 0 --out build/crossings/core_$$corner; \
 	done
 
-# Datasheet plots in doc/, drawn from the run that table leaves, and the drawn core
+# Path model sweeps, outside CI; each leaves summary.md under build/model/
+MODEL_CORNERS := tt slow_hot slow_cold fast_cold
+MODEL_TEMPS := -40,-15,10,27,55,85
+.PHONY: compression temperature
+
+compression:
+	MODEL_COMPRESSION=full,low signoff sim signoff/hiltor.toml model --corner tt --samples 0 --out build/model/compression/run
+	$(PYTHON) -m hiltor.model_bench compression build/model/compression
+
+# The sweep leaves the stage transient out, so each point is the block decks and the whole path.
+temperature:
+	@for corner in $(MODEL_CORNERS); do \
+	  MODEL_COMPRESSION= signoff sim signoff/hiltor.toml model --corner $$corner --samples 0 --at temp=$(MODEL_TEMPS) -j 2 --out build/model/temperature/$$corner || exit 1; \
+	done
+	$(PYTHON) -m hiltor.model_bench temperature build/model/temperature
+
+# Picture of the drawn core
 plots:
-	$(PYTHON) -m hiltor.plots --run build/results_tt/spec --out doc
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/plot.py -rd gds=build/gds/hiltor_core.gds -rd png=doc/core_layout.png
+
+# Touchstone files of the extracted core, one a corner and state, in build/touchstone/
+CORNERS := tt slow_hot slow_cold fast_cold
+touchstone:
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/hiltor.toml sp_full sp_low sp_tx --corner $$corner --samples 0 --out build/touchstone/runs/$$corner || exit 1; \
+	done
+	$(PYTHON) -m hiltor.touchstone --runs build/touchstone/runs --out build/touchstone
+
+# TRANSMIT POWER AND SUPPLY CURRENT
+# Outside CI and signoff/hiltor.toml. Each run takes the deck that signoff assembles for sp_tx at
+# the same corner (corner header, flat extracted core, top level) and puts the bench in place of
+# sp_tx's own lines, in a folder laid out like signoff's (spec/BENCH/CORNER).
+TXPOWER_CORNERS ?= tt fast_cold
+OWN_INPUTS := build/own/hiltor_core.spice cells/hiltor_fe.spice benches/harness.inc hiltor/post.py
+KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+
+own_base = $(firstword $(subst /spec/, ,$(1)))/base/$(2)
+
+define own_run
+	rm -rf $(3) $(call own_base,$(3),$(2)) && mkdir -p $(3)
+	signoff sim signoff/hiltor.toml sp_tx --corner $(2) --samples 0 --out $(call own_base,$(3),$(2)) > $(3)/base.log
+	sed -n '1,/^\.ends hiltor_fe/p' $(call own_base,$(3),$(2))/spec/sp_tx/$(2)/run.sp > $(3)/run.sp
+	sed -e '1,/^\.include \.\.\/cells\/hiltor_fe\.spice/d' -e '/^\.include harness\.inc/r benches/harness.inc' -e '/^\.include harness\.inc/d' benches/$(1).sp >> $(3)/run.sp
+	cp $(call own_base,$(3),$(2))/spec/sp_tx/$(2)/cells.spice $(3)/
+	{ cat $(KIT_SPICEINIT); echo 'set num_threads=1'; } > $(3)/.spiceinit
+	cd $(3) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
+	$(PYTHON) -m hiltor.post $(1) $(3) > $(3)/post.tmp && mv $(3)/post.tmp $(3)/post.log && cat $(3)/post.log
+endef
+
+txpower: $(foreach corner,$(TXPOWER_CORNERS),build/txpower/spec/tx_power/$(corner)/post.log)
+
+supply: $(foreach corner,$(CORNERS),build/supply/spec/supply/$(corner)/post.log)
+
+build/txpower/spec/tx_power/%/post.log: benches/tx_power.sp $(OWN_INPUTS)
+	$(call own_run,tx_power,$*,$(@D))
+
+build/supply/spec/supply/%/post.log: benches/supply.sp $(OWN_INPUTS)
+	$(call own_run,supply,$*,$(@D))
+
+# Stage-one source circles at tt, from the extracted core
+source_match: extract
+	signoff sim signoff/hiltor.toml noise --corner tt --samples 0 --out build/source_match_tt
+	$(PYTHON) -m hiltor.source_match --run build/source_match_tt/spec/noise/tt --out doc/source_match_tt.png
+
+# Datasheet curves in doc/ds_*.png, from every signoff and own run folder under build/ and the
+# path model's sweeps in build/model/ (make compression temperature first)
+datasheet-plots:
+	$(PYTHON) -m hiltor.datasheet_plots --runs build --out doc
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -275,6 +275,33 @@ of ``signoff/hiltor.toml`` unless a schematic run is named.
   switch HBT at 0.61 us, as VCC passed about 0.9 V. The power-up deck now
   integrates with Gear's method, which it can, because it carries no tone.
 
+Path model, helper and datasheet
+--------------------------------
+
+- The stage boundary at q1c cannot be cut, because stage two's DC block sits
+  inside the core. The model bench measures the admittance matrices at the
+  block boundaries with test currents and gives the whole shunt admittance
+  at q1c to stage one, which leaves the cascade exact. Its gain agrees with
+  the whole path's to 0.003 dB at every corner, so the rows show a
+  consistent cut, not an independent prediction.
+- The model's compression, from order-1 Rapp limiters fitted to 1 ns tone
+  steps of each stage, is about 1 dB pessimistic at tt (input P1dB
+  -24.8 dBm against -23.6 dBm from the p1db bench).
+- The model's current-settling estimate from the bias and thermal test
+  currents reads 3.0 ns at tt against 10.3 ns in the settle_pd transient.
+  It is listed, and settling comes from the transients.
+- The architecture expected the off transmit-side group's base-emitter
+  junction to conduct near +10 dBm at TX. The tx_power bench (``make
+  txpower``, all four corners) shows its base following about half the
+  emitter swing through 1.9 kohm: 0.39 V at +10 dBm, and 1 uA of rectified
+  base current only from +15.6 dBm (slow_hot). The first limit is that
+  group's V_CE, which reaches 1.6 V near +15.7 dBm at every corner, so the
+  datasheet rates the TX input at +15 dBm.
+- The source circles put the source that the switch and input match give
+  stage one (13.7 + j14.4 ohm at tt) between the gain and noise optima,
+  0.77 dB above Fmin and 0.32 dB below MAG, which is where
+  ``stage1_noise`` loses its margin at slow_hot.
+
 Crossings
 ---------
 

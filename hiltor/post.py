@@ -270,6 +270,122 @@ BENCHES = {
 }
 
 
+
+# TRANSMIT POWER HANDLING AND SUPPLY CURRENT
+# Levels at TX in available power, each 4 ns; each figure is the mean of a level's last 2 ns,
+# and each peak is taken over the whole level.
+TXPOWER_LEVELS_DBM = (-10.0, 0.0, 5.0, 8.0, 10.0, 13.0, 15.0, 17.0, 19.0)
+TXPOWER_STEP_NS = 4.0
+TXPOWER_WINDOW_NS = 2.0
+TXPOWER_BASES = ["bt1", "bt2", "bt3", "bt4"]
+TXPOWER_BASE_CURRENTS = ["ib1", "ib2", "ib3", "ib4"]
+TXPOWER_NAMES = ["esrc", "ant", "isupply", "txn", "rxn", "bt", "br"] + TXPOWER_BASES + TXPOWER_BASE_CURRENTS
+TXPOWER_TURN_ON_UA = 1.0  # rectified base current of the off group that marks its junction on
+TXPOWER_VCE_LEVEL_DBM = 15.0  # highest level held to vce_max
+VCE_MAX = 1.6
+
+
+def level_name(level):
+    return f"m{-int(level)}" if level < 0 else f"{int(level)}"
+
+
+def txpower_levels(time, columns):
+    """Per level: TX-to-ANT loss, switch peaks, off-group base current and supply current."""
+    end = len(TXPOWER_LEVELS_DBM) * TXPOWER_STEP_NS * 1e-9
+    if time[-1] < end - 1e-12:
+        raise ValueError(f"the record ends at {time[-1] * 1e9:.1f} ns, before {end * 1e9:.0f} ns")
+    centres, gain = envelope.cycle_gain_db(time, columns["esrc"], columns["ant"])
+    rows = []
+    for index, level in enumerate(TXPOWER_LEVELS_DBM):
+        start = index * TXPOWER_STEP_NS * 1e-9
+        stop = start + TXPOWER_STEP_NS * 1e-9
+        tail = (time >= stop - TXPOWER_WINDOW_NS * 1e-9) & (time <= stop)
+        whole = (time >= start) & (time <= stop)
+        bases = np.stack([columns[name][whole] for name in TXPOWER_BASES])
+        emitter = columns["txn"][whole]
+
+        # Whole-cycle fits drop the charging current, so the offset left is the rectified base current.
+        base = sum(columns[name] for name in TXPOWER_BASE_CURRENTS)
+        _, _, offsets = envelope.tone_cycles(time[tail], base[tail], offsets=True)
+        rows.append({
+            "level": level,
+            "loss_db": -envelope.window_mean(centres, gain, stop - TXPOWER_WINDOW_NS * 1e-9, stop),
+            "vce_qt_v": float(np.max(-emitter)),
+            "vce_qr_v": float(np.max(-columns["rxn"][whole])),
+            "vbe_qt_v": float(np.max(bases - emitter)),
+            "veb_qt_v": float(np.max(emitter - bases)),
+            "ibase_qt_ua": float(np.mean(offsets)) * 1e6,
+            "isupply_ma": -float(np.mean(columns["isupply"][tail])) * 1e3,
+        })
+    return rows
+
+
+def crossing_dbm(levels, values, threshold):
+    """Input level where a rising figure first reaches the threshold, interpolated in its dB.
+
+    None when it never does, and the first level when it starts there.
+    """
+    levels = np.asarray(levels, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if levels.shape != values.shape or levels.size < 2 or not np.all(np.diff(levels) > 0):
+        raise ValueError("rising levels and one value each are needed")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a value is not finite")
+    if threshold <= 0:
+        raise ValueError("the threshold must be positive")
+    above = values >= threshold
+    if not above.any():
+        return None
+    first = int(np.argmax(above))
+    if first == 0:
+        return float(levels[0])
+    low, high = (max(abs(value), 1e-6 * threshold) for value in values[first - 1:first + 1])
+    fraction = np.log10(threshold / low) / np.log10(high / low)
+    return float(levels[first - 1] + fraction * (levels[first] - levels[first - 1]))
+
+
+def figures_tx_power(folder):
+    time, columns = read_columns(folder / "tran.txt", TXPOWER_NAMES)
+    rows = txpower_levels(time, columns)
+    figures = {}
+    for row in rows:
+        name = level_name(row["level"])
+        for key, value in row.items():
+            if key != "level":
+                figure, unit = key.rsplit("_", 1)
+                figures[f"{figure}_{name}dbm_{unit}"] = value
+    levels = [row["level"] for row in rows]
+    peaks = [max(row["vce_qt_v"], row["vce_qr_v"]) for row in rows]
+    figures["vce_peak_v"] = max(peak for level, peak in zip(levels, peaks) if level <= TXPOWER_VCE_LEVEL_DBM)
+    figures["supply_tx_ma"] = rows[0]["isupply_ma"]
+    limits = {
+        "turn_on_dbm": ([row["ibase_qt_ua"] for row in rows], TXPOWER_TURN_ON_UA, "the off group's base current"),
+        "vce_limit_dbm": (peaks, VCE_MAX, "the switch V_CE"),
+    }
+    for name, (values, threshold, what) in limits.items():
+        point = crossing_dbm(levels, values, threshold)
+        if point is None:
+            print(f"tx_power: {what} stays under {threshold:g} up to {levels[-1]:.0f} dBm, so no {name} is printed",
+                  file=sys.stderr)
+        else:
+            figures[name] = point
+    return figures
+
+
+def figures_supply(folder):
+    supply = read_scalars(folder / "op.txt", ["isupply_full", "isupply_low", "isupply_tx", "isupply_pd"])
+    return {
+        "full_ma": supply["isupply_full"] * 1e3,
+        "low_ma": supply["isupply_low"] * 1e3,
+        "tx_ma": supply["isupply_tx"] * 1e3,
+        "pd_ua": supply["isupply_pd"] * 1e6,
+    }
+
+
+BENCHES["tx_power"] = figures_tx_power
+BENCHES["supply"] = figures_supply
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of one Hiltor bench run")
     parser.add_argument("bench", choices=sorted(BENCHES))

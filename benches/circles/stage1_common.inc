@@ -1,0 +1,50 @@
+* SUPPLY AND CONTROL PINS
+* Receive at full gain, settled, with the supply through the package estimate.
+Vsupply supply 0 dc {vdd}
+Lpackage supply package 0.5n
+Rpackage package vcc 0.3
+Vpd pd_drive 0 dc 0
+Rpd pd_drive pd 500
+Vtxen txen_drive 0 dc 0
+Rtxen txen_drive txen 500
+Vmode mode_drive 0 dc {vdd}
+Rmode mode_drive mode 500
+
+* CORE
+* The input match ends on lna_source, not on the core's lna_in pin, so stage one and the network
+* that drives it can be measured apart. Every other coil and line is that of cells/hiltor_fe.spice.
+Xcore ant tx j txn rxn lna_in q1e q1c vf q3c vfo rfcore vcc 0 pd txen mode hiltor_core
+XLtx j txn qwl z0=37.4 ca=58f cb=1f
+XLrx j rxn qwl z0=36 ca=48.4f cb=1f
+XSq1e q1e q1e_pad coil l=1p
+XSin lna_source lna_pad coil l=0.5p
+XSvf vf vf_pad coil l=3p
+XSq1c q1c q1c_pad coil l=1p
+XSq3c q3c q3c_pad coil l=2p
+XSout rfcore rfout_pad coil l=12p
+XLg rxn lna_pad coil l=10.2p
+XLsh lna_pad 0 coil l=60.2p
+XLe q1e_pad 0 coil l=5.9p
+XLq1 vf_pad q1c_pad coil l=35.2p
+XLout vfo q3c_pad coil l=85.8p
+XLso rfout_pad rfout coil l=176.6p
+
+* TERMINATIONS
+Rant ant 0 50
+Rtx tx 0 50
+Rload rfout 0 50 noisy=0
+
+* BIAS CORE START
+* Flat names of the extracted core, as in benches/harness.inc.
+.nodeset v(xcore.xbias_pg)=0.6 v(xcore.xbias_po)=0.6 v(xcore.xbias_nb)=0.77
+.nodeset v(xcore.xbias_sense)=1.5 v(xcore.xbias_kick)=1.5 v(xcore.xbias_emitb)=0.05
+
+* THERMAL START
+.nodeset v(xcore.xstage1_xq1a.t)=1 v(xcore.xstage1_xq1b.t)=1 v(xcore.xstage2_xq2a.t)=1 v(xcore.xstage2_xq2b.t)=1
+.nodeset v(xcore.xstage2_xq3a.t)=1 v(xcore.xstage2_xq3b.t)=1 v(xcore.xbias_xqa.t)=1 v(xcore.xbias_xqb1.t)=1
+.nodeset v(xcore.xbias_xqb2.t)=1 v(xcore.xbias_xqb3.t)=1 v(xcore.xbias_xqb4.t)=1 v(xcore.xbias_xqb5.t)=1
+.nodeset v(xcore.xbias_xqb6.t)=1 v(xcore.xbias_xqb7.t)=1 v(xcore.xbias_xqb8.t)=1 v(xcore.xbias_xqm1.t)=1
+.nodeset v(xcore.xbias_xqm2.t)=1 v(xcore.xbias_xqm3.t)=1 v(xcore.xbias_xqm4.t)=1 v(xcore.xbias_xqm5.t)=1
+.nodeset v(xcore.xbias_xqm6.t)=1 v(xcore.xbias_xqr1.t)=1 v(xcore.xbias_xqr2.t)=1
+.nodeset v(xcore.xswitch_xqt1.t)=1 v(xcore.xswitch_xqt2.t)=1 v(xcore.xswitch_xqt3.t)=1 v(xcore.xswitch_xqt4.t)=1
+.nodeset v(xcore.xswitch_xqr1.t)=1 v(xcore.xswitch_xqr2.t)=1 v(xcore.xswitch_xqr3.t)=1 v(xcore.xswitch_xqr4.t)=1

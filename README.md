@@ -2,6 +2,8 @@
 
 Hiltor is a 71 to 76 GHz receive front end for an E-band point-to-point backhaul transceiver on IHP SG13G2. The antenna reaches either the transmitter or the receiver through a single-pole double-throw switch whose shunt npn13G2 devices are used in reverse saturation behind lumped quarter-wave sections. A two-stage LNA follows: a common-emitter stage with emitter degeneration and a cascode that drives the next stage's 50 ohm input. A PTAT current-mirror bias with power-down and mode pins and the base-current drivers of the switch complete the core. Everything runs from one 1.5 V supply (plus or minus 5%) between -40 and 85 C.
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst). It holds the electrical table at every corner, the main curves, transmit power handling, supply current in each state, control timing, the path model's compression and temperature sweeps and the source-match circles. The control decode is transistor-level inside `swdrv` and `bias`, and the project has no synthesised logic, so no OpenROAD flow applies.
+
 ```
                  TX o
                     =  0.6 pF DC block                              (in the drawn core)
@@ -81,11 +83,11 @@ The extraction holds capacitance only. Magic extracts no inductance and no wire 
 
 Every figure in this section and the next is extracted, on the project's own extraction of the drawn core (capacitance only, strap inductance from the estimates above). They come from the `signoff run signoff/hiltor.toml` of `make check` in one clean-clone CI run of commit 35d31a5 on 2026-12-22, read from each bench's post log, and the tt column is at 1.5 V and 27 C. `make` repeats the tt column alone.
 
-![S-parameters at tt](doc/sparams_tt.png)
+![S-parameters at tt](doc/ds_sparams_tt.png)
 
-![Settling at tt](doc/settling_tt.png)
+![Settling after power-down release at tt](doc/ds_settle_pd_tt.png)
 
-The plots are drawn by `make plots` (`hiltor/plots.py`) from the tt runs of the same benches.
+The plots are drawn by `make datasheet-plots` (`hiltor/datasheet_plots.py`) from tt runs of the same benches on the same extracted core, named in each title.
 
 ## Corners
 
@@ -122,11 +124,13 @@ In 20 fixed-seed mismatch samples the full-gain gain lies between 16.15 and 17.8
 
 ## Sign-off
 
-The project needs the `signoff` command (the machine's tested sign-off tool), ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` on each configuration ends in a verdict line, and only `SIGNOFF PASS` is signed off. `signoff/hiltor.toml` is at `SIGNOFF OPEN`: everything that fails is listed with its reason in `signoff/pending`, which CI prints. The open rows are `model_full` and `model_low` (no path model yet) and, in `signoff/leaves.toml`, `stage1_noise` at slow_hot. That list also holds every part of the specification not built yet (the path model, the source-match helper, the datasheet and the model fault) and the open points of the retune (the gain peak below the band at tt, the output match at slow_hot and fast_cold, isolation and P1dB).
+The project needs the `signoff` command (the machine's tested sign-off tool), ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` on each configuration ends in a verdict line, and only `SIGNOFF PASS` is signed off. `signoff/hiltor.toml` is at `SIGNOFF OPEN`: everything that fails is listed with its reason in `signoff/pending`, which CI prints. The one open row is `stage1_noise` in `signoff/leaves.toml` at slow_hot. The list also holds the open points of the retune (the gain peak below the band at tt, the output match at slow_hot and fast_cold, isolation and P1dB) and the path model's settling estimate.
 
 The project's own rows sit in `signoff/hiltor.toml` beside the locked limits. They hold the check deck to the hand figures of one quarter-wave section, the peak V_CE of every HBT in the transients under 1.6 V, the supply current in power-down under 50 uA, the low-power supply current under 0.85 of full gain's, and both stage currents within 5% of their settled values 0.5 us after a 1 us supply ramp. The leaf rows of `signoff/leaves.toml` and the core row of `signoff/core.toml` are the project's own, from the budgets of the architecture.
 
-Two planted faults are checked: the input-match series coil typed tenfold in `cells/hiltor_fe.spice` (caught by `s11`) and, in `layout/core.py`, the TXEN line drawn on the PD line's track (caught by the core's LVS).
+Three planted faults are checked: the input-match series coil typed tenfold in `cells/hiltor_fe.spice` (caught by `s11`), the interstage feed coil typed tenfold in the same file (it moves the path model's gain, and `gain_full` misses at slow_hot), and, in `layout/core.py`, the TXEN line drawn on the PD line's track (caught by the core's LVS).
+
+The path model (`hiltor/model.py`) cascades the switch, the input match and both stages at 73.5 GHz from block figures that the `model` bench measures on the flat extracted core at each corner (`hiltor/model_bench.py`, decks in `benches/model/`). The rows `model_full` and `model_low` hold its gain within 1 dB of the whole path's in each mode.
 
 ## Set-up and use
 
@@ -134,6 +138,8 @@ Two planted faults are checked: the input-match series coil typed tenfold in `ce
 - `make gds` draws the layouts, and `make extract` writes Magic's and the project's own extraction of the core.
 - `make check` runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 - `make crossings` runs each block's shortest bench at the crossing corners of `crossings/corners.toml`, outside CI. The results are in `doc/notes.rst`.
+- `make compression` and `make temperature` run the path model's long sweeps (the input compression curve at tt with transistor points, gain and noise figure from -40 to 85 C at each process corner) into `build/model/`. Their results are in the datasheet.
+- `make touchstone` writes .s3p files of every corner in full gain, low power and transmit to `build/touchstone/`. `make txpower` and `make supply` run the transmit power-handling and supply-current benches (outside CI), `make source_match` draws the stage-one circles, and `make datasheet-plots` draws the datasheet's curves from the runs under `build/`.
 - `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. A whole run from a clean clone with an empty HOME took 1434 s of `make check` on this 8-core machine on 2026-12-22 (commit 35d31a5, with three other simulation jobs sharing the cores), and ended with core at `SIGNOFF PASS`, hiltor and leaves at `SIGNOFF OPEN`. It has not been timed on 2 cores.
 
 ## Layout of the repository
@@ -142,12 +148,12 @@ Two planted faults are checked: the input-match series coil typed tenfold in `ce
 |---|---|
 | `cells/` | one SPICE subcircuit a block (`spdt`, `swdrv`, `lna1`, `lna2`, `bias`), the drawn core `hiltor_core.spice`, the lumped coil and quarter-wave models, and the top level `hiltor_fe.spice` |
 | `layout/` | `core.py`, the KLayout script of the leaves and the core, and `plot.py`, which draws its picture |
-| `benches/` | plain ngspice decks, one a bench, and `harness.inc` (supply through the package estimate, control pins through 500 ohm) |
-| `hiltor/` | the measurement package (S-parameter figures through scikit-rf, spot noise figure, tone envelope, settling and compression) and the own extraction |
+| `benches/` | plain ngspice decks, one a bench, `harness.inc` (supply through the package estimate, control pins through 500 ohm), the path model's block decks (`model/`) and the stage-one circle decks (`circles/`) |
+| `hiltor/` | the measurement package (S-parameter figures through scikit-rf, spot noise figure, tone envelope, settling and compression), the own extraction, the path model and its bench, the source-match helper, the Touchstone writer and the datasheet plots |
 | `tests/` | tests of the measurements, the extraction and the check deck, the planted faults, and the inputs written for the tests (`tests/cases/`) |
 | `signoff/` | the locked limits, the three configurations and the pending list |
 | `crossings/` | the crossing corners and their configurations |
-| `doc/` | the design review table, the design notes and the pictures |
+| `doc/` | the datasheet, the design review table, the design notes and the pictures |
 
 ## Benches
 
@@ -164,6 +170,7 @@ Every RF port is terminated exactly once. In `.sp` the port source's own 50 ohm 
 | `settle_trx` | TXEN falls at 5 ns (full gain) and at 80 ns (low power), -40 dBm tone | `settle_ns`, `rx_gain_db`, `vce_peak_v` |
 | `p1db` | one 62 ns transient, -40 dBm for 14 ns, then -28, -25, -22, -19, -16 and -13 dBm for 8 ns each | `ip1db_dbm`, `vce_peak_v` (up to -16 dBm) |
 | `mirror` | 10 ns transient, receive, full gain | `ic1_ma`, `ic2_ma` |
+| `model` | command bench: block decks at the block boundaries and the whole path at 73.5 GHz, both modes | `gain_err_full_db`, `gain_err_low_db`, the model's gain, NF and P1dB |
 | `powerup` | VCC ramped from 0 in 1 us with PD low, 1.6 us transient | `startup_ns` |
 | `blk_*` | one leaf (or the core) with its neighbours, in `leaves.toml` and `core.toml` | see `signoff/leaves.toml` |
 
