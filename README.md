@@ -46,7 +46,7 @@ The picture is drawn by `make plots` (`layout/plot.py`) from `build/gds/hiltor_c
 |---|---|---|---|
 | `signoff/leaves.toml` (analog) | `spdt`, `swdrv`, `lna1`, `lna2`, `bias` | DRC, LVS, extraction, one row each from `blk_switch`, `blk_driver`, `blk_stage1`, `blk_stage2`, `blk_bias` at tt, slow_hot and fast_cold | `SIGNOFF OPEN`: `stage1_noise` misses at slow_hot (4.36 dB against 4.2 dB) and is listed |
 | `signoff/core.toml` (analog) | `hiltor_core` | DRC, LVS against `cells/hiltor_core.spice`, extraction, `core_gain` from `blk_core`, the layout fault | `SIGNOFF PASS`, layout fault caught by LVS |
-| `signoff/hiltor.toml` (models) | `hiltor_core` as extracted | every locked row at every corner | `SIGNOFF OPEN` (rows listed in `signoff/pending`) |
+| `signoff/hiltor.toml` (models) | `hiltor_core` as extracted | every locked row at every corner, the path model's agreement, two circuit faults | `SIGNOFF PASS` (the stretch rows isolation and P1dB are printed as missed and gate nothing) |
 
 Magic's netlist of the core holds one MOS device per finger, merges the two halves of each RF transistor and drops the switch HBTs' selft=0. `make extract` therefore writes the project's own extraction (`hiltor/extraction.py`): the schematic's devices on the drawn connectivity that LVS matched, with every wiring capacitor that Magic extracted, each MOS one device with its fingers' junction areas summed, and each HBT its own instance. `signoff/hiltor.toml` simulates it through `extracted = "path"`, which signoff holds to the schematic and to Magic's capacitance.
 
@@ -81,7 +81,7 @@ The extraction holds capacitance only. Magic extracts no inductance and no wire 
 | Supply current in power-down | at most 50 | 0.279 | uA |
 | Low-power over full-gain supply current | at most 0.85 | 0.682 |  |
 
-Every figure in this section and the next is extracted, on the project's own extraction of the drawn core (capacitance only, strap inductance from the estimates above). They come from the `signoff run signoff/hiltor.toml` of `make check` in one clean-clone CI run of commit 35d31a5 on 2026-12-22, read from each bench's post log, and the tt column is at 1.5 V and 27 C. `make` repeats the tt column alone.
+Every figure in this section and the next is extracted, on the project's own extraction of the drawn core (capacitance only, strap inductance from the estimates above). They come from the `signoff run signoff/hiltor.toml` of `make check` in one clean-clone CI run of commit 35d31a5 on 2026-12-22, read from each bench's post log (the two path-model rows from the CI run of a9d7c41, which changed no circuit), and the tt column is at 1.5 V and 27 C. `make` repeats the tt column alone.
 
 ![S-parameters at tt](doc/ds_sparams_tt.png)
 
@@ -119,12 +119,14 @@ The corners are tt, slow_hot (ss, wcs, 1.425 V, 85 C), slow_cold (ss, wcs, 1.425
 | Peak V_CE up to -16 dBm | at most 1.6 | 1.386 | 1.16 | 1.346 | 1.537 | V |
 | Supply current in power-down | at most 50 | 0.279 | 3.16 | 0.713 | 0.0861 | uA |
 | Low-power over full-gain supply current | at most 0.85 | 0.682 | 0.679 | 0.681 | 0.687 |  |
+| Path model against transistors, full gain (model) | at most 1 | 0.0011 | 0.0009 | 0.0008 | 0.0023 | dB |
+| Path model against transistors, low power (model) | at most 1 | 0.0008 | 0.0006 | 0.0005 | 0.0018 | dB |
 
 In 20 fixed-seed mismatch samples the full-gain gain lies between 16.15 and 17.82 dB at slow_hot and between 18.67 and 21.38 dB at slow_cold, and every sample converged (`signoff sim signoff/hiltor.toml sp_full --corner slow_hot` and `slow_cold`). The untrimmed stage currents spread widely at tt (3.9 to 7.0 mA in stage one, 6.6 to 12.8 mA in stage two over the 20 samples of the `mirror` bench), from the kit's per-instance HBT area mismatch. Isolation misses its stretch goal at every corner, and P1dB at tt and fast_cold, because Q3's collector feed 0.2 V below VCC, which holds its V_CE under 1.6 V at -16 dBm, narrows the swing before Q3 saturates (see `doc/notes.rst`).
 
 ## Sign-off
 
-The project needs the `signoff` command (the machine's tested sign-off tool), ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` on each configuration ends in a verdict line, and only `SIGNOFF PASS` is signed off. `signoff/hiltor.toml` is at `SIGNOFF OPEN`: everything that fails is listed with its reason in `signoff/pending`, which CI prints. The one open row is `stage1_noise` in `signoff/leaves.toml` at slow_hot. The list also holds the open points of the retune (the gain peak below the band at tt, the output match at slow_hot and fast_cold, isolation and P1dB) and the path model's settling estimate.
+The project needs the `signoff` command (the machine's tested sign-off tool), ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` on each configuration ends in a verdict line, and only `SIGNOFF PASS` is signed off. `signoff/hiltor.toml` and `signoff/core.toml` are at `SIGNOFF PASS`, and `signoff/leaves.toml` at `SIGNOFF OPEN`: everything that fails is listed with its reason in `signoff/pending`, which CI prints. The one open row is `stage1_noise` in `signoff/leaves.toml` at slow_hot. The list also holds the open points of the retune (the gain peak below the band at tt, the output match at slow_hot and fast_cold, isolation and P1dB) and the path model's settling estimate.
 
 The project's own rows sit in `signoff/hiltor.toml` beside the locked limits. They hold the check deck to the hand figures of one quarter-wave section, the peak V_CE of every HBT in the transients under 1.6 V, the supply current in power-down under 50 uA, the low-power supply current under 0.85 of full gain's, and both stage currents within 5% of their settled values 0.5 us after a 1 us supply ramp. The leaf rows of `signoff/leaves.toml` and the core row of `signoff/core.toml` are the project's own, from the budgets of the architecture.
 
@@ -140,7 +142,7 @@ The path model (`hiltor/model.py`) cascades the switch, the input match and both
 - `make crossings` runs each block's shortest bench at the crossing corners of `crossings/corners.toml`, outside CI. The results are in `doc/notes.rst`.
 - `make compression` and `make temperature` run the path model's long sweeps (the input compression curve at tt with transistor points, gain and noise figure from -40 to 85 C at each process corner) into `build/model/`. Their results are in the datasheet.
 - `make touchstone` writes .s3p files of every corner in full gain, low power and transmit to `build/touchstone/`. `make txpower` and `make supply` run the transmit power-handling and supply-current benches (outside CI), `make source_match` draws the stage-one circles, and `make datasheet-plots` draws the datasheet's curves from the runs under `build/`.
-- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. A whole run from a clean clone with an empty HOME took 1434 s of `make check` on this 8-core machine on 2026-12-22 (commit 35d31a5, with three other simulation jobs sharing the cores), and ended with core at `SIGNOFF PASS`, hiltor and leaves at `SIGNOFF OPEN`. It has not been timed on 2 cores.
+- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. A whole run from a clean clone with an empty HOME took 1388 s of `make check` on this 8-core machine on 2026-12-22 (commit a9d7c41), and ended with core and hiltor at `SIGNOFF PASS` and leaves at `SIGNOFF OPEN`. It has not been timed on 2 cores.
 
 ## Layout of the repository
 
