@@ -541,15 +541,15 @@ and no sequencing between PD, TXEN and MODE is required.
 Bias mirror spread
 ~~~~~~~~~~~~~~~~~~
 
-The stage currents are untrimmed. In 20 fixed-seed mismatch samples of the
-``mirror`` bench at tt, stage one ran 3.9 to 7.0 mA and stage two 6.6 to
-12.8 mA. The spread comes from the kit's per-instance HBT area
-mismatch of 10% at one sigma. In 20 samples of ``sp_full`` the full-gain gain
-lay between 16.15 and 17.82 dB at slow_hot and between 18.67 and 21.38 dB at
-slow_cold. These three sweeps ran before Q3's collector feed was added
-(``signoff sim signoff/hiltor.toml mirror``, and ``sp_full`` at slow_hot and
-slow_cold with 20 samples) and were not repeated since; the feed lowered the
-nominal full-gain gain by about 0.2 dB at tt and 0.6 dB at slow_hot.
+The stage currents are untrimmed. In the 20 fixed-seed mismatch samples of
+the ``mirror`` bench at tt (run CI of a9d7c41), stage one ran 3.75 to
+6.76 mA and stage two 7.59 to 12.58 mA, a spread of 12.6% and 15.4% in
+sigma over mean. The spread comes from the kit's per-instance HBT area
+mismatch of 10% at one sigma. Over 20 samples the full-gain gain lay
+between 22.25 and 23.98 dB at tt (the same run), between 15.35 and
+17.59 dB at slow_hot and between 19.48 and 21.31 dB at slow_cold
+(``signoff sim signoff/hiltor.toml sp_full --corner slow_hot --samples 20``
+and the same at slow_cold, on a9d7c41). Every sample converged.
 
 Path model
 ----------

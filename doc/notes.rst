@@ -214,7 +214,9 @@ of ``signoff/hiltor.toml`` unless a schematic run is named.
   --corner slow_hot`` and ``--corner slow_cold`` ran 20 fixed-seed samples
   each on the extracted core, and every sample converged. Full-gain gain
   lay between 16.15 and 17.82 dB at slow_hot and between 18.67 and 21.38 dB
-  at slow_cold.
+  at slow_cold. After Q3's collector feed and the slower clamps the same
+  runs read 15.35 to 17.59 dB and 19.48 to 21.31 dB, again with every
+  sample converged.
 - The retune raised the gain, and three V_CE rows missed on the extracted
   core: Q3 reached 1.72 V at -16 dBm at tt and 1.91 V at fast_cold, since
   -16 dBm lay past the new P1dB of -20.7 dBm; Q1 reached 1.6036 V at

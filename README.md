@@ -122,7 +122,7 @@ The corners are tt, slow_hot (ss, wcs, 1.425 V, 85 C), slow_cold (ss, wcs, 1.425
 | Path model against transistors, full gain (model) | at most 1 | 0.0011 | 0.0009 | 0.0008 | 0.0023 | dB |
 | Path model against transistors, low power (model) | at most 1 | 0.0008 | 0.0006 | 0.0005 | 0.0018 | dB |
 
-In 20 fixed-seed mismatch samples the full-gain gain lies between 16.15 and 17.82 dB at slow_hot and between 18.67 and 21.38 dB at slow_cold, and every sample converged (`signoff sim signoff/hiltor.toml sp_full --corner slow_hot` and `slow_cold`). The untrimmed stage currents spread widely at tt (3.9 to 7.0 mA in stage one, 6.6 to 12.8 mA in stage two over the 20 samples of the `mirror` bench), from the kit's per-instance HBT area mismatch. Isolation misses its stretch goal at every corner, and P1dB at tt and fast_cold, because Q3's collector feed 0.2 V below VCC, which holds its V_CE under 1.6 V at -16 dBm, narrows the swing before Q3 saturates (see `doc/notes.rst`).
+In 20 fixed-seed mismatch samples the full-gain gain lies between 15.35 and 17.59 dB at slow_hot and between 19.48 and 21.31 dB at slow_cold, and every sample converged (`signoff sim signoff/hiltor.toml sp_full --corner slow_hot --samples 20` and `slow_cold`, on a9d7c41). The untrimmed stage currents spread widely at tt (3.75 to 6.76 mA in stage one, 7.59 to 12.58 mA in stage two over the 20 samples of the `mirror` bench in the CI run of a9d7c41), from the kit's per-instance HBT area mismatch. Isolation misses its stretch goal at every corner, and P1dB at tt and fast_cold, because Q3's collector feed 0.2 V below VCC, which holds its V_CE under 1.6 V at -16 dBm, narrows the swing before Q3 saturates (see `doc/notes.rst`).
 
 ## Sign-off
 
