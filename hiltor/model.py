@@ -3,7 +3,6 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from hiltor import noise
 from hiltor.noise import T0
 
 COMPRESSION_DB = 1.0
@@ -43,10 +42,6 @@ def passive_noise_factor(gain, kelvin):
     if not 0 < gain <= 1 + 1e-9:
         raise ValueError(f"a passive block cannot have an available gain of {gain}")
     return 1 + kelvin / T0 * (1 / gain - 1)
-
-
-def noise_factor(input_noise_density, source_resistance):
-    return 10 ** (noise.noise_figure_db(input_noise_density, source_resistance) / 10)
 
 
 # BLOCKS AND THEIR CASCADE

@@ -2,14 +2,13 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from hiltor import envelope, model, noise
+from hiltor import envelope, model, ngspice, noise
 from hiltor.post import read_columns, read_columns_complex, read_scalars
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -134,10 +133,6 @@ class Run:
         text = (CELLS / "hiltor_fe.spice").read_text()
         (self.folder / "fe.spice").write_text(front_end(text))
         (self.folder / "fe_cut.spice").write_text(front_end(text, CUTS))
-        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-        init = self.folder / ".spiceinit"
-        if not init.exists():
-            init.write_text(kit.read_text() + "\nset num_threads=1\n")
 
     def deck(self, template, name, cut, mode, **values):
         values.update(
@@ -149,25 +144,14 @@ class Run:
         )
         folder = self.folder / name
         folder.mkdir(exist_ok=True)
-        (folder / ".spiceinit").write_text((self.folder / ".spiceinit").read_text())
         (folder / "run.sp").write_text(fill(template, values))
         return folder
 
     def simulate(self, folder):
-        environment = dict(os.environ, PDK="ihp-sg13g2")
-        with open(folder / "run.log", "w") as log:
-            result = subprocess.run(
-                ["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment
-            )
-        text = (folder / "run.log").read_text(errors="replace")
-        failed = [
-            line for line in text.splitlines()
-            if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "simulation interrupted" in line.lower()
-        ]
-        if result.returncode != 0 or failed:
-            reason = failed[0] if failed else f"exit {result.returncode}"
-            raise BenchError(f"{folder.name}: ngspice failed ({reason.strip()}); see {folder / 'run.log'}")
-        return folder
+        try:
+            return ngspice.run(folder)
+        except ngspice.SimulationError as error:
+            raise BenchError(str(error)) from error
 
 
 # BLOCK PARAMETERS
@@ -237,7 +221,7 @@ def block_parameters(folder):
         "stage_one": stage_one,
         "stage_two": stage_two,
         "bypass": max(abs(stages[0, 2]), abs(stages[2, 0])) / abs(stages[2, 1]),
-        "switch_factor": model.noise_factor(switch_noise["inoise"][0], SOURCE_R),
+        "switch_factor": noise.noise_factor(switch_noise["inoise"][0], SOURCE_R),
         "operating": operating,
     }
 
@@ -270,7 +254,7 @@ def stage_noise(folder, source_resistance):
     values = read_raw(folder / "noise.raw")
     totals, total = device_noise(values)
     second = sum(power for name, power in totals.items() if STAGE_TWO.search(name))
-    factor = model.noise_factor(values["inoise_spectrum"], source_resistance)
+    factor = noise.noise_factor(values["inoise_spectrum"], source_resistance)
     return factor, second / total
 
 

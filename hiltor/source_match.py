@@ -1,16 +1,14 @@
 import argparse
 import math
-import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 import skrf
 
-from hiltor import sparams
-from hiltor.noise import BOLTZMANN, T0
+from hiltor import ngspice, sparams
+from hiltor.noise import noise_factor
 
 Z0 = 50.0
 F0 = 73.5e9
@@ -315,20 +313,6 @@ def compose_deck(deck, run, work):
     return path
 
 
-def simulate(deck, work):
-    """One ngspice run on one thread; an error line in its log fails it."""
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    (work / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    log = work / (deck.stem + ".log")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=work, env=environment,
-                                stdout=handle, stderr=subprocess.STDOUT).returncode
-    errors = [line for line in log.read_text().splitlines() if line.lstrip().lower().startswith("error")]
-    if status != 0 or errors:
-        raise RuntimeError(f"{deck}: ngspice exit {status}, {errors[:3]}")
-
-
 def read_sources(path, omega=2 * np.pi * F0):
     """Source impedances and noise factors from `print @rsrc[resistance] ... inoise_spectrum > FILE`."""
     names = ["@rsrc[resistance]", "@lsrc[inductance]", "@csrc[capacitance]", "inoise_spectrum"]
@@ -346,14 +330,15 @@ def read_sources(path, omega=2 * np.pi * F0):
     if not np.all(np.isfinite(values)) or np.any(r <= 0) or np.any(c <= 0):
         raise ValueError(f"{path}: unusable source or noise value")
     impedance = r + 1j * omega * l + 1 / (1j * omega * c)
-    return impedance, 1 + density ** 2 / (4 * BOLTZMANN * T0 * r)
+    return impedance, np.array([noise_factor(value, resistance) for value, resistance in zip(density, r)])
 
 
 def measure(run, work):
     """Stage one's S-parameters, noise parameters and front-end source from a signoff run folder."""
     work.mkdir(parents=True, exist_ok=True)
     for name in ("stage1_sp.sp", "stage1_noise.sp"):
-        simulate(compose_deck(DECKS / name, run, work), work)
+        deck = compose_deck(DECKS / name, run, work)
+        ngspice.run(work, deck.name, deck.stem + ".log")
 
     three_port = sparams.read_wrdata(work / "sp.txt", 3)
     stage = sparams.two_port(three_port, (1, 2))

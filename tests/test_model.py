@@ -19,10 +19,13 @@ def matched(gain, factor=1.0, ip1db_w=math.inf, name="stage"):
 
 
 # TEXTBOOK CASCADE
+# 10 dB with F = 2 ahead of 20 dB with F = 10, each compressing at 1 mW
+LOW_GAIN = matched(10, factor=2, ip1db_w=1e-3)
+HIGH_GAIN = matched(100, factor=10, ip1db_w=1e-3)
+
+
 def test_friis_two_stages():
-    first = matched(10, factor=2, ip1db_w=1e-3)
-    second = matched(100, factor=10, ip1db_w=1e-3)
-    result = model.cascade([first, second])
+    result = model.cascade([LOW_GAIN, HIGH_GAIN])
     assert result.gain_db == pytest.approx(30.0, abs=1e-9)
     assert result.noise_factor == pytest.approx(2 + 9 / 10, rel=1e-12)
     assert result.nf_db == pytest.approx(4.6240, abs=1e-4)
@@ -30,9 +33,7 @@ def test_friis_two_stages():
 
 
 def test_friis_stage_order_matters():
-    first = matched(10, factor=2, ip1db_w=1e-3)
-    second = matched(100, factor=10, ip1db_w=1e-3)
-    swapped = model.cascade([second, first])
+    swapped = model.cascade([HIGH_GAIN, LOW_GAIN])
     assert swapped.gain_db == pytest.approx(30.0, abs=1e-9)
     assert swapped.noise_factor == pytest.approx(10 + 1 / 100, rel=1e-12)
     assert swapped.ip1db_dbm == pytest.approx(10 * math.log10(1 / (1 / 1e-3 + 100 / 1e-3) * 1e3), abs=1e-9)

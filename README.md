@@ -151,7 +151,7 @@ The path model (`hiltor/model.py`) cascades the switch, the input match and both
 | `cells/` | one SPICE subcircuit a block (`spdt`, `swdrv`, `lna1`, `lna2`, `bias`), the drawn core `hiltor_core.spice`, the lumped coil and quarter-wave models, and the top level `hiltor_fe.spice` |
 | `layout/` | `core.py`, the KLayout script of the leaves and the core, and `plot.py`, which draws its picture |
 | `benches/` | plain ngspice decks, one a bench, `harness.inc` (supply through the package estimate, control pins through 500 ohm), the path model's block decks (`model/`) and the stage-one circle decks (`circles/`) |
-| `hiltor/` | the measurement package (S-parameter figures through scikit-rf, spot noise figure, tone envelope, settling and compression), the own extraction, the path model and its bench, the source-match helper, the Touchstone writer and the datasheet plots |
+| `hiltor/` | the measurement package (S-parameter figures through scikit-rf, spot noise figure, tone envelope, settling and compression), the own extraction, the batch ngspice runner of the own decks, the path model and its bench, the source-match helper, the Touchstone writer and the datasheet plots |
 | `tests/` | tests of the measurements, the extraction and the check deck, the planted faults, and the inputs written for the tests (`tests/cases/`) |
 | `signoff/` | the locked limits, the three configurations and the pending list |
 | `crossings/` | the crossing corners and their configurations |
