@@ -1,0 +1,79 @@
+from types import SimpleNamespace
+
+from floorplan import TRUNK
+
+
+def draw_control(sheet, leaves, row):
+    switch, stage1, stage2 = row.switch, row.stage1, row.stage2
+
+    # BASE LINES FROM THE DRIVERS
+    driver = sheet.place(leaves["swdrv"], 0, -52)
+    for name, side in (("bt", -1), ("br", 1)):
+        _, _, driver_y = driver.pin(name)
+        _, base_x, base_y = switch.pin(name)
+        sheet.rect("Metal4", side * 37.0, driver_y - 0.3, side * 38.9, driver_y + 0.3)
+        sheet.stack("Metal4", "TopMetal1", base_x, driver_y, 1)
+        sheet.rect("TopMetal1", base_x - 0.9, driver_y, base_x + 0.9, base_y)
+        sheet.stack("Metal1", "TopMetal1", base_x, base_y, 1)
+
+    # DRIVER SUPPLY, GROUND AND CONTROL
+    for name, x in (("gnd", -50.5), ("vcc", -40.5), ("pd", -42.0), ("txen", -45.5)):
+        _, _, y = driver.pin(name)
+        sheet.rect("Metal4", x - 0.5, y - 0.3, -37.0, y + 0.3)
+    _, _, y = driver.pin("gnd")
+    sheet.stack("Metal4", "TopMetal2", -50.5, y, 2)
+    sheet.rect("TopMetal2", -52.1, y, -48.9, TRUNK[1])
+    _, _, y = driver.pin("vcc")
+    sheet.stack("Metal4", "Metal5", -40.5, y, 1)
+    sheet.rect("Metal5", -41.0, y, -40.0, TRUNK[1])
+
+    # BIAS
+    # Drawn upside down, so its legs and outputs face the LNA and its decode faces the control pins.
+    bias = sheet.place(leaves["bias"], 45, -21, mirror=True)
+
+    def drop(name, x_track, top="TopMetal1"):
+        """A via stack from one of the bias's Metal4 tracks, at a point clear of its Metal5 trunks."""
+        _, _, y = bias.pin(name)
+        sheet.stack("Metal4", top, x_track, y, 1)
+        return x_track, y
+
+    vb1 = drop("vb1", 61.0)
+    _, vb1_x, vb1_y = stage1.pin("vb")
+    sheet.path("TopMetal1", [vb1, (vb1[0], -18.0), (vb1_x, -18.0), (vb1_x, vb1_y)], 1.64)
+    sheet.stack("Metal1", "TopMetal1", vb1_x, vb1_y, 1)
+    sheet.pin("TopMetal1", "vb1", vb1_x, -4.0)
+    vb2 = drop("vb2", 105.0)
+    _, vb2_x, vb2_y = stage2.pin("vb")
+    sheet.path("TopMetal1", [vb2, (vb2[0], -18.0), (vb2_x, -18.0), (vb2_x, vb2_y)], 1.64)
+    sheet.stack("Metal1", "TopMetal1", vb2_x, vb2_y, 1)
+    sheet.pin("TopMetal1", "vb2", vb2_x, -4.0)
+    supply = drop("vcc", 165.0, "Metal5")
+    sheet.rect("Metal5", supply[0] - 0.5, supply[1], supply[0] + 0.5, TRUNK[1])
+    ground = drop("gnd", 75.0, "TopMetal2")
+    sheet.rect("TopMetal2", ground[0] - 1.6, ground[1], ground[0] + 1.6, TRUNK[1])
+    for name in ("nb", "pg", "po", "emitb", "sense", "kick"):
+        _, x, y = bias.pin(name)
+        sheet.label("Metal4", f"xbias_{name}", x, y)
+
+    # CONTROL PINS
+    _, _, pd_y = driver.pin("pd")
+    _, _, txen_y = driver.pin("txen")
+    sheet.stack("Metal4", "TopMetal1", -42.0, pd_y, 1)
+    sheet.stack("Metal4", "TopMetal1", -45.5, txen_y, 1)
+    pd = drop("pd", 48.5)
+    txen = drop("txen", 63.3)
+    mode = drop("mode", 100.9)
+    sheet.path("TopMetal1", [(-42.0, pd_y), (-42.0, -150.0), (pd[0], -150.0), pd], 1.64)
+    sheet.path("TopMetal1", [(-45.5, txen_y), (-45.5, -154.0), (txen[0], -154.0), txen], 1.64)
+    sheet.path("TopMetal1", [mode, (mode[0], -156.0)], 1.64)
+    sheet.pin("TopMetal1", "pd", 0.0, -150.0)
+    sheet.pin("TopMetal1", "txen", 0.0, -154.0)
+    sheet.pin("TopMetal1", "mode", mode[0], -155.5)
+
+    # VB2 CAPACITOR IN THE BIAS'S EMPTY CORNER
+    sheet.cmim(36, 158.0, -96.0)
+    sheet.path("TopMetal1", [vb2, (vb2[0], -62.0), (170.0, -62.0), (170.0, -64.0)], 1.64)
+    sheet.rect("Metal5", 194.0, -90.0, 203.0, -74.0)
+    sheet.strap("Metal5", "TopMetal2", 198.5, -89.5, 202.5, -74.5)
+    sheet.rect("TopMetal2", 198.5, -89.5, 202.5, TRUNK[1])
+    return SimpleNamespace(driver=driver, bias=bias)

@@ -1,0 +1,59 @@
+from sheet import Sheet
+
+
+def draw_lna1(layout):
+    sheet = Sheet(layout, "lna1")
+    q1_fingers = 5  # each of Q1a and Q1b
+    cin_side = 14.8  # 0.33 pF
+    rb_width, rb_length = 1.0, 7.5  # 2 kohm
+
+    # Q1
+    # The two devices share their substrate rings. The collector leaves north, the emitter
+    # south and the base west, each from its own strip of the PCell.
+    pitch = 13.7
+    for x in (0.0, pitch):
+        sheet.device("npn13G2", x, 0.0, Nx=q1_fingers)
+    right = pitch + 8.325
+    sheet.rect("Metal1", 8.3, -1.26, pitch - 0.9, -1.02)
+    sheet.rect("Metal2", 8.3, -0.785, pitch - 0.9, 0.77)
+
+    # COLLECTOR STRAP
+    sheet.rect("Metal1", -0.925, 1.02, right, 4.8)
+    sheet.strap("Metal1", "TopMetal2", -0.925, 2.6, right, 4.8)
+    sheet.label("TopMetal2", "out", round(right / 2, 2), 3.7)
+
+    # EMITTER STRAP
+    sheet.strap("Metal2", "Metal3", -0.925, -0.785, right, 0.77)
+    sheet.rect("Metal3", -0.925, -3.8, right, 0.77)
+    sheet.strap("Metal3", "TopMetal2", -0.925, -3.8, right, -1.6)
+    sheet.label("TopMetal2", "emit", round(right / 2, 2), -2.7)
+
+    # SUBSTRATE TIE
+    # The tap sits on the south side of both rings, under the emitter strap.
+    tap_width = pitch + 13.7
+    sheet.device("ptap1", -3.15, -3.13, w=f"{tap_width}u", l="0.5u")
+    cin_right = -8.0
+    sheet.rect("Metal1", cin_right - 1.0, -4.5, -3.15 + tap_width - 0.21, -2.75)
+    sheet.label("Metal1", "gnd", round(right, 2), -3.6)
+
+    # BASE ROUTE
+    sheet.rect("Metal1", -7.4, -2.35, -0.9, -0.95)
+    sheet.strap("Metal1", "Metal5", -7.4, -1.9, -5.4, -0.4)
+
+    # INPUT DC BLOCK
+    # Anchored at its bottom-plate feed, so a larger capacitor grows away from Q1. Every
+    # rfcmim is drawn with the 2 um feed that the kit model assumes, not the PCell's 3 um.
+    base_y = -1.14
+    cin_x = cin_right - cin_side - 5.6
+    cin_y = base_y - cin_side / 2
+    sheet.device("rfcmim", cin_x, cin_y, w=f"{cin_side}u", l=f"{cin_side}u", wfeed="2u")
+    sheet.rect("Metal5", cin_right - 1.0, base_y - 1.5, -5.4, base_y + 1.5)
+    sheet.label("TopMetal1", "in", cin_x - 4.6, base_y)
+
+    # BASE FEED
+    rb_x, rb_y = -5.2, -0.75
+    sheet.device("rppd", rb_x, rb_y, w=f"{rb_width}u", l=f"{rb_length}u")
+    vb_y = rb_y + rb_length + 0.13
+    sheet.rect("Metal1", rb_x + 0.02, vb_y, rb_x + rb_width - 0.02, vb_y + 0.6)
+    sheet.label("Metal1", "vb", rb_x + rb_width / 2, vb_y + 0.3)
+    return sheet.cell
