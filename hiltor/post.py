@@ -165,6 +165,8 @@ def figures_sp_low(folder):
     supply = read_scalars(folder / "op.txt", ["isupply_full", "isupply_low"])
     return {
         "gain_db": sparams.transfer_db(network, 2, 1),
+        "rl_db": sparams.worst_return_loss_db(network, 1),
+        "rl_out_db": sparams.worst_return_loss_db(network, 2),
         "k_min": sparams.k_min(path),
         "b_min": sparams.b_min(path),
         "supply_ratio": supply["isupply_low"] / supply["isupply_full"],
