@@ -19,6 +19,7 @@ table: extract
 # Drawn core and its leaves, one GDS a cell
 gds:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/core.py -rd out=build/gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/trace.py -rd gds=build/gds/hiltor_core.gds
 
 # Own extraction of the core: Magic's wiring capacitance on the schematic's devices
 extract: gds

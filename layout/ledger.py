@@ -10,6 +10,7 @@ CUT_MA = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "T
 WIDTH_MA = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0,
             "TopMetal1": 15.0, "TopMetal2": 16.0}
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]  # Via1 sits on Metal1
+CUT_PH = {"Via1": 0.5, "Via2": 0.5, "Via3": 0.5, "Via4": 0.5, "TopVia1": 0.8, "TopVia2": 2.0}  # one cut and the metal it climbs
 
 # BOUNDS
 DROP_MV = 5.0  # largest DC drop on any path
@@ -19,7 +20,15 @@ PH_PER_UM = 0.45  # top metal over the plane
 
 
 def wire_ohm(layer, length, width):
-    return SHEET_OHM[layer] * length / width
+    """A wire on one layer, or on layers joined by "+" that run in parallel over the same outline."""
+    return length / width / sum(1.0 / SHEET_OHM[name] for name in layer.split("+"))
+
+
+def wire_over(layer, current_ma, width):
+    """Layers of a wire over the kit's density, each carrying its share by conductance."""
+    names = layer.split("+")
+    conductance = sum(1.0 / SHEET_OHM[name] for name in names)
+    return [name for name in names if current_ma / SHEET_OHM[name] / conductance > WIDTH_MA[name] * width]
 
 
 def cuts_ohm(level, count):
@@ -30,6 +39,12 @@ def wire_ph(length):
     return PH_PER_UM * length
 
 
+def cuts_ph(level, count):
+    """An array of cuts in parallel. Neighbouring cuts couple, so the array is taken at one cut
+    over the square root of the count, not over the count."""
+    return CUT_PH[level] / math.sqrt(count)
+
+
 class Ledger:
     """What the drawing carries that the capacitance-only extraction cannot see."""
 
@@ -37,20 +52,27 @@ class Ledger:
         self.dc = []
         self.returns = []
         self.straps = []
+        self.shunts = []
 
-    def dc_path(self, name, current_ma, wires=(), cuts=()):
-        """A DC path: wires as (layer, length, width) and cut arrays as (level, count), in series."""
+    def dc_path(self, name, current_ma, wires=(), cuts=(), after=None):
+        """A DC path: wires as (layer, length, width) and cut arrays as (level, count), in series.
+        A path that continues another (after, by name) carries the other's drop in its own."""
         ohm = sum(wire_ohm(*wire) for wire in wires) + sum(cuts_ohm(*cut) for cut in cuts)
-        over = [f"{layer} {width:g} um" for layer, _, width in wires if current_ma > WIDTH_MA[layer] * width]
+        upstream = {path[0]: path[4] for path in self.dc}[after] if after else 0.0
+        over = [f"{name} {width:g} um" for layer, _, width in wires for name in wire_over(layer, current_ma, width)]
         over += [f"{level} x{count}" for level, count in cuts if current_ma > CUT_MA[level] * count]
         self.dc.append((name, current_ma, dict(cuts), min((w for _, _, w in wires), default=math.inf),
-                        ohm * current_ma, over))
+                        upstream + ohm * current_ma, over))
 
     def ground_return(self, name, length_um, cuts, inductance_ph, resistance_ohm):
         self.returns.append((name, length_um, cuts, inductance_ph, resistance_ohm))
 
     def strap(self, name, node_a, node_b, inductance_ph, resistance_ohm, what):
         self.straps.append((name, node_a, node_b, inductance_ph, resistance_ohm, what))
+
+    def shunt(self, name, node, capacitance_ff, what):
+        """A capacitance to ground at a pin, such as the fill's, that the unfilled extraction lacks."""
+        self.shunts.append((name, node, capacitance_ff, what))
 
     def faults(self):
         found = []
@@ -72,6 +94,10 @@ class Ledger:
         lines += ["", "RETURNS INTO THE PLANE", f"{'return':28} {'um':>6} {'cuts':>6} {'pH':>6} {'ohm':>7}"]
         for name, length, cuts, inductance, resistance in self.returns:
             lines.append(f"{name:28} {length:6.1f} {cuts:6d} {inductance:6.2f} {resistance:7.3f}")
+        if self.straps:
+            lines += ["", "STRAPS", f"{'strap':28} {'pH':>6} {'ohm':>7}  path"]
+            for name, node_a, node_b, inductance, resistance, what in self.straps:
+                lines.append(f"{name:28} {inductance:6.2f} {resistance:7.3f}  {node_a} to {node_b}, {what}")
         return "\n".join(lines)
 
 
@@ -85,4 +111,6 @@ def straps_spice(ledger, generator):
              "* Each line sits inside the hiltor_fe subcircuit, which includes this file."]
     for name, node_a, node_b, inductance, resistance, what in ledger.straps:
         lines.append(f"XS{name} {node_a} {node_b} coil l={inductance:.2f}p rdc={resistance:.4f} $ {what}")
+    for name, node, capacitance, what in ledger.shunts:
+        lines.append(f"CF{name} {node} gnd {capacitance:.2f}f $ {what}")
     return "\n".join(lines) + "\n"
