@@ -20,6 +20,7 @@ table: extract
 gds:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/core.py -rd out=build/gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/trace.py -rd gds=build/gds/hiltor_core.gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/fill.py -rd core=build/gds/hiltor_core.gds -rd out=build/gds/hiltor_core_filled.gds
 
 # Own extraction of the core: Magic's wiring capacitance on the schematic's devices
 extract: gds

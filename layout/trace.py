@@ -122,4 +122,5 @@ def main(gds, cell_name):
 
 
 # klayout -zz -r layout/trace.py -rd gds=build/gds/hiltor_core.gds [-rd cell=hiltor_core]
-main(globals().get("gds", "build/gds/hiltor_core.gds"), globals().get("cell", "hiltor_core"))
+if __name__ == "__main__":
+    main(globals().get("gds", "build/gds/hiltor_core.gds"), globals().get("cell", "hiltor_core"))
