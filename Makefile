@@ -22,6 +22,21 @@ gds:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/trace.py -rd gds=build/gds/hiltor_core.gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/fill.py -rd core=build/gds/hiltor_core.gds -rd out=build/gds/hiltor_core_filled.gds
 
+# FILL CAPACITANCE
+# Outside CI. Magic extracts the filled wrapper once with its metal tiles as nets, and the
+# capacitance that the fill adds to each RF pin goes to layout/fill_capacitance.txt, from which
+# make gds writes a shunt capacitor into cells/straps.spice for each pin that gains over 2 fF.
+.PHONY: fill-capacitance
+fill-capacitance: gds
+	signoff extract signoff/core.toml hiltor_core
+	mkdir -p build/fill
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/fill.py -rd tiles=build/gds/hiltor_core_filled.gds -rd out=build/fill/hiltor_core_filled.gds
+	sed -e 's|build/gds/{cell}.gds|build/fill/{cell}.gds|' -e '/^\[\[bench\]\]/,$$d' signoff/fill.toml > build/fill/fill.toml
+	signoff extract build/fill/fill.toml hiltor_core_filled
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/fill.py -rd bare=build/extracted/hiltor_core.spice \
+	  -rd filled=build/extracted/hiltor_core_filled.spice -rd out=layout/fill_capacitance.txt
+	$(MAKE) gds
+
 # Own extraction of the core: Magic's wiring capacitance on the schematic's devices
 extract: gds
 	signoff extract signoff/core.toml hiltor_core

@@ -1,4 +1,4 @@
-import math
+from pathlib import Path
 
 import pya
 
@@ -25,6 +25,8 @@ Q3_FEED = (236.0, -4.0)  # Q3 feed resistor, over the trunks
 HEAD_PLATE = 1.0  # plates overhang a resistor head by this much on each side
 DROP_GAP = 1.4  # from the MIM edge to a capacitor's ground drop
 DROP_DEPTH, DROP_WIDTH = 6.0, 10.0
+SHUNT_FF = 2.0  # fill capacitance on a pin above this is carried in the straps
+ROOT = Path(__file__).resolve().parents[1]
 VIA_PAIRS = list(zip(["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"],
                      ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]))
 CUT_GEOMETRY = {"Via1": (0.42, 0.19), "TopVia1": (0.84, 0.42), "TopVia2": (1.96, 0.9)}
@@ -226,6 +228,31 @@ def draw_feeds(sheet, row):
         sheet.rect("TopMetal1", feed.x - 0.9, feed.y, feed.x + 0.9, TOP_TRUNK[0] + 0.5)
         drop = ground_drop(sheet, f"VCC rfcmim {index + 1}", placed, 14)
         sheet.rect("TopMetal2", drop.center().x - 3.0, drop.top - 0.5, drop.center().x + 3.0, TRUNK[1])
+
+    record_fill()
+
+
+def top_level_nodes():
+    """Each core pin's node in hiltor_fe, from the core's port order and the fe's instance line."""
+    ports = next(line.split()[2:] for line in (ROOT / "cells" / "hiltor_core.spice").read_text().splitlines()
+                 if line.startswith(".subckt hiltor_core "))
+    instance = next(line.split()[1:-1] for line in (ROOT / "cells" / "hiltor_fe.spice").read_text().splitlines()
+                    if line.split() and line.split()[-1] == "hiltor_core")
+    return dict(zip(ports, instance))
+
+
+def record_fill():
+    """A shunt capacitor at each pin that the fill loads by more than SHUNT_FF."""
+    path = ROOT / "layout" / "fill_capacitance.txt"
+    if not path.exists():
+        return
+    nodes = top_level_nodes()
+    for line in path.read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        pin, added = line.split()
+        if float(added) > SHUNT_FF:
+            LEDGER.shunt(pin, nodes[pin], float(added), "metal fill within reach of the pin's net")
 
 
 def record_strap(name, pad, pin, feeds, width, what):
