@@ -246,13 +246,11 @@ def record_fill():
     path = ROOT / "layout" / "fill_capacitance.txt"
     if not path.exists():
         return
-    nodes = top_level_nodes()
-    for line in path.read_text().splitlines():
-        if line.startswith("#") or not line.strip():
-            continue
-        pin, added = line.split()
-        if float(added) > SHUNT_FF:
-            LEDGER.shunt(pin, nodes[pin], float(added), "metal fill within reach of the pin's net")
+    loaded = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    loaded = [(pin, float(added)) for pin, added in loaded if float(added) > SHUNT_FF]
+    nodes = top_level_nodes() if loaded else {}
+    for pin, added in loaded:
+        LEDGER.shunt(pin, nodes[pin], added, "metal fill within reach of the pin's net")
 
 
 def record_strap(name, pad, pin, feeds, width, what):
