@@ -19,12 +19,12 @@ SUPPLY_MA = Q1_MA + Q3_MA + STAGE2_MA + DRIVER_MA + BIAS_MA
 SUPPLY_PIN_X = 160.0  # vcc and gnd land here, between the two stage feeds
 TOP_TRUNK = (-15.5, TRUNK[1])  # TopMetal1 over the Metal5 trunk, clear of the y = -18 bias lines
 CROSSING_CLEARANCE = 2.7  # half gap in the TopMetal1 trunk where a control line crosses on TopMetal1
-RISER = (98.6, 107.1)  # Metal5 supply riser between the stages
+RISER = (98.6, 107.1)  # x span of the supply riser between the stages
 Q1_FEED = (99.8, 33.0)  # Q1 feed resistor, above the riser
 Q3_FEED = (236.0, -4.0)  # Q3 feed resistor, over the trunks
 HEAD_PLATE = 1.0  # plates overhang a resistor head by this much on each side
-DROP_GAP = 1.4  # from the MIM edge to a capacitor's ground drop
-DROP_DEPTH, DROP_WIDTH = 6.0, 10.0
+DROP_GAP = 1.4  # from the MIM edge to a capacitor's ground drop, clear of its top plate
+DROP_DEPTH, DROP_WIDTH = 6.0, 10.0  # the drop's via array, 15 TopVia2 cuts
 SHUNT_FF = 2.0  # fill capacitance on a pin above this is carried in the straps
 ROOT = Path(__file__).resolve().parents[1]
 VIA_PAIRS = list(zip(["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"],
@@ -87,7 +87,7 @@ def draw_feeds(sheet, row):
     # where a base or bias line crosses the trunks on TopMetal1.
     sheet.rect("TopMetal2", -52.1, TRUNK[0], 326.0, TRUNK[1])
     sheet.rect("Metal5", -45.0, TRUNK[0], 326.0, TRUNK[1])
-    crossings = sorted([-38.48, 38.48, stage1.pin("vb")[1], stage2.pin("vb")[1]])
+    crossings = sorted([row.switch.pin("bt")[1], row.switch.pin("br")[1], stage1.pin("vb")[1], stage2.pin("vb")[1]])
     edges = [-45.0] + [x for crossing in crossings for x in (crossing - CROSSING_CLEARANCE, crossing + CROSSING_CLEARANCE)] + [326.0]
     for left, right in zip(edges[::2], edges[1::2]):
         strap(sheet, "Metal5", "TopMetal1", pya.DBox(left, TOP_TRUNK[0], right, TOP_TRUNK[1]))
@@ -105,10 +105,10 @@ def draw_feeds(sheet, row):
         return wires, trunk_levels * (2 + 2 * len(gaps))
 
     # SUPPLY RISER TO STAGE TWO AND THE Q1 FEED
-    # Metal2 to Metal5 in parallel, stitched along their length, between the stages
+    # Metal2 to Metal5 run in parallel between the stages, stitched along their whole length.
     riser = pya.DBox(RISER[0], TOP_TRUNK[0], RISER[1], 26.8)
     strap(sheet, "Metal2", "Metal5", riser)
-    vcc2_layer, vcc2_x, vcc2_y = stage2.pin("vcc")
+    _, vcc2_x, vcc2_y = stage2.pin("vcc")
     supply2 = pya.DBox(vcc2_x - 0.6, vcc2_y - 0.5, vcc2_x + 14.6, vcc2_y + 3.5)  # over stage two's Metal1 vcc rail
     supply2_cuts = strap(sheet, "Metal1", "Metal5", supply2)
     sheet.rect("Metal5", RISER[1] - 0.5, vcc2_y - 1.5, supply2.left + 0.5, vcc2_y + 1.5)
@@ -138,7 +138,7 @@ def draw_feeds(sheet, row):
     LEDGER.dc_path("Q1 feed, VCC side", Q1_MA, wires=[("Metal1", 0.5, supply_plate.width())],
                    cuts=supply_cuts[:1] + riser_cuts, after="VCC pin to the riser top")
     LEDGER.dc_path("Q1 feed, vf side", Q1_MA,
-                   wires=[("Metal1", 0.5, feed_plate.width()), ("TopMetal1", feed_plate.top - bar.top, feed_plate.width()),
+                   wires=[("Metal1", 0.5, feed_plate.width()), ("TopMetal1", feed_plate.center().y - bar.center().y, feed_plate.width()),
                           ("TopMetal1", feed_plate.left - vf_pin[0], bar.height())],
                    cuts=feed_cuts)
 
@@ -173,7 +173,7 @@ def draw_feeds(sheet, row):
     LEDGER.dc_path("Q3 feed, VCC side", Q3_MA,
                    wires=wires + [("Metal1", 0.5, supply_plate.width())], cuts=cuts + supply_cuts)
     LEDGER.dc_path("Q3 feed, vfo side", Q3_MA,
-                   wires=[("Metal1", 0.5, feed_plate.width()), ("TopMetal1", bar.bottom - feed_plate.top + 4.0, feed_plate.width()),
+                   wires=[("Metal1", 0.5, feed_plate.width()), ("TopMetal1", bar.center().y - feed_plate.center().y, feed_plate.width()),
                           ("TopMetal1", vfo_pin[0] - feed_plate.right, bar.height())],
                    cuts=feed_cuts)
 
