@@ -19,7 +19,7 @@ SUPPLY_MA = Q1_MA + Q3_MA + STAGE2_MA + DRIVER_MA + BIAS_MA
 SUPPLY_PIN_X = 160.0  # vcc and gnd land here, between the two stage feeds
 TOP_TRUNK = (-15.5, TRUNK[1])  # TopMetal1 over the Metal5 trunk, clear of the y = -18 bias lines
 CROSSING_CLEARANCE = 2.7  # half gap in the TopMetal1 trunk where a control line crosses on TopMetal1
-RISER = (98.6, 107.1)  # x span of the supply riser between the stages
+RISER = (99.6, 106.6)  # x span of the supply riser between the stages
 Q1_FEED = (99.8, 33.0)  # Q1 feed resistor, above the riser
 Q3_FEED = (236.0, -4.0)  # Q3 feed resistor, over the trunks
 HEAD_PLATE = 1.0  # plates overhang a resistor head by this much on each side
@@ -111,7 +111,7 @@ def draw_feeds(sheet, row):
     _, vcc2_x, vcc2_y = stage2.pin("vcc")
     supply2 = pya.DBox(vcc2_x - 0.6, vcc2_y - 0.5, vcc2_x + 14.6, vcc2_y + 3.5)  # over stage two's Metal1 vcc rail
     supply2_cuts = strap(sheet, "Metal1", "Metal5", supply2)
-    sheet.rect("Metal5", RISER[1] - 0.5, vcc2_y - 1.5, supply2.left + 0.5, vcc2_y + 1.5)
+    sheet.rect("Metal5", RISER[1] - 0.5, vcc2_y - 0.5, supply2.left + 0.5, vcc2_y + 2.5)  # clear of the output strap below
     riser_length = riser.top - TRUNK[1]
     wires, cuts = trunk_run(SUPPLY_PIN_X, RISER[1])
     riser_cuts = strap_cuts("Metal2", "Metal5", riser)
