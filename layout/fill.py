@@ -18,8 +18,9 @@ FILLER = 22  # the kit's filler datatype
 BOUNDARY = (189, 0)  # prBoundary, which the density deck takes as the chip area
 
 # FILL PATTERNS
-# Tiles in um: layer, tile, pitch, clearance to the drawn layers named. Activ tiles carry a
-# GatPoly strip across them, which reaches 0.2 um past each end (GFil.j asks 0.18).
+# Square tiles on a fixed pitch in um, each kept clear of its own layer's drawn shapes. Every
+# Activ tile carries a GatPoly strip that reaches 0.2 um past its ends (GFil.j asks 0.18), so one
+# grid meets both the Activ and the GatPoly density.
 ACTIV, GATPOLY, CONT, NWELL, TRANS, PSD, PWELL_BLOCK = (1, 0), (5, 0), (6, 0), (31, 0), (26, 0), (14, 0), (46, 21)
 FEOL_TILE, FEOL_PITCH, POLY_STRIP = 4.7, 6.0, 2.4
 METAL_TILE, METAL_PITCH = 4.0, 5.0

@@ -111,6 +111,8 @@ def straps_spice(ledger, generator):
              "* Each line sits inside the hiltor_fe subcircuit, which includes this file."]
     for name, node_a, node_b, inductance, resistance, what in ledger.straps:
         lines.append(f"XS{name} {node_a} {node_b} coil l={inductance:.2f}p rdc={resistance:.4f} $ {what}")
+    if ledger.shunts:
+        lines.append("* Shunt capacitors carry the fill's capacitance at each pin that gains over 2 fF.")
     for name, node, capacitance, what in ledger.shunts:
         lines.append(f"CF{name} {node} gnd {capacitance:.2f}f $ {what}")
     return "\n".join(lines) + "\n"
