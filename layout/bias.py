@@ -1,224 +1,247 @@
 import pya
 
+from ledger import LEDGER
 from sheet import Sheet
+
+WIRE = 0.3  # signal stubs, tracks and trunks
+GAP = 0.5  # between tracks in a channel
+POWER = 2.0  # gnd and vcc tracks and trunks
+POWER_CUTS = (3, 4)  # Via4 columns and rows where a power track meets its trunk; wider arrays need wider spacing
+DC = 0.8  # tracks and trunks of the leg and reference nets
+FEED = 2.0  # vcc feeds across the leg row
+POWER_NETS = ("gnd", "vcc")
+DC_NETS = ("d1a", "d1b", "d2a", "d2b", "vb1", "vb2")
+
+# DEVICE ROWS
+# Each row runs left to right. The PTAT array shares its middle row with the master devices,
+# so QA sits at the centre of the eight QB units and QM1 to QM6 run beside it. Every HBT is
+# drawn at rotation 0, as Q1 and Q2 are.
+dummy = ("p", "vcc", "vcc", "vcc", "vcc", 5.5, 0.5, 1)
+leg_1a = ("p", "d1a", "po", "vcc", "vcc", 71.5, 0.5, 13)  # half of XP1A
+leg_1b = ("p", "d1b", "po", "vcc", "vcc", 77, 0.5, 14)
+leg_2a = ("p", "d2a", "po", "vcc", "vcc", 68.9, 0.5, 13)  # a quarter of XP2A
+leg_2b = ("p", "d2b", "po", "vcc", "vcc", 74.2, 0.5, 14)  # half of XP2B
+qb = ("q", "pg", "nb", "emitb")
+qm = ("q", "po", "nb", "gnd")
+ROWS = [
+    # output legs, interdigitated about XP1B
+    [dummy, leg_2a, leg_1a, leg_2b, leg_2a, leg_1b, leg_2a, leg_2b, leg_1a, leg_2a, dummy],
+    # leg switches, each in a well of its own, the master diode and the leg holds
+    [("p", "vb1", "rxb", "d1a", "d1a", 130, 0.4, 13), ("p", "vb1", "lowb", "d1b", "d1b", 70, 0.4, 7),
+     ("p", "vb2", "rxb", "d2a", "d2a", 240, 0.4, 24), ("p", "vb2", "lowb", "d2b", "d2b", 130, 0.4, 13),
+     ("p", "po", "po", "vcc", "vcc", 120, 0.5, 24), ("p", "po", "pdb", "vcc", "vcc", 4, 0.4, 1),
+     ("p", "d1a", "pdb", "vcc", "vcc", 1, 0.4, 1), ("p", "d1b", "pdb", "vcc", "vcc", 1, 0.4, 1),
+     ("p", "d2a", "pdb", "vcc", "vcc", 1, 0.4, 1), ("p", "d2b", "pdb", "vcc", "vcc", 1, 0.4, 1)],
+    # PTAT array, master devices and references
+    [qb, qb, qb, ("r", "emitb", "gnd", 1, 4), ("q", "vb1", "base1", "gnd"), ("r", "vb1", "base1", 0.5, 39)],
+    [qb, ("q", "nb", "nb", "gnd"), qb, qm, qm, qm, qm, qm, qm],
+    [qb, qb, qb, ("q", "vb2", "base2", "gnd"), ("r", "vb2", "base2", 0.5, 19.5)],
+    # PTAT mirror, hold devices and start-up
+    [("p", "nb", "pg", "vcc", "vcc", 20, 0.5, 2), ("p", "pg", "pg", "vcc", "vcc", 20, 0.5, 2),
+     ("p", "pg", "sense", "vcc", "vcc", 4, 0.4, 1), ("p", "kick", "pdi", "vcc", "vcc", 20, 0.4, 4),
+     ("p", "nb", "sense", "kick", "vcc", 20, 0.4, 4), ("p", "sense", "po", "vcc", "vcc", 5, 0.5, 1),
+     ("n", "nb", "pdi", "gnd", "gnd", 1, 0.45, 1), ("n", "sense", "vcc", "gnd", "gnd", 0.5, 8, 1),
+     ("n", "sense", "pdi", "gnd", "gnd", 1, 0.45, 1)],
+    # decode and clamp NMOS
+    [("n", "pdb", "pd", "gnd", "gnd", 1, 0.45, 1), ("n", "pdi", "pdb", "gnd", "gnd", 1, 0.45, 1),
+     ("n", "rx", "pd", "gnd", "gnd", 2, 0.45, 1), ("n", "rx", "txen", "gnd", "gnd", 2, 0.45, 1),
+     ("n", "rxn", "rx", "gnd", "gnd", 4, 0.45, 2), ("n", "rxp", "rxn", "gnd", "gnd", 12, 0.45, 4),
+     ("n", "rxb", "rxp", "gnd", "gnd", 40, 0.45, 8), ("n", "lon", "rxp", "los", "gnd", 4, 0.45, 2),
+     ("n", "los", "mode", "gnd", "gnd", 4, 0.45, 2), ("n", "lop", "lon", "gnd", "gnd", 8, 0.45, 2),
+     ("n", "lowb", "lop", "gnd", "gnd", 24, 0.45, 4), ("n", "rxd", "rxb", "gnd", "gnd", 1, 0.45, 1),
+     ("n", "clampg", "rxd", "gnd", "gnd", 2, 0.45, 1), ("n", "vb1", "clampg", "gnd", "gnd", 4, 0.45, 1),
+     ("n", "vb2", "clampg", "gnd", "gnd", 4, 0.45, 1)],
+    # decode PMOS
+    [("p", "pdb", "pd", "vcc", "vcc", 2, 0.4, 1), ("p", "pdi", "pdb", "vcc", "vcc", 2, 0.4, 1),
+     ("p", "rxs", "pd", "vcc", "vcc", 16, 0.4, 2), ("p", "rx", "txen", "rxs", "vcc", 16, 0.4, 2),
+     ("p", "rxn", "rx", "vcc", "vcc", 8, 0.4, 2), ("p", "rxp", "rxn", "vcc", "vcc", 24, 0.4, 4),
+     ("p", "rxb", "rxp", "vcc", "vcc", 80, 0.4, 8), ("p", "lon", "rxp", "vcc", "vcc", 4, 0.4, 2),
+     ("p", "lon", "mode", "vcc", "vcc", 4, 0.4, 2), ("p", "lop", "lon", "vcc", "vcc", 16, 0.4, 2),
+     ("p", "lowb", "lop", "vcc", "vcc", 48, 0.4, 4), ("p", "rxd", "rxb", "vcc", "vcc", 2, 0.4, 1),
+     ("p", "clampg", "rxd", "vcc", "vcc", 0.5, 0.4, 1)],
+]
+
+
+# TRACK PLAN
+# One entry a channel, the channel above each row, from the row upward. Nets written together
+# share one track, left to right. Every terminal rises on Metal3 to its net's track in the channel
+# above its row.
+CHANNELS = [
+    ["vcc", "d2a", "po", "d1a", "d2b", "d1b"],
+    ["vcc", "d1a", "vb1 vb2 po", "rxb d2b", "d1b", "lowb pdb", "d2a"],
+    ["gnd", "pg vb1", "emitb base1", "nb"],
+    ["gnd", "pg po", "emitb", "nb"],
+    ["gnd", "pg vb2", "emitb base2", "nb"],
+    ["gnd", "vcc", "nb", "pg kick po", "sense", "pdi"],
+    ["gnd", "pdb", "pd txen rxp vb2", "pdi vb1", "rx rxb clampg", "rxn los mode lowb rxd", "lon", "lop"],
+    ["vcc", "pdb", "pd rx rxp mode lop rxd", "pdi rxn rxb clampg", "rxs txen lon lowb"],
+]
+
+# TRUNKS
+# A net used in more than one channel joins its tracks on a Metal5 trunk at this x.
+TRUNKS = {
+    "pg": 11.25, "emitb": 12.15, "pd": 13.05, "rx": 19.4, "nb": 20.95, "txen": 21.85, "pdi": 23.72,
+    "rxn": 32.32, "d1a": 33.9, "vb1": 35.5, "gnd": 38.95, "rxp": 46.63, "rxb": 48.71, "vb2": 54.39,
+    "lon": 58.36, "mode": 59.57, "vcc": 62.5, "d2b": 66.06, "d2a": 67.93, "lowb": 68.83, "po": 69.73,
+    "lop": 70.63, "rxd": 80.84, "d1b": 84.28, "clampg": 86.23, "pdb": 98.48,
+}
+
+# The legs take their supply straight from the core's trunk, through Metal5 feeds across the leg
+# row at these x, so no leg sits more than about 40 um of track from a feed.
+VCC_FEEDS = (20.0, 62.5, 105.0, 145.0)
+
+# Ground leaves on TopMetal2 from a plate on the gnd trunk, this far along it from its first track.
+GROUND_PLATE = (4.0, 4.0)
+
+
+def width(net):
+    if net in POWER_NETS:
+        return POWER
+    return DC if net in DC_NETS else WIRE
+
+
+def landing(net):
+    """Via3 cuts, in a column, where a stub lands on its track."""
+    if net in POWER_NETS:
+        return 3
+    return 2 if net in DC_NETS else 1
+
+
+def channel_plan():
+    """Each channel's height and each track's offset above the channel's floor."""
+    offsets, heights = {}, []
+    for index, tracks in enumerate(CHANNELS):
+        floor = 0.0
+        for track in tracks:
+            nets = track.split()
+            span = max(width(net) for net in nets)
+            for net in nets:
+                offsets[index, net] = floor + span / 2
+            floor += span + GAP
+        heights.append(floor)
+    return offsets, heights
 
 
 def draw_bias(layout):
-    wire = 0.3  # stubs, tracks and trunks
-    pitch = 0.8  # tracks in a channel
-    strap = 0.8  # gnd and vcc tracks and trunks
-    power = ("gnd", "vcc")
-
-    # DEVICE ROWS
-    # Each row runs left to right. The PTAT array shares its middle row with the master devices,
-    # so QA sits at the centre of the eight QB units and QM1 to QM6 run beside it. Every HBT is
-    # drawn at rotation 0, as Q1 and Q2 are.
-    dummy = ("p", "vcc", "vcc", "vcc", "vcc", 5.5, 0.5, 1)
-    leg_1a = ("p", "d1a", "po", "vcc", "vcc", 71.5, 0.5, 13)  # half of XP1A
-    leg_1b = ("p", "d1b", "po", "vcc", "vcc", 77, 0.5, 14)
-    leg_2a = ("p", "d2a", "po", "vcc", "vcc", 68.9, 0.5, 13)  # a quarter of XP2A
-    leg_2b = ("p", "d2b", "po", "vcc", "vcc", 74.2, 0.5, 14)  # half of XP2B
-    qb = ("q", "pg", "nb", "emitb")
-    qm = ("q", "po", "nb", "gnd")
-    rows = [
-        # output legs, interdigitated about XP1B
-        [dummy, leg_2a, leg_1a, leg_2b, leg_2a, leg_1b, leg_2a, leg_2b, leg_1a, leg_2a, dummy],
-        # leg switches, each in a well of its own, the master diode and the leg holds
-        [("p", "vb1", "rxb", "d1a", "d1a", 130, 0.4, 13), ("p", "vb1", "lowb", "d1b", "d1b", 70, 0.4, 7),
-         ("p", "vb2", "rxb", "d2a", "d2a", 240, 0.4, 24), ("p", "vb2", "lowb", "d2b", "d2b", 130, 0.4, 13),
-         ("p", "po", "po", "vcc", "vcc", 120, 0.5, 24), ("p", "po", "pdb", "vcc", "vcc", 4, 0.4, 1),
-         ("p", "d1a", "pdb", "vcc", "vcc", 1, 0.4, 1), ("p", "d1b", "pdb", "vcc", "vcc", 1, 0.4, 1),
-         ("p", "d2a", "pdb", "vcc", "vcc", 1, 0.4, 1), ("p", "d2b", "pdb", "vcc", "vcc", 1, 0.4, 1)],
-        # PTAT array, master devices and references
-        [qb, qb, qb, ("r", "emitb", "gnd", 1, 4), ("q", "vb1", "base1", "gnd"), ("r", "vb1", "base1", 0.5, 39)],
-        [qb, ("q", "nb", "nb", "gnd"), qb, qm, qm, qm, qm, qm, qm],
-        [qb, qb, qb, ("q", "vb2", "base2", "gnd"), ("r", "vb2", "base2", 0.5, 19.5)],
-        # PTAT mirror, hold devices and start-up
-        [("p", "nb", "pg", "vcc", "vcc", 20, 0.5, 2), ("p", "pg", "pg", "vcc", "vcc", 20, 0.5, 2),
-         ("p", "pg", "sense", "vcc", "vcc", 4, 0.4, 1), ("p", "kick", "pdi", "vcc", "vcc", 20, 0.4, 4),
-         ("p", "nb", "sense", "kick", "vcc", 20, 0.4, 4), ("p", "sense", "po", "vcc", "vcc", 5, 0.5, 1),
-         ("n", "nb", "pdi", "gnd", "gnd", 1, 0.45, 1), ("n", "sense", "vcc", "gnd", "gnd", 0.5, 8, 1),
-         ("n", "sense", "pdi", "gnd", "gnd", 1, 0.45, 1)],
-        # decode and clamp NMOS
-        [("n", "pdb", "pd", "gnd", "gnd", 1, 0.45, 1), ("n", "pdi", "pdb", "gnd", "gnd", 1, 0.45, 1),
-         ("n", "rx", "pd", "gnd", "gnd", 2, 0.45, 1), ("n", "rx", "txen", "gnd", "gnd", 2, 0.45, 1),
-         ("n", "rxn", "rx", "gnd", "gnd", 4, 0.45, 2), ("n", "rxp", "rxn", "gnd", "gnd", 12, 0.45, 4),
-         ("n", "rxb", "rxp", "gnd", "gnd", 40, 0.45, 8), ("n", "lon", "rxp", "los", "gnd", 4, 0.45, 2),
-         ("n", "los", "mode", "gnd", "gnd", 4, 0.45, 2), ("n", "lop", "lon", "gnd", "gnd", 8, 0.45, 2),
-         ("n", "lowb", "lop", "gnd", "gnd", 24, 0.45, 4), ("n", "rxd", "rxb", "gnd", "gnd", 1, 0.45, 1),
-         ("n", "clampg", "rxd", "gnd", "gnd", 2, 0.45, 1), ("n", "vb1", "clampg", "gnd", "gnd", 4, 0.45, 1),
-         ("n", "vb2", "clampg", "gnd", "gnd", 4, 0.45, 1)],
-        # decode PMOS
-        [("p", "pdb", "pd", "vcc", "vcc", 2, 0.4, 1), ("p", "pdi", "pdb", "vcc", "vcc", 2, 0.4, 1),
-         ("p", "rxs", "pd", "vcc", "vcc", 16, 0.4, 2), ("p", "rx", "txen", "rxs", "vcc", 16, 0.4, 2),
-         ("p", "rxn", "rx", "vcc", "vcc", 8, 0.4, 2), ("p", "rxp", "rxn", "vcc", "vcc", 24, 0.4, 4),
-         ("p", "rxb", "rxp", "vcc", "vcc", 80, 0.4, 8), ("p", "lon", "rxp", "vcc", "vcc", 4, 0.4, 2),
-         ("p", "lon", "mode", "vcc", "vcc", 4, 0.4, 2), ("p", "lop", "lon", "vcc", "vcc", 16, 0.4, 2),
-         ("p", "lowb", "lop", "vcc", "vcc", 48, 0.4, 4), ("p", "rxd", "rxb", "vcc", "vcc", 2, 0.4, 1),
-         ("p", "clampg", "rxd", "vcc", "vcc", 0.5, 0.4, 1)],
-    ]
-
-    def draw_rows(sheet, channel_heights):
-        terminals = []  # (row, net, x, y, layer) where a stub rises to the channel above
-        wells = []  # (box, body net) of each PMOS
-        channels = []  # bottom of the channel above each row
-
-        def pad(layer, x, y, half=0.2):
-            sheet.rect(layer, x - half, y - half, x + half, y + half)
-
-        # A lone 1x1 stack leaves Metal1 and Metal2 islands under the minimum area, so pad them.
-        def stack(bottom, top, x, y):
-            sheet.via(bottom, top, x, y)
-            order = ["GatPoly", "Metal1", "Metal2", "Metal3"]
-            for layer in order[order.index(bottom) + 1:order.index(top)]:
-                pad(layer, x, y)
-
-        def rise(row, net, x, y, layer):
-            stack(layer, "Metal3", x, y)
-            terminals.append((row, net, x, y, layer))
-
-        # MOS
-        # Sources and drains are strapped on Metal2, the fingers are joined by a poly bar above
-        # the channel with its contact past the last stripe, and a tap strip runs below.
-        def mos(row, kind, drain, gate, source, body, w, l, ng, left, bottom):
-            pcell = "pmosHV" if kind == "p" else "nmosHV"
-            params = dict(w=f"{w:g}u", l=f"{l:g}u", ng=ng)
-            box = layout.create_cell(pcell, "SG13_dev", params).dbbox()
-            ox = left - box.left
-            oy = bottom + 1.3 - box.bottom
-            placed = sheet.device(pcell, ox, oy, **params)
-            stripes = sorted({round(shape.center().x, 3) for shape in placed.shapes("Metal1")})
-            fingers = sorted(placed.shapes("GatPoly"), key=lambda shape: shape.left)
-            height = w / ng
-
-            middle = oy + height / 2
-            spread = 0 if ng == 1 else 0.4
-            for net, xs, y in ((source, stripes[0::2], middle - spread), (drain, stripes[1::2], middle + spread)):
-                for x in xs:
-                    sheet.via("Metal1", "Metal2", x, y)
-                sheet.rect("Metal2", xs[0] - 0.2, y - 0.2, xs[-1] + 0.2, y + 0.2)
-            rise(row, source, stripes[0], middle - spread, "Metal2")
-            rise(row, drain, stripes[-1] if ng % 2 else stripes[-2], middle + spread, "Metal2")
-
-            gate_x = stripes[-1] + 0.8
-            sheet.rect("GatPoly", fingers[0].left, oy + height + 0.1, gate_x + 0.15, oy + height + 0.4)
-            rise(row, gate, gate_x, oy + height + 0.25, "GatPoly")
-
-            tap_x = gate_x + 0.8
-            tap_right = tap_x + 0.5
-            sheet.device("ntap1" if kind == "p" else "ptap1", left, bottom, w=f"{tap_right - left:.2f}u", l="1u")
-            rise(row, body, tap_x, bottom + 0.5, "Metal1")
-
-            right = max(ox + box.right, tap_right + 0.24)
-            if kind == "p":
-                wells.append((pya.DBox(left - 0.24, bottom - 0.24, right, oy + box.top), body))
-            return right, oy + box.top
-
-        # HBT
-        # Collector and base come out on Metal1 tongues, so that the three stubs and the tap's
-        # stub rise side by side.
-        def npn(row, collector, base, emitter, left, bottom):
-            ox = left + 3.35
-            oy = bottom + 1.4 + 3.33
-            sheet.device("npn13G2", ox, oy, Nx=1)
-            sheet.rect("Metal1", ox - 0.75, oy + 1.01, ox - 0.45, oy + 2.1)
-            sheet.rect("Metal1", ox + 0.45, oy - 2.1, ox + 0.75, oy - 1.02)
-            rise(row, collector, ox - 0.6, oy + 1.9, "Metal1")
-            rise(row, emitter, ox, oy, "Metal2")
-            rise(row, base, ox + 0.6, oy - 1.9, "Metal1")
-            sheet.device("ptap1", left, bottom, w="6.7u", l="1u")
-            rise(row, "gnd", ox + 1.6, bottom + 0.5, "Metal1")
-            return left + 6.7, oy + 3.78
-
-        # RPPD, LAID FLAT
-        def rppd(row, end_a, end_b, w, l, left, bottom):
-            params = dict(w=f"{w:g}u", l=f"{l:g}u", b=0)
-            box = layout.create_cell("rppd", "SG13_dev", params).dbbox().transformed(pya.DTrans(1, False, 0, 0))
-            ox = left - box.left
-            oy = bottom + 1.0 - box.bottom
-            placed = sheet.device("rppd", ox, oy, rotation=1, **params)
-            heads = sorted(placed.shapes("Metal1"), key=lambda shape: shape.center().x)
-            rise(row, end_b, heads[0].center().x, heads[0].center().y, "Metal1")
-            rise(row, end_a, heads[-1].center().x, heads[-1].center().y, "Metal1")
-            return ox + box.right, oy + box.top
-
-        # PLACEMENT
-        # A change of well net, or a well next to a bare device, gets a wider gap.
-        bottom = 0.0
-        for index, row in enumerate(rows):
-            x, top, previous = 0.0, bottom, None
-            for item in row:
-                body = item[4] if item[0] == "p" else None
-                if previous is not None and body != previous:
-                    x += 1.5
-                if item[0] in "pn":
-                    right, item_top = mos(index, *item, x, bottom)
-                elif item[0] == "q":
-                    right, item_top = npn(index, *item[1:], x, bottom)
-                else:
-                    right, item_top = rppd(index, *item[1:], x, bottom)
-                x, top, previous = right + 1.8, max(top, item_top), body
-            channels.append(top + 1.0)
-            bottom = top + 2.0 + channel_heights[index]
-        return terminals, wells, channels
-
-    # TRACK PLAN
-    # Every terminal rises on Metal3 into the channel above its row and lands on its net's Metal4
-    # track there. A net used in more than one channel also has a Metal5 trunk, placed near the
-    # middle of its terminals. Tracks share a slot where their spans leave room.
-    def plan(terminals):
-        spans = {}
-        for row, net, x, _, _ in terminals:
-            low, high = spans.get((row, net), (x, x))
-            spans[row, net] = (min(low, x), max(high, x))
-        used = {}
-        for row, net in spans:
-            used.setdefault(net, set()).add(row)
-        shared = [net for net in sorted(used) if len(used[net]) > 1]
-        wanted = {}
-        for net in shared:
-            xs = sorted(x for _, name, x, _, _ in terminals if name == net)
-            wanted[net] = xs[len(xs) // 2]
-        trunks, last_x, last_width = {}, -1e9, 0
-        for net in sorted(shared, key=lambda name: wanted[name]):
-            width = strap if net in power else wire
-            trunks[net] = max(wanted[net], last_x + (last_width + width) / 2 + 0.6)
-            last_x, last_width = trunks[net], width
-        for (row, net), (low, high) in spans.items():
-            if net in trunks:
-                low, high = min(low, trunks[net]), max(high, trunks[net])
-            spans[row, net] = (low, max(high, low + 0.5))  # keeps a lone landing above the minimum area
-
-        offsets, heights = {}, []
-        for index in range(len(rows)):
-            base = 0.0
-            for net in power:
-                if (index, net) in spans:
-                    offsets[index, net] = base + strap / 2
-                    base += strap + 0.5
-            ends = []
-            signals = [(span, net) for (row, net), span in spans.items() if row == index and net not in power]
-            for (low, high), net in sorted(signals):
-                for slot, end in enumerate(ends):
-                    if low - end > 1.0:
-                        ends[slot] = high
-                        break
-                else:
-                    slot = len(ends)
-                    ends.append(high)
-                offsets[index, net] = base + wire / 2 + pitch * slot
-            heights.append(base + pitch * len(ends))
-        return spans, trunks, offsets, heights
-
-    # The first pass, on a scratch cell, only finds where the terminals fall.
-    scratch = Sheet(layout, "bias_scratch")
-    terminals, _, _ = draw_rows(scratch, [0.0] * len(rows))
-    layout.delete_cell(scratch.cell.cell_index())
-    spans, trunks, offsets, heights = plan(terminals)
-    heights[2] = heights[3] = max(heights[2], heights[3])  # equal row pitch keeps QA at the centroid in y
-
     sheet = Sheet(layout, "bias")
-    terminals, wells, channels = draw_rows(sheet, heights)
+    offsets, heights = channel_plan()
+    heights[2] = heights[3] = max(heights[2], heights[3])  # equal row pitch keeps QA at the centroid in y
+    terminals = []  # (row, net, x, y) where a stub rises from Metal3 to the channel above
+    wells = []  # (box, body net) of each PMOS
+    channels = []  # floor of the channel above each row
+
+    def pad(layer, x, y, half=0.2):
+        sheet.rect(layer, x - half, y - half, x + half, y + half)
+
+    # A lone 1x1 stack leaves Metal1 and Metal2 islands under the minimum area, so pad them.
+    def stack(bottom, top, x, y, rows=1):
+        sheet.via(bottom, top, x, y, rows=rows)
+        order = ["GatPoly", "Metal1", "Metal2", "Metal3"]
+        for layer in order[order.index(bottom) + 1:order.index(top)]:
+            pad(layer, x, y)
+
+    def rise(row, net, x, y, layer, rows=1):
+        if layer != "Metal3":
+            stack(layer, "Metal3", x, y, rows)
+        terminals.append((row, net, x, y))
+
+    # MOS
+    # Sources and drains are strapped on Metal2, the fingers are joined by a poly bar above the
+    # channel with its contact past the last stripe, and a tap strip runs below. A side that
+    # carries the leg or master current also gets a Metal3 bar with a Via2 on every stripe.
+    def mos(row, kind, drain, gate, source, body, w, l, ng, left, bottom):
+        pcell = "pmosHV" if kind == "p" else "nmosHV"
+        params = dict(w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+        box = layout.create_cell(pcell, "SG13_dev", params).dbbox()
+        ox = left - box.left
+        oy = bottom + 1.3 - box.bottom
+        placed = sheet.device(pcell, ox, oy, **params)
+        stripes = sorted({round(shape.center().x, 3) for shape in placed.shapes("Metal1")})
+        fingers = sorted(placed.shapes("GatPoly"), key=lambda shape: shape.left)
+        height = w / ng
+
+        middle = oy + height / 2
+        spread = 0 if ng == 1 else 0.4
+        carries = ng > 1 and source != drain
+        sides = ((source, stripes[0::2], middle - spread, stripes[0]),
+                 (drain, stripes[1::2], middle + spread, stripes[-1] if ng % 2 else stripes[-2]))
+        for net, xs, y, stub_x in sides:
+            for x in xs:
+                sheet.via("Metal1", "Metal2", x, y)
+            sheet.rect("Metal2", xs[0] - 0.2, y - 0.2, xs[-1] + 0.2, y + 0.2)
+            if carries and (net in POWER_NETS or net in DC_NETS):
+                for x in xs:
+                    sheet.via("Metal2", "Metal3", x, y)
+                sheet.rect("Metal3", xs[0] - 0.15, y - 0.15, xs[-1] + 0.15, y + 0.15)
+                rise(row, net, stub_x, y, "Metal3")
+                stripe_cuts[row, net, stub_x] = len(xs)
+            else:
+                rise(row, net, stub_x, y, "Metal2")
+
+        gate_x = stripes[-1] + 0.8
+        sheet.rect("GatPoly", fingers[0].left, oy + height + 0.1, gate_x + 0.15, oy + height + 0.4)
+        rise(row, gate, gate_x, oy + height + 0.25, "GatPoly")
+
+        tap_x = gate_x + 0.8
+        tap_right = tap_x + 0.5
+        sheet.device("ntap1" if kind == "p" else "ptap1", left, bottom, w=f"{tap_right - left:.2f}u", l="1u")
+        rise(row, body, tap_x, bottom + 0.5, "Metal1")
+
+        right = max(ox + box.right, tap_right + 0.24)
+        if kind == "p":
+            wells.append((pya.DBox(left - 0.24, bottom - 0.24, right, oy + box.top), body))
+        return right, oy + box.top
+
+    # HBT
+    # Collector and base come out on Metal1 tongues, so that the three stubs and the tap's stub
+    # rise side by side. A reference's collector and every grounded emitter rise through a column
+    # of three cuts, for the density of the reference current.
+    def npn(row, collector, base, emitter, left, bottom):
+        ox = left + 3.35
+        oy = bottom + 1.4 + 3.33
+        sheet.device("npn13G2", ox, oy, Nx=1)
+        sheet.rect("Metal1", ox - 0.75, oy + 1.01, ox - 0.45, oy + 2.6)
+        sheet.rect("Metal1", ox + 0.45, oy - 2.1, ox + 0.75, oy - 1.02)
+        rise(row, collector, ox - 0.6, oy + 1.9, "Metal1", 3 if collector in DC_NETS else 1)
+        rise(row, emitter, ox, oy, "Metal2", 3 if emitter == "gnd" else 1)
+        rise(row, base, ox + 0.6, oy - 1.9, "Metal1")
+        sheet.device("ptap1", left, bottom, w="6.7u", l="1u")
+        rise(row, "gnd", ox + 1.6, bottom + 0.5, "Metal1")
+        return left + 6.7, oy + 3.78
+
+    # RPPD, LAID FLAT
+    def rppd(row, end_a, end_b, w, l, left, bottom):
+        params = dict(w=f"{w:g}u", l=f"{l:g}u", b=0)
+        box = layout.create_cell("rppd", "SG13_dev", params).dbbox().transformed(pya.DTrans(1, False, 0, 0))
+        ox = left - box.left
+        oy = bottom + 1.0 - box.bottom
+        placed = sheet.device("rppd", ox, oy, rotation=1, **params)
+        heads = sorted(placed.shapes("Metal1"), key=lambda shape: shape.center().x)
+        rise(row, end_b, heads[0].center().x, heads[0].center().y, "Metal1")
+        rise(row, end_a, heads[-1].center().x, heads[-1].center().y, "Metal1")
+        return ox + box.right, oy + box.top
+
+    # PLACEMENT
+    # A change of well net, or a well next to a bare device, gets a wider gap.
+    stripe_cuts = {}
+    row_tops = []
+    bottom = 0.0
+    for index, row in enumerate(ROWS):
+        x, top, previous = 0.0, bottom, None
+        for item in row:
+            body = item[4] if item[0] == "p" else None
+            if previous is not None and body != previous:
+                x += 1.5
+            if item[0] in "pn":
+                right, item_top = mos(index, *item, x, bottom)
+            elif item[0] == "q":
+                right, item_top = npn(index, *item[1:], x, bottom)
+            else:
+                right, item_top = rppd(index, *item[1:], x, bottom)
+            x, top, previous = right + 1.8, max(top, item_top), body
+        row_tops.append(top)
+        channels.append(top + 1.0)
+        bottom = top + 2.0 + heights[index]
 
     # WELLS
     # Neighbouring wells of one net in a row merge into one.
@@ -232,28 +255,75 @@ def draw_bias(layout):
     for box, _ in merged:
         sheet.rect("NWell", box.left, box.bottom, box.right, box.top)
 
-    # TRACKS, STUBS AND TRUNKS
+    # TRACKS
+    # Each track runs over its terminals and to its trunk. Nets that share a track must leave a
+    # micron between them, which checks the plan against the placement.
+    spans = {}
+    for row, net, x, _ in terminals:
+        low, high = spans.get((row, net), (x, x))
+        spans[row, net] = (min(low, x), max(high, x))
+    for (row, net), (low, high) in spans.items():
+        if (row, net) not in offsets:
+            raise ValueError(f"channel {row} has no track for {net}")
+        if net in TRUNKS:
+            low, high = min(low, TRUNKS[net]), max(high, TRUNKS[net])
+        spans[row, net] = (low, max(high, low + 0.5))  # keeps a lone landing above the minimum area
+    for index, tracks in enumerate(CHANNELS):
+        for track in tracks:
+            shared = sorted(spans[index, net] for net in track.split())
+            for (_, end), (start, _) in zip(shared, shared[1:]):
+                if start - end <= 1.0:
+                    raise ValueError(f"nets of track '{track}' in channel {index} overlap")
+
     track_y = {key: channels[key[0]] + offset for key, offset in offsets.items()}
     for (row, net), (low, high) in spans.items():
-        half = (strap if net in power else wire) / 2
+        half = width(net) / 2
         y = track_y[row, net]
         sheet.rect("Metal4", low - half, y - half, high + half, y + half)
 
+    # STUBS
     stubs = {}
-    for row, net, x, y, layer in terminals:
+    for row, net, x, y in terminals:
         if any(abs(other - x) < 0.55 for other in stubs.get(row, [])):
             raise ValueError(f"stubs collide in row {row} near x = {x:.2f}")
         stubs.setdefault(row, []).append(x)
         top = track_y[row, net]
-        sheet.rect("Metal3", x - wire / 2, y - wire / 2, x + wire / 2, top + wire / 2)
-        sheet.via("Metal3", "Metal4", x, top)
+        sheet.rect("Metal3", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, top + WIRE / 2)
+        sheet.via("Metal3", "Metal4", x, top, rows=landing(net))
 
-    for net, x in trunks.items():
-        half = (strap if net in power else wire) / 2
+    # TRUNKS
+    trunk_span = {}
+    for net, x in TRUNKS.items():
+        half = width(net) / 2
         ys = [y for (row, name), y in track_y.items() if name == net]
+        if len(ys) < 2:
+            raise ValueError(f"trunk {net} joins fewer than two channels")
+        columns, rows = POWER_CUTS if net in POWER_NETS else (2, 2) if net in DC_NETS else (1, 1)
         for y in ys:
-            sheet.via("Metal4", "Metal5", x, y)
+            sheet.via("Metal4", "Metal5", x, y, columns=columns, rows=rows)
         sheet.rect("Metal5", x - half, min(ys) - half, x + half, max(ys) + half)
+        trunk_span[net] = (min(ys), max(ys))
+
+    # VCC FEEDS
+    # Metal5 from the leg row's vcc track down across the leg row to the leaf's edge, where the
+    # core meets them with its own supply trunk.
+    vcc_y = track_y[0, "vcc"]
+    low, high = spans[0, "vcc"]
+    for x in VCC_FEEDS:
+        if not low <= x <= high:
+            raise ValueError(f"vcc feed at {x} misses the leg row's track")
+        sheet.rect("Metal5", x - FEED / 2, -0.24, x + FEED / 2, vcc_y + POWER / 2)
+        if x != TRUNKS["vcc"]:
+            sheet.via("Metal4", "Metal5", x, vcc_y, columns=4, rows=3)
+
+    # GROUND PLATE
+    # A TopMetal2 plate on the gnd trunk at its first track; the core runs it to the ground trunk.
+    ground_x = TRUNKS["gnd"]
+    ground_y = trunk_span["gnd"][0] + GROUND_PLATE[1] / 2
+    plate = (ground_x - GROUND_PLATE[0] / 2, ground_y - GROUND_PLATE[1] / 2,
+             ground_x + GROUND_PLATE[0] / 2, ground_y + GROUND_PLATE[1] / 2)
+    sheet.strap("Metal5", "TopMetal2", *plate)
+    sheet.pin("TopMetal2", "gnd", ground_x, ground_y)
 
     # LABELS
     # The ports, and the inner nets that benches probe or set nodesets on.
@@ -261,4 +331,60 @@ def draw_bias(layout):
         row = min(row for row, name in spans if name == net)
         low, high = spans[row, net]
         sheet.label("Metal4", net, (low + high) / 2, track_y[row, net])
+    for x in VCC_FEEDS:
+        sheet.label("Metal5", "vcc", x, -0.24 + FEED / 2)
+
+    record_dc(spans, track_y, trunk_span, stripe_cuts, row_tops)
     return sheet.cell
+
+
+# CURRENTS
+# Worst corner (slow_hot) from the mirror bench, in mA, rounded up.
+LEG_MA = {"d1a": 0.37, "d1b": 0.20, "d2a": 0.71, "d2b": 0.38}
+MASTER_MA = 0.32
+CORE_MA = 0.12  # XP1, XP2 and the sense copy
+SUPPLY_MA = sum(LEG_MA.values()) + MASTER_MA + CORE_MA
+GROUND_MA = SUPPLY_MA
+DRAWN = {}
+
+
+def record_dc(spans, track_y, trunk_span, stripe_cuts, row_tops):
+    """Ledger rows for the supply and ground inside the leaf; the core adds its own feeds."""
+    vcc_y = track_y[0, "vcc"]
+    DRAWN["feed_um"] = vcc_y + 0.24
+    DRAWN["ground_y"] = trunk_span["gnd"][0] + GROUND_PLATE[1] / 2
+    DRAWN["plate"] = GROUND_PLATE
+
+    # Each feed serves the legs within half the feed spacing; the one on the trunk also serves
+    # the master and the core.
+    low, high = spans[0, "vcc"]
+    reach = max(VCC_FEEDS[0] - low, high - VCC_FEEDS[-1],
+                *((right - left) / 2 for left, right in zip(VCC_FEEDS, VCC_FEEDS[1:])))
+    share = sum(LEG_MA.values()) * 2 * reach / (high - low)
+    LEDGER.dc_path("bias vcc track, feed to leg", share,
+                   wires=[("Metal4", reach, POWER)])
+    worst = max(LEG_MA[net] / 4 if net == "d2a" else LEG_MA[net] / 2 if net != "d1b" else LEG_MA[net]
+                for net in LEG_MA)
+    cuts = min(count for (row, net, _), count in stripe_cuts.items() if row == 0 and net == "vcc")
+    LEDGER.dc_path("bias leg source stub", worst,
+                   wires=[("Metal3", vcc_y - row_tops[0] + 1.0, WIRE)],
+                   cuts=[("Via2", cuts), ("Via3", landing("vcc"))])
+
+    first, last = trunk_span["vcc"]
+    square = POWER_CUTS[0] * POWER_CUTS[1]
+    LEDGER.dc_path("bias vcc trunk to master", MASTER_MA + CORE_MA,
+                   wires=[("Metal5", track_y[1, "vcc"] - first, POWER)], cuts=[("Via4", square), ("Via4", square)])
+    LEDGER.dc_path("bias vcc trunk to core", CORE_MA,
+                   wires=[("Metal5", last - first, POWER)], cuts=[("Via4", square), ("Via4", square)])
+
+    # The plate sits on the first gnd track (QR1's row); QR2's row is two tracks on.
+    first, _ = trunk_span["gnd"]
+    qr2_row = LEG_MA["d2a"] + LEG_MA["d2b"] + CORE_MA
+    LEDGER.dc_path("bias gnd, plate to QR1 row", LEG_MA["d1a"] + LEG_MA["d1b"] + CORE_MA,
+                   cuts=[("Via4", square)])
+    LEDGER.dc_path("bias gnd, plate to QR2 row", qr2_row,
+                   wires=[("Metal5", track_y[4, "gnd"] - first, POWER)], cuts=[("Via4", square)])
+    for row in (2, 4):
+        low, high = spans[row, "gnd"]
+        LEDGER.dc_path(f"bias gnd track, row {row}", qr2_row,
+                       wires=[("Metal4", max(high - TRUNKS["gnd"], TRUNKS["gnd"] - low), POWER)])
