@@ -1,6 +1,10 @@
 from types import SimpleNamespace
 
+import pya
+
+import bias as leaf
 from floorplan import TRUNK
+from ledger import LEDGER
 
 
 def draw_control(sheet, leaves, row):
@@ -47,10 +51,26 @@ def draw_control(sheet, leaves, row):
     sheet.path("TopMetal1", [vb2, (vb2[0], -18.0), (vb2_x, -18.0), (vb2_x, vb2_y)], 1.64)
     sheet.stack("Metal1", "TopMetal1", vb2_x, vb2_y, 1)
     sheet.pin("TopMetal1", "vb2", vb2_x, -4.0)
-    supply = drop("vcc", 165.0, "Metal5")
-    sheet.rect("Metal5", supply[0] - 0.5, supply[1], supply[0] + 0.5, TRUNK[1])
-    ground = drop("gnd", 75.0, "TopMetal2")
-    sheet.rect("TopMetal2", ground[0] - 1.6, ground[1], ground[0] + 1.6, TRUNK[1])
+
+    # BIAS SUPPLY AND GROUND
+    # The leg row's vcc feeds rise straight into the supply trunk, and the ground plate on the
+    # bias's gnd trunk runs up to the ground trunk on TopMetal2.
+    edge = bias.transform * pya.DPoint(0, -0.24)
+    for x in leaf.VCC_FEEDS:
+        feed = bias.transform * pya.DPoint(x, 0)
+        sheet.rect("Metal5", feed.x - leaf.FEED / 2, edge.y, feed.x + leaf.FEED / 2, TRUNK[0] + 0.5)
+    gap = TRUNK[0] - edge.y
+    share = leaf.MASTER_MA + leaf.CORE_MA + sum(leaf.LEG_MA.values()) / len(leaf.VCC_FEEDS)
+    LEDGER.dc_path("bias vcc feed", share, wires=[("Metal5", gap + leaf.DRAWN["feed_um"], leaf.FEED)],
+                   cuts=[("Via4", leaf.POWER_CUTS[0] * leaf.POWER_CUTS[1])])
+
+    plate = bias.transform * pya.DPoint(leaf.TRUNKS["gnd"], leaf.DRAWN["ground_y"])
+    side, _ = leaf.GROUND_PLATE
+    sheet.rect("TopMetal2", plate.x - side / 2, plate.y, plate.x + side / 2, TRUNK[1])
+    vt1 = (int((side - 1.0 - 0.42) / 0.84) + 1) ** 2
+    vt2 = (int((side - 1.0 - 0.9) / 1.96) + 1) ** 2
+    LEDGER.dc_path("bias gnd to the ground trunk", leaf.GROUND_MA,
+                   wires=[("TopMetal2", TRUNK[0] - plate.y, side)], cuts=[("TopVia1", vt1), ("TopVia2", vt2)])
     for name in ("nb", "pg", "po", "emitb", "sense", "kick"):
         _, x, y = bias.pin(name)
         sheet.label("Metal4", f"xbias_{name}", x, y)
