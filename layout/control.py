@@ -3,22 +3,43 @@ from types import SimpleNamespace
 import pya
 
 import bias as leaf
+import swdrv as swdrv_leaf
 from floorplan import TRUNK
 from ledger import LEDGER
+
+BASE_LINE = 3.2  # width of each Metal2 base line, clear of the stage-one input capacitor's ring
+BUS_PAD = (-0.76, 1.64)  # Metal1 pad on the switch's base bus, from its label
 
 
 def draw_control(sheet, leaves, row):
     switch, stage1, stage2 = row.switch, row.stage1, row.stage2
 
     # BASE LINES FROM THE DRIVERS
+    # Each base leaves its driver on Metal2 at the outer edge and runs straight up to the start of
+    # the switch's base bus, where it drops onto the bus through a Via1 array on a Metal1 pad.
     driver = sheet.place(leaves["swdrv"], 0, -52)
+    drawn = swdrv_leaf.DRAWN
     for name, side in (("bt", -1), ("br", 1)):
-        _, _, driver_y = driver.pin(name)
+        exit_point = driver.transform * pya.DPoint(side * (drawn["base_x"] + swdrv_leaf.CENTRE), drawn["base_y"])
         _, base_x, base_y = switch.pin(name)
-        sheet.rect("Metal4", side * 37.0, driver_y - 0.3, side * 38.9, driver_y + 0.3)
-        sheet.stack("Metal4", "TopMetal1", base_x, driver_y, 1)
-        sheet.rect("TopMetal1", base_x - 0.9, driver_y, base_x + 0.9, base_y)
-        sheet.stack("Metal1", "TopMetal1", base_x, base_y, 1)
+        inner, outer = base_x - side * 0.15, base_x + side * (BASE_LINE + 0.15)
+        sheet.rect("Metal2", exit_point.x - side * 0.3, exit_point.y - swdrv_leaf.BASE / 2,
+                   outer, exit_point.y + swdrv_leaf.BASE / 2)
+        sheet.rect("Metal2", outer - side * BASE_LINE, exit_point.y - swdrv_leaf.BASE / 2, outer, base_y + BUS_PAD[1])
+        sheet.rect("Metal1", inner, base_y + BUS_PAD[0], outer, base_y + BUS_PAD[1])
+        columns = int((BASE_LINE - 0.29) / 0.41) + 1
+        sheet.via("Metal1", "Metal2", round((inner + outer) / 2, 3), base_y + sum(BUS_PAD) / 2, columns=columns, rows=3)
+
+        # The drive supply plate over the PMOS rises into the supply trunk.
+        left, right = sorted((driver.transform * pya.DPoint(side * (x + swdrv_leaf.CENTRE), 0) for x in drawn["plate_x"]), key=lambda point: point.x)
+        top = driver.transform * pya.DPoint(0, drawn["plate"][1])
+        sheet.rect("Metal5", left.x, top.y, right.x, TRUNK[0] + 0.5)
+    run = exit_point.y + swdrv_leaf.BASE / 2
+    LEDGER.dc_path("swdrv base to the switch's bus", swdrv_leaf.DRIVE_MA,
+                   wires=[("Metal2", drawn["base_run"], swdrv_leaf.BASE), ("Metal2", base_y - run, BASE_LINE)],
+                   cuts=[("Via1", drawn["base_cuts"]), ("Via1", 3 * columns)])
+    LEDGER.dc_path("swdrv drive supply, trunk to plate", swdrv_leaf.DRIVE_MA,
+                   wires=[("Metal5", TRUNK[0] - top.y, right.x - left.x)])
 
     # DRIVER SUPPLY, GROUND AND CONTROL
     for name, x in (("gnd", -50.5), ("vcc", -40.5), ("pd", -42.0), ("txen", -45.5)):
