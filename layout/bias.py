@@ -7,10 +7,17 @@ WIRE = 0.3  # signal stubs, tracks and trunks
 GAP = 0.5  # between tracks in a channel
 POWER = 2.0  # gnd and vcc tracks and trunks
 POWER_CUTS = (3, 4)  # Via4 columns and rows where a power track meets its trunk; wider arrays need wider spacing
-DC = 0.8  # tracks and trunks of the leg and reference nets
+DC = 0.8  # tracks and trunks of the leg nets
+REFERENCE = 1.2  # tracks of vb1 and vb2, which land the reference collectors through three cuts
+FARM = 2.8  # width of the Via2 and Via3 arrays that take a reference emitter to its gnd track
+FARM_CUTS = (7, 3)  # columns and rows of each of those arrays
+PLATE = 6.0  # side of each TopMetal2 ground plate on the gnd trunk
+PLATE_OFFSET = 0.55  # plate centre right of the gnd trunk, clear of the vb1 trunk
+PLATE_VIA4 = (10, 3)  # Via4 columns and rows where a plate meets its gnd track
 FEED = 2.0  # vcc feeds across the leg row
 POWER_NETS = ("gnd", "vcc")
 DC_NETS = ("d1a", "d1b", "d2a", "d2b", "vb1", "vb2")
+REFERENCE_NETS = ("vb1", "vb2")
 
 # DEVICE ROWS
 # Each row runs left to right. The PTAT array shares its middle row with the master devices,
@@ -33,9 +40,9 @@ ROWS = [
      ("p", "d1a", "pdb", "vcc", "vcc", 1, 0.4, 1), ("p", "d1b", "pdb", "vcc", "vcc", 1, 0.4, 1),
      ("p", "d2a", "pdb", "vcc", "vcc", 1, 0.4, 1), ("p", "d2b", "pdb", "vcc", "vcc", 1, 0.4, 1)],
     # PTAT array, master devices and references
-    [qb, qb, qb, ("r", "emitb", "gnd", 1, 4), ("q", "vb1", "base1", "gnd"), ("r", "vb1", "base1", 0.5, 39)],
+    [qb, qb, qb, ("r", "emitb", "gnd", 1, 4), ("q", "vb1", "base1", "gnd"), ("g",), ("r", "vb1", "base1", 0.5, 39)],
     [qb, ("q", "nb", "nb", "gnd"), qb, qm, qm, qm, qm, qm, qm],
-    [qb, qb, qb, ("q", "vb2", "base2", "gnd"), ("r", "vb2", "base2", 0.5, 19.5)],
+    [qb, qb, qb, ("q", "vb2", "base2", "gnd"), ("g",), ("r", "vb2", "base2", 0.5, 19.5)],
     # PTAT mirror, hold devices and start-up
     [("p", "nb", "pg", "vcc", "vcc", 20, 0.5, 2), ("p", "pg", "pg", "vcc", "vcc", 20, 0.5, 2),
      ("p", "pg", "sense", "vcc", "vcc", 4, 0.4, 1), ("p", "kick", "pdi", "vcc", "vcc", 20, 0.4, 4),
@@ -90,19 +97,24 @@ TRUNKS = {
 # row at these x, so no leg sits more than about 40 um of track from a feed.
 VCC_FEEDS = (20.0, 62.5, 105.0, 145.0)
 
-# Ground leaves on TopMetal2 from a plate on the gnd trunk, this far along it from its first track.
-GROUND_PLATE = (4.0, 4.0)
+# Ground leaves on TopMetal2 from a plate on the gnd trunk at each reference row's track; the
+# reference emitters reach those tracks through their own via arrays, beside the devices.
+PLATE_CHANNELS = (2, 4)
 
 
 def width(net):
     if net in POWER_NETS:
         return POWER
+    if net in REFERENCE_NETS:
+        return REFERENCE
     return DC if net in DC_NETS else WIRE
 
 
 def landing(net):
     """Via3 cuts, in a column, where a stub lands on its track."""
     if net in POWER_NETS:
+        return 4
+    if net in REFERENCE_NETS:
         return 3
     return 2 if net in DC_NETS else 1
 
@@ -203,7 +215,10 @@ def draw_bias(layout):
         sheet.rect("Metal1", ox - 0.75, oy + 1.01, ox - 0.45, oy + 2.6)
         sheet.rect("Metal1", ox + 0.45, oy - 2.1, ox + 0.75, oy - 1.02)
         rise(row, collector, ox - 0.6, oy + 1.9, "Metal1", 3 if collector in DC_NETS else 1)
-        rise(row, emitter, ox, oy, "Metal2", 3 if emitter == "gnd" else 1)
+        if collector in REFERENCE_NETS:
+            emitters.append((row, collector, ox, oy))
+        else:
+            rise(row, emitter, ox, oy, "Metal2", 3 if emitter == "gnd" else 1)
         rise(row, base, ox + 0.6, oy - 1.9, "Metal1")
         sheet.device("ptap1", left, bottom, w="6.7u", l="1u")
         rise(row, "gnd", ox + 1.6, bottom + 0.5, "Metal1")
@@ -224,6 +239,8 @@ def draw_bias(layout):
     # PLACEMENT
     # A change of well net, or a well next to a bare device, gets a wider gap.
     stripe_cuts = {}
+    emitters = []  # (row, reference, x, y) of each reference emitter
+    farms = []  # (row, reference, left, emitter x, emitter y)
     row_tops = []
     bottom = 0.0
     for index, row in enumerate(ROWS):
@@ -232,7 +249,10 @@ def draw_bias(layout):
             body = item[4] if item[0] == "p" else None
             if previous is not None and body != previous:
                 x += 1.5
-            if item[0] in "pn":
+            if item[0] == "g":
+                farms.append((index, *emitters[-1][1:2], x, *emitters[-1][2:]))
+                right, item_top = x + FARM, bottom
+            elif item[0] in "pn":
                 right, item_top = mos(index, *item, x, bottom)
             elif item[0] == "q":
                 right, item_top = npn(index, *item[1:], x, bottom)
@@ -271,6 +291,9 @@ def draw_bias(layout):
     for index, tracks in enumerate(CHANNELS):
         for track in tracks:
             shared = sorted(spans[index, net] for net in track.split())
+            if index in PLATE_CHANNELS and track == "gnd":
+                low, high = spans[index, "gnd"]
+                spans[index, "gnd"] = (low, max(high, TRUNKS["gnd"] + 2.3))
             for (_, end), (start, _) in zip(shared, shared[1:]):
                 if start - end <= 1.0:
                     raise ValueError(f"nets of track '{track}' in channel {index} overlap")
@@ -283,6 +306,8 @@ def draw_bias(layout):
 
     # STUBS
     stubs = {}
+    for row, _, left, _, _ in farms:
+        stubs[row] = [left - 0.4 + 0.55 * step for step in range(int((FARM + 0.8) / 0.55) + 1)]
     for row, net, x, y in terminals:
         if any(abs(other - x) < 0.55 for other in stubs.get(row, [])):
             raise ValueError(f"stubs collide in row {row} near x = {x:.2f}")
@@ -294,13 +319,14 @@ def draw_bias(layout):
     # TRUNKS
     trunk_span = {}
     for net, x in TRUNKS.items():
-        half = width(net) / 2
+        half = (DC if net in REFERENCE_NETS else width(net)) / 2
         ys = [y for (row, name), y in track_y.items() if name == net]
         if len(ys) < 2:
             raise ValueError(f"trunk {net} joins fewer than two channels")
         columns, rows = POWER_CUTS if net in POWER_NETS else (2, 2) if net in DC_NETS else (1, 1)
-        for y in ys:
-            sheet.via("Metal4", "Metal5", x, y, columns=columns, rows=rows)
+        for (row, name), y in track_y.items():
+            if name == net and not (net == "gnd" and row in PLATE_CHANNELS):
+                sheet.via("Metal4", "Metal5", x, y, columns=columns, rows=rows)
         sheet.rect("Metal5", x - half, min(ys) - half, x + half, max(ys) + half)
         trunk_span[net] = (min(ys), max(ys))
 
@@ -316,14 +342,28 @@ def draw_bias(layout):
         if x != TRUNKS["vcc"]:
             sheet.via("Metal4", "Metal5", x, vcc_y, columns=4, rows=3)
 
-    # GROUND PLATE
-    # A TopMetal2 plate on the gnd trunk at its first track; the core runs it to the ground trunk.
+    # REFERENCE EMITTERS
+    # Each reference emitter runs on Metal2 to its array beside the device and rises on a Metal3
+    # block to the gnd track of its row.
+    for row, reference, left, x, y in farms:
+        centre = left + FARM / 2
+        top = track_y[row, "gnd"]
+        sheet.rect("Metal2", x - 0.9, y - 0.6, left + FARM, y + 0.6)
+        sheet.via("Metal2", "Metal3", round(centre, 3), y, *FARM_CUTS)
+        sheet.rect("Metal3", left, y - 0.6, left + FARM, top + POWER / 2)
+        sheet.via("Metal3", "Metal4", round(centre, 3), top, *FARM_CUTS)
+        DRAWN[reference] = dict(run=left + FARM / 2 - x, rise=top - y, track=abs(TRUNKS["gnd"] - centre))
+
+    # GROUND PLATES
+    # A TopMetal2 plate on the gnd trunk at each reference row's track; the core runs them up to
+    # the ground trunk.
     ground_x = TRUNKS["gnd"]
-    ground_y = trunk_span["gnd"][0] + GROUND_PLATE[1] / 2
-    plate = (ground_x - GROUND_PLATE[0] / 2, ground_y - GROUND_PLATE[1] / 2,
-             ground_x + GROUND_PLATE[0] / 2, ground_y + GROUND_PLATE[1] / 2)
-    sheet.strap("Metal5", "TopMetal2", *plate)
-    sheet.pin("TopMetal2", "gnd", ground_x, ground_y)
+    for row in PLATE_CHANNELS:
+        y = track_y[row, "gnd"]
+        sheet.via("Metal4", "Metal5", ground_x, y, *PLATE_VIA4)
+        centre = ground_x + PLATE_OFFSET
+        sheet.strap("Metal5", "TopMetal2", centre - PLATE / 2, y - PLATE / 2, centre + PLATE / 2, y + PLATE / 2)
+    sheet.pin("TopMetal2", "gnd", ground_x + PLATE_OFFSET, track_y[PLATE_CHANNELS[0], "gnd"])
 
     # LABELS
     # The ports, and the inner nets that benches probe or set nodesets on.
@@ -349,22 +389,20 @@ DRAWN = {}
 
 
 def record_dc(spans, track_y, trunk_span, stripe_cuts, row_tops):
-    """Ledger rows for the supply and ground inside the leaf; the core adds its own feeds."""
+    """Ledger rows inside the leaf, one a stretch of constant current; the core adds its feeds."""
     vcc_y = track_y[0, "vcc"]
     DRAWN["feed_um"] = vcc_y + 0.24
-    DRAWN["ground_y"] = trunk_span["gnd"][0] + GROUND_PLATE[1] / 2
-    DRAWN["plate"] = GROUND_PLATE
+    DRAWN["plate_y"] = [track_y[row, "gnd"] for row in PLATE_CHANNELS]
 
-    # Each feed serves the legs within half the feed spacing; the one on the trunk also serves
-    # the master and the core.
+    # SUPPLY
+    # Each feed serves the legs within half the feed spacing. The one on the trunk also carries
+    # the master and the core, which never pass a Via4 on the leg row.
     low, high = spans[0, "vcc"]
     reach = max(VCC_FEEDS[0] - low, high - VCC_FEEDS[-1],
                 *((right - left) / 2 for left, right in zip(VCC_FEEDS, VCC_FEEDS[1:])))
     share = sum(LEG_MA.values()) * 2 * reach / (high - low)
-    LEDGER.dc_path("bias vcc track, feed to leg", share,
-                   wires=[("Metal4", reach, POWER)])
-    worst = max(LEG_MA[net] / 4 if net == "d2a" else LEG_MA[net] / 2 if net != "d1b" else LEG_MA[net]
-                for net in LEG_MA)
+    LEDGER.dc_path("bias vcc track, feed to leg", share, wires=[("Metal4", reach, POWER)])
+    worst = max(LEG_MA["d2a"] / 4, LEG_MA["d2b"] / 2, LEG_MA["d1a"] / 2, LEG_MA["d1b"])
     cuts = min(count for (row, net, _), count in stripe_cuts.items() if row == 0 and net == "vcc")
     LEDGER.dc_path("bias leg source stub", worst,
                    wires=[("Metal3", vcc_y - row_tops[0] + 1.0, WIRE)],
@@ -372,19 +410,27 @@ def record_dc(spans, track_y, trunk_span, stripe_cuts, row_tops):
 
     first, last = trunk_span["vcc"]
     square = POWER_CUTS[0] * POWER_CUTS[1]
-    LEDGER.dc_path("bias vcc trunk to master", MASTER_MA + CORE_MA,
-                   wires=[("Metal5", track_y[1, "vcc"] - first, POWER)], cuts=[("Via4", square), ("Via4", square)])
-    LEDGER.dc_path("bias vcc trunk to core", CORE_MA,
-                   wires=[("Metal5", last - first, POWER)], cuts=[("Via4", square), ("Via4", square)])
+    LEDGER.dc_path("bias vcc trunk to master track", MASTER_MA + CORE_MA,
+                   wires=[("Metal5", track_y[1, "vcc"] - first, POWER)], cuts=[("Via4", square)])
+    master = [(x, count) for (row, net, x), count in stripe_cuts.items() if row == 1 and net == "vcc"]
+    x, count = max(master)
+    LEDGER.dc_path("bias master source stub", MASTER_MA,
+                   wires=[("Metal4", abs(x - TRUNKS["vcc"]), POWER), ("Metal3", track_y[1, "vcc"] - row_tops[1] + 1.0, WIRE)],
+                   cuts=[("Via2", count), ("Via3", landing("vcc"))])
+    LEDGER.dc_path("bias vcc trunk to core rows", CORE_MA,
+                   wires=[("Metal5", last - first, POWER)], cuts=[("Via4", square)])
 
-    # The plate sits on the first gnd track (QR1's row); QR2's row is two tracks on.
-    first, _ = trunk_span["gnd"]
-    qr2_row = LEG_MA["d2a"] + LEG_MA["d2b"] + CORE_MA
-    LEDGER.dc_path("bias gnd, plate to QR1 row", LEG_MA["d1a"] + LEG_MA["d1b"] + CORE_MA,
+    # GROUND
+    for reference, current in (("vb1", LEG_MA["d1a"] + LEG_MA["d1b"]), ("vb2", LEG_MA["d2a"] + LEG_MA["d2b"])):
+        farm = DRAWN[reference]
+        count = FARM_CUTS[0] * FARM_CUTS[1]
+        LEDGER.dc_path(f"bias {reference} reference emitter to plate", current,
+                       wires=[("Metal2", farm["run"], 1.2), ("Metal3", farm["rise"], FARM), ("Metal4", farm["track"], POWER)],
+                       cuts=[("Via2", count), ("Via3", count), ("Via4", PLATE_VIA4[0] * PLATE_VIA4[1])])
+    master_row = MASTER_MA + 0.06
+    LEDGER.dc_path("bias master row to plate", master_row,
+                   wires=[("Metal4", abs(TRUNKS["gnd"] - spans[3, "gnd"][0]), POWER),
+                          ("Metal5", track_y[3, "gnd"] - track_y[2, "gnd"], POWER)],
                    cuts=[("Via4", square)])
-    LEDGER.dc_path("bias gnd, plate to QR2 row", qr2_row,
-                   wires=[("Metal5", track_y[4, "gnd"] - first, POWER)], cuts=[("Via4", square)])
-    for row in (2, 4):
-        low, high = spans[row, "gnd"]
-        LEDGER.dc_path(f"bias gnd track, row {row}", qr2_row,
-                       wires=[("Metal4", max(high - TRUNKS["gnd"], TRUNKS["gnd"] - low), POWER)])
+    LEDGER.dc_path("bias master emitter stub", MASTER_MA / 6,
+                   wires=[("Metal3", track_y[3, "gnd"] - row_tops[3], WIRE)], cuts=[("Via2", 3), ("Via3", landing("gnd"))])

@@ -81,17 +81,25 @@ def draw_control(sheet, leaves, row):
         feed = bias.transform * pya.DPoint(x, 0)
         sheet.rect("Metal5", feed.x - leaf.FEED / 2, edge.y, feed.x + leaf.FEED / 2, TRUNK[0] + 0.5)
     gap = TRUNK[0] - edge.y
-    share = leaf.MASTER_MA + leaf.CORE_MA + sum(leaf.LEG_MA.values()) / len(leaf.VCC_FEEDS)
-    LEDGER.dc_path("bias vcc feed", share, wires=[("Metal5", gap + leaf.DRAWN["feed_um"], leaf.FEED)],
-                   cuts=[("Via4", leaf.POWER_CUTS[0] * leaf.POWER_CUTS[1])])
+    legs = sum(leaf.LEG_MA.values()) / len(leaf.VCC_FEEDS)
+    LEDGER.dc_path("bias vcc feed to leg track", legs, wires=[("Metal5", gap + leaf.DRAWN["feed_um"], leaf.FEED)],
+                   cuts=[("Via4", 12)])
+    LEDGER.dc_path("bias vcc feed on the trunk", legs + leaf.MASTER_MA + leaf.CORE_MA,
+                   wires=[("Metal5", gap + leaf.DRAWN["feed_um"], leaf.FEED)])
 
-    plate = bias.transform * pya.DPoint(leaf.TRUNKS["gnd"], leaf.DRAWN["ground_y"])
-    side, _ = leaf.GROUND_PLATE
-    sheet.rect("TopMetal2", plate.x - side / 2, plate.y, plate.x + side / 2, TRUNK[1])
-    vt1 = (int((side - 1.0 - 0.42) / 0.84) + 1) ** 2
-    vt2 = (int((side - 1.0 - 0.9) / 1.96) + 1) ** 2
-    LEDGER.dc_path("bias gnd to the ground trunk", leaf.GROUND_MA,
-                   wires=[("TopMetal2", TRUNK[0] - plate.y, side)], cuts=[("TopVia1", vt1), ("TopVia2", vt2)])
+    # Each reference row has its own plate, and one strip joins them to the ground trunk.
+    plates = [bias.transform * pya.DPoint(leaf.TRUNKS["gnd"] + leaf.PLATE_OFFSET, y) for y in leaf.DRAWN["plate_y"]]
+    near, far = sorted(plates, key=lambda point: -point.y)
+    sheet.rect("TopMetal2", far.x - leaf.PLATE / 2, far.y, far.x + leaf.PLATE / 2, TRUNK[1])
+    vt1 = (int((leaf.PLATE - 1.0 - 0.42) / 0.84) + 1) ** 2
+    vt2 = (int((leaf.PLATE - 1.0 - 0.9) / 1.96) + 1) ** 2
+    vb1_row = leaf.LEG_MA["d1a"] + leaf.LEG_MA["d1b"] + leaf.MASTER_MA + 0.06 + leaf.CORE_MA
+    vb2_row = leaf.LEG_MA["d2a"] + leaf.LEG_MA["d2b"]
+    LEDGER.dc_path("bias ground plate, vb1 row", vb1_row, cuts=[("TopVia1", vt1), ("TopVia2", vt2)])
+    LEDGER.dc_path("bias ground plate, vb2 row", vb2_row, wires=[("TopMetal2", near.y - far.y, leaf.PLATE)],
+                   cuts=[("TopVia1", vt1), ("TopVia2", vt2)])
+    LEDGER.dc_path("bias ground strip to the trunk", leaf.GROUND_MA, wires=[("TopMetal2", TRUNK[0] - near.y, leaf.PLATE)])
+
     for name in ("nb", "pg", "po", "emitb", "sense", "kick"):
         _, x, y = bias.pin(name)
         sheet.label("Metal4", f"xbias_{name}", x, y)
