@@ -97,6 +97,10 @@ TRUNKS = {
 # row at these x, so no leg sits more than about 40 um of track from a feed.
 VCC_FEEDS = (20.0, 62.5, 105.0, 145.0)
 
+# The core takes vb1 and vb2 from each reference row's track at these x, past the trunk, so that
+# no leg current flows between the tap and the reference's base resistor.
+TAPS = {"vb1": (2, 45.5), "vb2": (4, 57.5)}
+
 # Ground leaves on TopMetal2 from a plate on the gnd trunk at each reference row's track; the
 # reference emitters reach those tracks through their own via arrays, beside the devices.
 PLATE_CHANNELS = (2, 4)
@@ -291,6 +295,11 @@ def draw_bias(layout):
     for index, tracks in enumerate(CHANNELS):
         for track in tracks:
             shared = sorted(spans[index, net] for net in track.split())
+            for net, (row, x) in TAPS.items():
+                if row == index and net in track.split():
+                    low, high = spans[index, net]
+                    spans[index, net] = (min(low, x - 0.5), max(high, x + 0.5))
+                    shared = sorted(spans[index, name] for name in track.split())
             if index in PLATE_CHANNELS and track == "gnd":
                 low, high = spans[index, "gnd"]
                 spans[index, "gnd"] = (low, max(high, TRUNKS["gnd"] + 2.3))
@@ -393,6 +402,7 @@ def record_dc(spans, track_y, trunk_span, stripe_cuts, row_tops):
     vcc_y = track_y[0, "vcc"]
     DRAWN["feed_um"] = vcc_y + 0.24
     DRAWN["plate_y"] = [track_y[row, "gnd"] for row in PLATE_CHANNELS]
+    DRAWN["taps"] = {net: (x, track_y[row, net]) for net, (row, x) in TAPS.items()}
 
     # SUPPLY
     # Each feed serves the legs within half the feed spacing. The one on the trunk also carries

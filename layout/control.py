@@ -62,12 +62,18 @@ def draw_control(sheet, leaves, row):
         sheet.stack("Metal4", top, x_track, y, 1)
         return x_track, y
 
-    vb1 = drop("vb1", 61.0)
+    def tap(name):
+        """A via stack from a reference row's track, where the core takes the reference voltage."""
+        point = bias.transform * pya.DPoint(*leaf.DRAWN["taps"][name])
+        sheet.stack("Metal4", "TopMetal1", point.x, point.y, 1)
+        return point.x, point.y
+
+    vb1 = tap("vb1")
     _, vb1_x, vb1_y = stage1.pin("vb")
     sheet.path("TopMetal1", [vb1, (vb1[0], -18.0), (vb1_x, -18.0), (vb1_x, vb1_y)], 1.64)
     sheet.stack("Metal1", "TopMetal1", vb1_x, vb1_y, 1)
     sheet.pin("TopMetal1", "vb1", vb1_x, -4.0)
-    vb2 = drop("vb2", 105.0)
+    vb2 = tap("vb2")
     _, vb2_x, vb2_y = stage2.pin("vb")
     sheet.path("TopMetal1", [vb2, (vb2[0], -18.0), (vb2_x, -18.0), (vb2_x, vb2_y)], 1.64)
     sheet.stack("Metal1", "TopMetal1", vb2_x, vb2_y, 1)
