@@ -14,7 +14,7 @@ FARM_CUTS = (7, 3)  # columns and rows of each of those arrays
 PLATE = 6.0  # side of each TopMetal2 ground plate on the gnd trunk
 PLATE_OFFSET = 0.55  # plate centre right of the gnd trunk, clear of the vb1 trunk
 PLATE_VIA4 = (10, 3)  # Via4 columns and rows where a plate meets its gnd track
-FEED = 2.0  # vcc feeds across the leg row
+FEED = 4.0  # vcc feeds from the supply trunk across the leg row
 POWER_NETS = ("gnd", "vcc")
 DC_NETS = ("d1a", "d1b", "d2a", "d2b", "vb1", "vb2")
 REFERENCE_NETS = ("vb1", "vb2")
@@ -95,7 +95,7 @@ TRUNKS = {
 
 # The legs take their supply straight from the core's trunk, through Metal5 feeds across the leg
 # row at these x, so no leg sits more than about 40 um of track from a feed.
-VCC_FEEDS = (20.0, 62.5, 105.0, 145.0)
+VCC_FEEDS = (20.0, 62.5, 106.0, 146.0)
 
 # The core takes vb1 and vb2 from each reference row's track at these x, past the trunk, so that
 # no leg current flows between the tap and the reference's base resistor.
@@ -117,7 +117,7 @@ def width(net):
 def landing(net):
     """Via3 cuts, in a column, where a stub lands on its track."""
     if net in POWER_NETS:
-        return 4
+        return 5
     if net in REFERENCE_NETS:
         return 3
     return 2 if net in DC_NETS else 1

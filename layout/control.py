@@ -5,8 +5,14 @@ import pya
 import bias as leaf
 import swdrv as swdrv_leaf
 from floorplan import TRUNK
-from ledger import LEDGER
+from ledger import LEDGER, cuts_ohm, wire_ohm, wire_ph
 
+VB2_CAP = 36.0  # side of the VB2 cmim, which sits under the trunks between two vcc feeds
+CAP_X = 66.2  # its left edge, from the bias's origin
+CAP_GROUND = 2.0  # height of the strap that drops its bottom plate into the ground trunk
+TM1_SPACE = 1.64  # TopMetal1 to TopMetal1
+CONTROL_TAPS = {"pd": 3.5, "txen": 18.3, "mode": 55.9}  # x on the bias's decode tracks, clear of its trunks
+VB2_LINE = -6.0  # y of the vb2 line's run to stage two, over the trunks, clear of the capacitor's strap
 BASE_LINE = 3.2  # width of each Metal2 base line, clear of the stage-one input capacitor's ring
 BUS_PAD = (-0.76, 1.64)  # Metal1 pad on the switch's base bus, from its label
 
@@ -52,9 +58,30 @@ def draw_control(sheet, leaves, row):
     sheet.stack("Metal4", "Metal5", -40.5, y, 1)
     sheet.rect("Metal5", -41.0, y, -40.0, TRUNK[1])
 
+    # VB2 CAPACITOR
+    # Right under the trunks, so its bottom plate drops into the ground trunk along its whole top
+    # edge: Metal5 stops short of the vcc trunk, and TopVia1 and TopVia2 arrays join it to
+    # TopMetal2, which meets the ground trunk. The strap's TopMetal1 keeps its spacing from the
+    # cap's own top plate.
+    strap_top = TRUNK[0] - 0.6  # a wide Metal5 plate keeps 0.6 um from the vcc trunk
+    strap_bottom = strap_top - CAP_GROUND
+    cap_top = strap_bottom - TM1_SPACE + 0.36  # the cap's top plate sits 0.36 um inside its MIM edge
+    cap_left = 45.0 + CAP_X
+    cap = sheet.cmim(VB2_CAP, cap_left, cap_top - VB2_CAP)
+    plate = cap.bbox("Metal5")
+    sheet.rect("Metal5", plate.left, plate.top - 0.1, plate.right, strap_top)
+    sheet.strap("Metal5", "TopMetal2", plate.left, strap_bottom, plate.right, strap_top)
+    sheet.rect("TopMetal2", plate.left, strap_bottom, plate.right, TRUNK[0] + 1.0)
+    vt1 = int((plate.width() - 1.0 - 0.42) / 0.84 + 1) * int((CAP_GROUND - 1.0 - 0.42) / 0.84 + 1)
+    vt2 = int((plate.width() - 1.0 - 0.9) / 1.96 + 1) * int((CAP_GROUND - 1.0 - 0.9) / 1.96 + 1)
+    length = TRUNK[0] - cap_top
+    LEDGER.ground_return("VB2 cmim", length, vt1 + vt2, wire_ph(length),
+                         cuts_ohm("TopVia1", vt1) + cuts_ohm("TopVia2", vt2) + wire_ohm("Metal5", length, plate.width()))
+
     # BIAS
     # Drawn upside down, so its legs and outputs face the LNA and its decode faces the control pins.
-    bias = sheet.place(leaves["bias"], 45, -21, mirror=True)
+    # It sits under the VB2 capacitor, and its vcc feeds run up past the capacitor's sides.
+    bias = sheet.place(leaves["bias"], 45.0, plate.bottom - 1.0, mirror=True)
 
     def drop(name, x_track, top="TopMetal1"):
         """A via stack from one of the bias's Metal4 tracks, at a point clear of its Metal5 trunks."""
@@ -75,7 +102,7 @@ def draw_control(sheet, leaves, row):
     sheet.pin("TopMetal1", "vb1", vb1_x, -4.0)
     vb2 = tap("vb2")
     _, vb2_x, vb2_y = stage2.pin("vb")
-    sheet.path("TopMetal1", [vb2, (vb2[0], -18.0), (vb2_x, -18.0), (vb2_x, vb2_y)], 1.64)
+    sheet.path("TopMetal1", [vb2, (vb2[0], VB2_LINE), (vb2_x, VB2_LINE), (vb2_x, vb2_y)], 1.64)
     sheet.stack("Metal1", "TopMetal1", vb2_x, vb2_y, 1)
     sheet.pin("TopMetal1", "vb2", vb2_x, -4.0)
 
@@ -111,24 +138,26 @@ def draw_control(sheet, leaves, row):
         sheet.label("Metal4", f"xbias_{name}", x, y)
 
     # CONTROL PINS
+    # PD and TXEN run down the driver's outer side and along to the bias's decode, on their own
+    # tracks under the bias's upper rows; MODE drops straight to its pin.
+    bottom = bias.bbox().bottom
+    pd_line, txen_line, mode_end = bottom + 27.0, bottom + 23.0, bottom + 21.0
     _, _, pd_y = driver.pin("pd")
     _, _, txen_y = driver.pin("txen")
     sheet.stack("Metal4", "TopMetal1", -42.0, pd_y, 1)
     sheet.stack("Metal4", "TopMetal1", -45.5, txen_y, 1)
-    pd = drop("pd", 48.5)
-    txen = drop("txen", 63.3)
-    mode = drop("mode", 100.9)
-    sheet.path("TopMetal1", [(-42.0, pd_y), (-42.0, -150.0), (pd[0], -150.0), pd], 1.64)
-    sheet.path("TopMetal1", [(-45.5, txen_y), (-45.5, -154.0), (txen[0], -154.0), txen], 1.64)
-    sheet.path("TopMetal1", [mode, (mode[0], -156.0)], 1.64)
-    sheet.pin("TopMetal1", "pd", 0.0, -150.0)
-    sheet.pin("TopMetal1", "txen", 0.0, -154.0)
-    sheet.pin("TopMetal1", "mode", mode[0], -155.5)
+    pd = drop("pd", 45.0 + CONTROL_TAPS["pd"])
+    txen = drop("txen", 45.0 + CONTROL_TAPS["txen"])
+    mode = drop("mode", 45.0 + CONTROL_TAPS["mode"])
+    sheet.path("TopMetal1", [(-42.0, pd_y), (-42.0, pd_line), (pd[0], pd_line), pd], 1.64)
+    sheet.path("TopMetal1", [(-45.5, txen_y), (-45.5, txen_line), (txen[0], txen_line), txen], 1.64)
+    sheet.path("TopMetal1", [mode, (mode[0], mode_end)], 1.64)
+    sheet.pin("TopMetal1", "pd", 0.0, pd_line)
+    sheet.pin("TopMetal1", "txen", 0.0, txen_line)
+    sheet.pin("TopMetal1", "mode", mode[0], mode_end + 0.5)
 
-    # VB2 CAPACITOR IN THE BIAS'S EMPTY CORNER
-    sheet.cmim(36, 158.0, -96.0)
-    sheet.path("TopMetal1", [vb2, (vb2[0], -62.0), (170.0, -62.0), (170.0, -64.0)], 1.64)
-    sheet.rect("Metal5", 194.0, -90.0, 203.0, -74.0)
-    sheet.strap("Metal5", "TopMetal2", 198.5, -89.5, 202.5, -74.5)
-    sheet.rect("TopMetal2", 198.5, -89.5, 202.5, TRUNK[1])
+    # VB2 TO ITS CAPACITOR
+    top_plate = cap.bbox("TopMetal1")
+    middle = (top_plate.bottom + top_plate.top) / 2
+    sheet.rect("TopMetal1", vb2[0], middle - 0.82, top_plate.left + 1.0, middle + 0.82)
     return SimpleNamespace(driver=driver, bias=bias)
