@@ -8,7 +8,9 @@ GAP = 0.5  # between tracks in a channel
 POWER = 2.0  # gnd and vcc tracks and trunks
 POWER_CUTS = (3, 4)  # Via4 columns and rows where a power track meets its trunk; wider arrays need wider spacing
 DC = 0.8  # tracks and trunks of the leg nets
-REFERENCE = 1.2  # tracks of vb1 and vb2, which land the reference collectors through three cuts
+REFERENCE = 2.0  # tracks of vb1 and vb2, where the reference collectors land
+COLLECTOR = 1.8  # width of a reference collector's Metal3 block
+COLLECTOR_CUTS = (3, 5)  # Via1 and Via2 columns and rows on a reference collector
 FARM = 2.8  # width of the Via2 and Via3 arrays that take a reference emitter to its gnd track
 FARM_CUTS = (7, 3)  # columns and rows of each of those arrays
 PLATE = 6.0  # side of each TopMetal2 ground plate on the gnd trunk
@@ -210,21 +212,28 @@ def draw_bias(layout):
 
     # HBT
     # Collector and base come out on Metal1 tongues, so that the three stubs and the tap's stub
-    # rise side by side. A reference's collector and every grounded emitter rise through a column
-    # of three cuts, for the density of the reference current.
+    # rise side by side. A reference instead takes its collector up through arrays on a Metal1
+    # plate over the whole contact, with its base and tap stubs moved outward to make room, and
+    # its emitter goes to its own array beside the device.
     def npn(row, collector, base, emitter, left, bottom):
         ox = left + 3.35
         oy = bottom + 1.4 + 3.33
         sheet.device("npn13G2", ox, oy, Nx=1)
+        sheet.device("ptap1", left, bottom, w="6.7u", l="1u")
+        if collector in REFERENCE_NETS:
+            sheet.rect("Metal1", ox - 0.9, oy + 1.01, ox + 0.9, oy + 3.3)
+            sheet.via("Metal1", "Metal3", ox, oy + 2.2, *COLLECTOR_CUTS)
+            collectors.append((row, collector, ox, oy + 1.3))
+            emitters.append((row, collector, ox, oy))
+            sheet.rect("Metal1", ox + 0.45, oy - 2.1, ox + 1.45, oy - 1.02)
+            rise(row, base, ox + 1.3, oy - 1.9, "Metal1")
+            rise(row, "gnd", ox + 2.5, bottom + 0.5, "Metal1")
+            return left + 6.7, oy + 3.78
         sheet.rect("Metal1", ox - 0.75, oy + 1.01, ox - 0.45, oy + 2.6)
         sheet.rect("Metal1", ox + 0.45, oy - 2.1, ox + 0.75, oy - 1.02)
-        rise(row, collector, ox - 0.6, oy + 1.9, "Metal1", 3 if collector in DC_NETS else 1)
-        if collector in REFERENCE_NETS:
-            emitters.append((row, collector, ox, oy))
-        else:
-            rise(row, emitter, ox, oy, "Metal2", 3 if emitter == "gnd" else 1)
+        rise(row, collector, ox - 0.6, oy + 1.9, "Metal1")
+        rise(row, emitter, ox, oy, "Metal2", 3 if emitter == "gnd" else 1)
         rise(row, base, ox + 0.6, oy - 1.9, "Metal1")
-        sheet.device("ptap1", left, bottom, w="6.7u", l="1u")
         rise(row, "gnd", ox + 1.6, bottom + 0.5, "Metal1")
         return left + 6.7, oy + 3.78
 
@@ -244,6 +253,7 @@ def draw_bias(layout):
     # A change of well net, or a well next to a bare device, gets a wider gap.
     stripe_cuts = {}
     emitters = []  # (row, reference, x, y) of each reference emitter
+    collectors = []  # (row, reference, x, bottom of its Metal3 block)
     farms = []  # (row, reference, left, emitter x, emitter y)
     row_tops = []
     bottom = 0.0
@@ -286,6 +296,9 @@ def draw_bias(layout):
     for row, net, x, _ in terminals:
         low, high = spans.get((row, net), (x, x))
         spans[row, net] = (min(low, x), max(high, x))
+    for row, net, x, _ in collectors:
+        low, high = spans.get((row, net), (x, x))
+        spans[row, net] = (min(low, x - COLLECTOR / 2 + 0.6), max(high, x + COLLECTOR / 2 - 0.6))
     for (row, net), (low, high) in spans.items():
         if (row, net) not in offsets:
             raise ValueError(f"channel {row} has no track for {net}")
@@ -314,13 +327,24 @@ def draw_bias(layout):
         sheet.rect("Metal4", low - half, y - half, high + half, y + half)
 
     # STUBS
-    stubs = {}
+    # Metal3 held in each row, as (left, right): the stubs and the reference blocks. Neighbours
+    # keep 0.25 um apart.
+    held = {}
+
+    def hold(row, left, right):
+        if any(left < other_right + 0.25 and other_left < right + 0.25 for other_left, other_right in held.get(row, [])):
+            raise ValueError(f"stubs collide in row {row} near x = {(left + right) / 2:.2f}")
+        held.setdefault(row, []).append((left, right))
+
     for row, _, left, _, _ in farms:
-        stubs[row] = [left - 0.4 + 0.55 * step for step in range(int((FARM + 0.8) / 0.55) + 1)]
+        hold(row, left, left + FARM)
+    for row, reference, x, y in collectors:
+        hold(row, x - COLLECTOR / 2, x + COLLECTOR / 2)
+        top = track_y[row, reference]
+        sheet.rect("Metal3", x - COLLECTOR / 2, y, x + COLLECTOR / 2, top + REFERENCE / 2)
+        sheet.via("Metal3", "Metal4", x, top, 3, 4)
     for row, net, x, y in terminals:
-        if any(abs(other - x) < 0.55 for other in stubs.get(row, [])):
-            raise ValueError(f"stubs collide in row {row} near x = {x:.2f}")
-        stubs.setdefault(row, []).append(x)
+        hold(row, x - WIRE / 2, x + WIRE / 2)
         top = track_y[row, net]
         sheet.rect("Metal3", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, top + WIRE / 2)
         sheet.via("Metal3", "Metal4", x, top, rows=landing(net))
@@ -328,11 +352,11 @@ def draw_bias(layout):
     # TRUNKS
     trunk_span = {}
     for net, x in TRUNKS.items():
-        half = (DC if net in REFERENCE_NETS else width(net)) / 2
+        half = (1.2 if net in REFERENCE_NETS else width(net)) / 2
         ys = [y for (row, name), y in track_y.items() if name == net]
         if len(ys) < 2:
             raise ValueError(f"trunk {net} joins fewer than two channels")
-        columns, rows = POWER_CUTS if net in POWER_NETS else (2, 2) if net in DC_NETS else (1, 1)
+        columns, rows = POWER_CUTS if net in POWER_NETS else (3, 3) if net in REFERENCE_NETS else (2, 2) if net in DC_NETS else (1, 1)
         for (row, name), y in track_y.items():
             if name == net and not (net == "gnd" and row in PLATE_CHANNELS):
                 sheet.via("Metal4", "Metal5", x, y, columns=columns, rows=rows)
