@@ -9,6 +9,7 @@ POWER = 2.0  # gnd and vcc tracks and trunks
 POWER_CUTS = (3, 4)  # Via4 columns and rows where a power track meets its trunk; wider arrays need wider spacing
 DC = 0.8  # tracks and trunks of the leg nets
 REFERENCE = 2.0  # tracks of vb1 and vb2, where the reference collectors land
+REFERENCE_TRUNK = 1.2  # trunks of vb1 and vb2, with a 3 by 3 Via4 array at each track
 COLLECTOR = 1.8  # width of a reference collector's Metal3 block
 COLLECTOR_CUTS = (3, 5)  # Via1 and Via2 columns and rows on a reference collector
 FARM = 2.8  # width of the Via2 and Via3 arrays that take a reference emitter to its gnd track
@@ -96,7 +97,7 @@ TRUNKS = {
 }
 
 # The legs take their supply straight from the core's trunk, through Metal5 feeds across the leg
-# row at these x, so no leg sits more than about 40 um of track from a feed.
+# row at these x, so no leg sits more than about 22 um of track from a feed.
 VCC_FEEDS = (20.0, 62.5, 106.0, 146.0)
 
 # The core takes vb1 and vb2 from each reference row's track at these x, past the trunk, so that
@@ -305,17 +306,15 @@ def draw_bias(layout):
         if net in TRUNKS:
             low, high = min(low, TRUNKS[net]), max(high, TRUNKS[net])
         spans[row, net] = (low, max(high, low + 0.5))  # keeps a lone landing above the minimum area
+    for net, (row, x) in TAPS.items():
+        low, high = spans[row, net]
+        spans[row, net] = (min(low, x - 0.5), max(high, x + 0.5))
+    for row in PLATE_CHANNELS:
+        low, high = spans[row, "gnd"]
+        spans[row, "gnd"] = (low, max(high, TRUNKS["gnd"] + 2.3))  # under the plate's Via4 array
     for index, tracks in enumerate(CHANNELS):
         for track in tracks:
             shared = sorted(spans[index, net] for net in track.split())
-            for net, (row, x) in TAPS.items():
-                if row == index and net in track.split():
-                    low, high = spans[index, net]
-                    spans[index, net] = (min(low, x - 0.5), max(high, x + 0.5))
-                    shared = sorted(spans[index, name] for name in track.split())
-            if index in PLATE_CHANNELS and track == "gnd":
-                low, high = spans[index, "gnd"]
-                spans[index, "gnd"] = (low, max(high, TRUNKS["gnd"] + 2.3))
             for (_, end), (start, _) in zip(shared, shared[1:]):
                 if start - end <= 1.0:
                     raise ValueError(f"nets of track '{track}' in channel {index} overlap")
@@ -352,7 +351,7 @@ def draw_bias(layout):
     # TRUNKS
     trunk_span = {}
     for net, x in TRUNKS.items():
-        half = (1.2 if net in REFERENCE_NETS else width(net)) / 2
+        half = (REFERENCE_TRUNK if net in REFERENCE_NETS else width(net)) / 2
         ys = [y for (row, name), y in track_y.items() if name == net]
         if len(ys) < 2:
             raise ValueError(f"trunk {net} joins fewer than two channels")
