@@ -18,6 +18,7 @@ PLATE = 6.0  # side of each TopMetal2 ground plate on the gnd trunk
 PLATE_OFFSET = 0.55  # plate centre right of the gnd trunk, clear of the vb1 trunk
 PLATE_VIA4 = (10, 3)  # Via4 columns and rows where a plate meets its gnd track
 FEED = 4.0  # vcc feeds from the supply trunk across the leg row
+FEED_CUTS = (4, 3)  # Via4 columns and rows where a feed lands on the leg row's vcc track
 POWER_NETS = ("gnd", "vcc")
 DC_NETS = ("d1a", "d1b", "d2a", "d2b", "vb1", "vb2")
 REFERENCE_NETS = ("vb1", "vb2")
@@ -372,7 +373,7 @@ def draw_bias(layout):
             raise ValueError(f"vcc feed at {x} misses the leg row's track")
         sheet.rect("Metal5", x - FEED / 2, -0.24, x + FEED / 2, vcc_y + POWER / 2)
         if x != TRUNKS["vcc"]:
-            sheet.via("Metal4", "Metal5", x, vcc_y, columns=4, rows=3)
+            sheet.via("Metal4", "Metal5", x, vcc_y, *FEED_CUTS)
 
     # REFERENCE EMITTERS
     # Each reference emitter runs on Metal2 to its array beside the device and rises on a Metal3
@@ -415,6 +416,7 @@ def draw_bias(layout):
 LEG_MA = {"d1a": 0.37, "d1b": 0.20, "d2a": 0.71, "d2b": 0.38}
 MASTER_MA = 0.32
 CORE_MA = 0.12  # XP1, XP2 and the sense copy
+MASTER_ROW_MA = MASTER_MA + CORE_MA / 2  # the six master units and QA
 SUPPLY_MA = sum(LEG_MA.values()) + MASTER_MA + CORE_MA
 GROUND_MA = SUPPLY_MA
 DRAWN = {}
@@ -460,8 +462,7 @@ def record_dc(spans, track_y, trunk_span, stripe_cuts, row_tops):
         LEDGER.dc_path(f"bias {reference} reference emitter to plate", current,
                        wires=[("Metal2", farm["run"], 1.2), ("Metal3", farm["rise"], FARM), ("Metal4", farm["track"], POWER)],
                        cuts=[("Via2", count), ("Via3", count), ("Via4", PLATE_VIA4[0] * PLATE_VIA4[1])])
-    master_row = MASTER_MA + 0.06
-    LEDGER.dc_path("bias master row to plate", master_row,
+    LEDGER.dc_path("bias master row to plate", MASTER_ROW_MA,
                    wires=[("Metal4", abs(TRUNKS["gnd"] - spans[3, "gnd"][0]), POWER),
                           ("Metal5", track_y[3, "gnd"] - track_y[2, "gnd"], POWER)],
                    cuts=[("Via4", square)])

@@ -7,6 +7,7 @@ import swdrv as swdrv_leaf
 from floorplan import TRUNK
 from ledger import LEDGER, cuts_ohm, wire_ohm, wire_ph
 
+BIAS_X = 45.0  # left edge of the bias
 VB2_CAP = 36.0  # side of the VB2 cmim, which sits under the trunks between two vcc feeds
 CAP_X = 66.2  # its left edge, from the bias's origin
 CAP_GROUND = 2.0  # height of the strap that drops its bottom plate into the ground trunk
@@ -37,7 +38,8 @@ def draw_control(sheet, leaves, row):
         sheet.via("Metal1", "Metal2", round((inner + outer) / 2, 3), base_y + sum(BUS_PAD) / 2, columns=columns, rows=3)
 
         # The drive supply plate over the PMOS rises into the supply trunk.
-        left, right = sorted((driver.transform * pya.DPoint(side * (x + swdrv_leaf.CENTRE), 0) for x in drawn["plate_x"]), key=lambda point: point.x)
+        left, right = sorted((driver.transform * pya.DPoint(side * (x + swdrv_leaf.CENTRE), 0) for x in drawn["plate_x"]),
+                             key=lambda point: point.x)
         top = driver.transform * pya.DPoint(0, drawn["plate"][1])
         sheet.rect("Metal5", left.x, top.y, right.x, TRUNK[0] + 0.5)
     run = exit_point.y + swdrv_leaf.BASE / 2
@@ -66,7 +68,7 @@ def draw_control(sheet, leaves, row):
     strap_top = TRUNK[0] - 0.6  # a wide Metal5 plate keeps 0.6 um from the vcc trunk
     strap_bottom = strap_top - CAP_GROUND
     cap_top = strap_bottom - TM1_SPACE + 0.36  # the cap's top plate sits 0.36 um inside its MIM edge
-    cap_left = 45.0 + CAP_X
+    cap_left = BIAS_X + CAP_X
     cap = sheet.cmim(VB2_CAP, cap_left, cap_top - VB2_CAP)
     plate = cap.bbox("Metal5")
     sheet.rect("Metal5", plate.left, plate.top - 0.1, plate.right, strap_top)
@@ -81,7 +83,7 @@ def draw_control(sheet, leaves, row):
     # BIAS
     # Drawn upside down, so its legs and outputs face the LNA and its decode faces the control pins.
     # It sits under the VB2 capacitor, and its vcc feeds run up past the capacitor's sides.
-    bias = sheet.place(leaves["bias"], 45.0, plate.bottom - 1.0, mirror=True)
+    bias = sheet.place(leaves["bias"], BIAS_X, plate.bottom - 1.0, mirror=True)
 
     def drop(name, x_track, top="TopMetal1"):
         """A via stack from one of the bias's Metal4 tracks, at a point clear of its Metal5 trunks."""
@@ -107,8 +109,8 @@ def draw_control(sheet, leaves, row):
     sheet.pin("TopMetal1", "vb2", vb2_x, -4.0)
 
     # BIAS SUPPLY AND GROUND
-    # The leg row's vcc feeds rise straight into the supply trunk, and the ground plate on the
-    # bias's gnd trunk runs up to the ground trunk on TopMetal2.
+    # The leg row's vcc feeds rise straight into the supply trunk, and the ground plates on the
+    # bias's gnd trunk run up to the ground trunk on TopMetal2.
     edge = bias.transform * pya.DPoint(0, -0.24)
     for x in leaf.VCC_FEEDS:
         feed = bias.transform * pya.DPoint(x, 0)
@@ -116,7 +118,7 @@ def draw_control(sheet, leaves, row):
     gap = TRUNK[0] - edge.y
     legs = sum(leaf.LEG_MA.values()) / len(leaf.VCC_FEEDS)
     LEDGER.dc_path("bias vcc feed to leg track", legs, wires=[("Metal5", gap + leaf.DRAWN["feed_um"], leaf.FEED)],
-                   cuts=[("Via4", 12)])
+                   cuts=[("Via4", leaf.FEED_CUTS[0] * leaf.FEED_CUTS[1])])
     LEDGER.dc_path("bias vcc feed on the trunk", legs + leaf.MASTER_MA + leaf.CORE_MA,
                    wires=[("Metal5", gap + leaf.DRAWN["feed_um"], leaf.FEED)])
 
@@ -126,7 +128,7 @@ def draw_control(sheet, leaves, row):
     sheet.rect("TopMetal2", far.x - leaf.PLATE / 2, far.y, far.x + leaf.PLATE / 2, TRUNK[1])
     vt1 = (int((leaf.PLATE - 1.0 - 0.42) / 0.84) + 1) ** 2
     vt2 = (int((leaf.PLATE - 1.0 - 0.9) / 1.96) + 1) ** 2
-    vb1_row = leaf.LEG_MA["d1a"] + leaf.LEG_MA["d1b"] + leaf.MASTER_MA + 0.06 + leaf.CORE_MA
+    vb1_row = leaf.LEG_MA["d1a"] + leaf.LEG_MA["d1b"] + leaf.MASTER_MA + leaf.CORE_MA
     vb2_row = leaf.LEG_MA["d2a"] + leaf.LEG_MA["d2b"]
     LEDGER.dc_path("bias ground plate, vb1 row", vb1_row, cuts=[("TopVia1", vt1), ("TopVia2", vt2)])
     LEDGER.dc_path("bias ground plate, vb2 row", vb2_row, wires=[("TopMetal2", near.y - far.y, leaf.PLATE)],
@@ -146,9 +148,9 @@ def draw_control(sheet, leaves, row):
     _, _, txen_y = driver.pin("txen")
     sheet.stack("Metal4", "TopMetal1", -42.0, pd_y, 1)
     sheet.stack("Metal4", "TopMetal1", -45.5, txen_y, 1)
-    pd = drop("pd", 45.0 + CONTROL_TAPS["pd"])
-    txen = drop("txen", 45.0 + CONTROL_TAPS["txen"])
-    mode = drop("mode", 45.0 + CONTROL_TAPS["mode"])
+    pd = drop("pd", BIAS_X + CONTROL_TAPS["pd"])
+    txen = drop("txen", BIAS_X + CONTROL_TAPS["txen"])
+    mode = drop("mode", BIAS_X + CONTROL_TAPS["mode"])
     sheet.path("TopMetal1", [(-42.0, pd_y), (-42.0, pd_line), (pd[0], pd_line), pd], 1.64)
     sheet.path("TopMetal1", [(-45.5, txen_y), (-45.5, txen_line), (txen[0], txen_line), txen], 1.64)
     sheet.path("TopMetal1", [mode, (mode[0], mode_end)], 1.64)
