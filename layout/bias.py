@@ -9,13 +9,13 @@ POWER = 2.0  # gnd and vcc tracks and trunks
 POWER_CUTS = (3, 4)  # Via4 columns and rows where a power track meets its trunk; wider arrays need wider spacing
 DC = 0.8  # tracks and trunks of the leg nets
 REFERENCE = 2.0  # tracks of vb1 and vb2, where the reference collectors land
-REFERENCE_TRUNK = 1.2  # trunks of vb1 and vb2, with a 3 by 3 Via4 array at each track
+REFERENCE_TRUNK = 2.0  # trunks of vb1 and vb2, with a 3 by 4 Via4 array at each track
 COLLECTOR = 1.8  # width of a reference collector's Metal3 block
 COLLECTOR_CUTS = (3, 5)  # Via1 and Via2 columns and rows on a reference collector
 FARM = 2.8  # width of the Via2 and Via3 arrays that take a reference emitter to its gnd track
 FARM_CUTS = (7, 3)  # columns and rows of each of those arrays
 PLATE = 6.0  # side of each TopMetal2 ground plate on the gnd trunk
-PLATE_OFFSET = 0.55  # plate centre right of the gnd trunk, clear of the vb1 trunk
+PLATE_OFFSET = 1.0  # plate centre right of the gnd trunk, clear of the vb1 trunk
 PLATE_VIA4 = (10, 3)  # Via4 columns and rows where a plate meets its gnd track
 FEED = 4.0  # vcc feeds from the supply trunk across the leg row
 FEED_CUTS = (4, 3)  # Via4 columns and rows where a feed lands on the leg row's vcc track
@@ -92,7 +92,7 @@ CHANNELS = [
 # A net used in more than one channel joins its tracks on a Metal5 trunk at this x.
 TRUNKS = {
     "pg": 11.25, "emitb": 12.15, "pd": 13.05, "rx": 19.4, "nb": 20.95, "txen": 21.85, "pdi": 23.72,
-    "rxn": 32.32, "d1a": 33.9, "vb1": 35.5, "gnd": 38.95, "rxp": 46.63, "rxb": 48.71, "vb2": 54.39,
+    "rxn": 32.32, "d1a": 33.6, "vb1": 35.5, "gnd": 38.95, "rxp": 46.63, "rxb": 48.71, "vb2": 54.39,
     "lon": 58.36, "mode": 59.57, "vcc": 62.5, "d2b": 66.06, "d2a": 67.93, "lowb": 68.83, "po": 69.73,
     "lop": 70.63, "rxd": 80.84, "d1b": 84.28, "clampg": 86.23, "pdb": 98.48,
 }
@@ -356,7 +356,7 @@ def draw_bias(layout):
         ys = [y for (row, name), y in track_y.items() if name == net]
         if len(ys) < 2:
             raise ValueError(f"trunk {net} joins fewer than two channels")
-        columns, rows = POWER_CUTS if net in POWER_NETS else (3, 3) if net in REFERENCE_NETS else (2, 2) if net in DC_NETS else (1, 1)
+        columns, rows = POWER_CUTS if net in POWER_NETS or net in REFERENCE_NETS else (2, 2) if net in DC_NETS else (1, 1)
         for (row, name), y in track_y.items():
             if name == net and not (net == "gnd" and row in PLATE_CHANNELS):
                 sheet.via("Metal4", "Metal5", x, y, columns=columns, rows=rows)
