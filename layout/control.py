@@ -4,7 +4,7 @@ import pya
 
 import bias as leaf
 import swdrv as swdrv_leaf
-from floorplan import TRUNK
+from floorplan import TOP_TRUNK, TRUNK
 from ledger import LEDGER, cuts_ohm, wire_ohm, wire_ph
 
 BIAS_X = 45.0  # left edge of the bias
@@ -13,7 +13,7 @@ CAP_X = 66.2  # its left edge, from the bias's origin
 CAP_GROUND = 2.0  # height of the strap that drops its bottom plate into the ground trunk
 TM1_SPACE = 1.64  # TopMetal1 to TopMetal1
 CONTROL_TAPS = {"pd": 3.5, "txen": 18.3, "mode": 55.9}  # x on the bias's decode tracks, clear of its trunks
-VB2_LINE = -6.0  # y of the vb2 line's run to stage two, over the trunks, clear of the capacitor's strap
+VB2_LINE = -5.4  # y of the vb2 line's run to stage two, over the trunks and clear of their TopMetal1
 BASE_LINE = 3.2  # width of each Metal2 base line, clear of the stage-one input capacitor's ring
 BUS_PAD = (-0.76, 1.64)  # Metal1 pad on the switch's base bus, from its label
 
@@ -65,7 +65,7 @@ def draw_control(sheet, leaves, row):
     # edge: Metal5 stops short of the vcc trunk, and TopVia1 and TopVia2 arrays join it to
     # TopMetal2, which meets the ground trunk. The strap's TopMetal1 keeps its spacing from the
     # cap's own top plate.
-    strap_top = TRUNK[0] - 0.6  # a wide Metal5 plate keeps 0.6 um from the vcc trunk
+    strap_top = TOP_TRUNK[0] - TM1_SPACE  # the strap's TopMetal1 clears the trunk's
     strap_bottom = strap_top - CAP_GROUND
     cap_top = strap_bottom - TM1_SPACE + 0.36  # the cap's top plate sits 0.36 um inside its MIM edge
     cap_left = BIAS_X + CAP_X

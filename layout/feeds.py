@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pya
 
-from floorplan import TRUNK
+from floorplan import TOP_TRUNK, TRUNK
 from ledger import LEDGER, PH_PER_UM, cuts_ohm, cuts_ph, wire_ohm
 from sheet import METALS
 
@@ -17,7 +17,7 @@ SUPPLY_MA = Q1_MA + Q3_MA + STAGE2_MA + DRIVER_MA + BIAS_MA
 
 # FLOORPLAN
 SUPPLY_PIN_X = 160.0  # vcc and gnd land here, between the two stage feeds
-TOP_TRUNK = (-15.5, TRUNK[1])  # TopMetal1 over the Metal5 trunk, clear of the y = -18 bias lines
+TM1_SPACE = 1.64  # TopMetal1 to TopMetal1
 CROSSING_CLEARANCE = 2.7  # half gap in the TopMetal1 trunk where a control line crosses on TopMetal1
 RISER = (99.6, 106.6)  # x span of the supply riser between the stages
 Q1_FEED = (99.8, 33.0)  # Q1 feed resistor, above the riser
@@ -79,6 +79,20 @@ def box_coords(box):
     return box.left, box.bottom, box.right, box.top
 
 
+def crossing_lines(sheet):
+    """Centres of the TopMetal1 lines already drawn across the trunk band, which the trunk's
+    TopMetal1 must clear."""
+    band = pya.Region(pya.DBox(-45.0, TOP_TRUNK[0], 326.0, TOP_TRUNK[1]).to_itype(sheet.layout.dbu))
+    lines = pya.Region(sheet.cell.shapes(sheet.layer("TopMetal1"))).merged() & band
+    centres = []
+    for piece in lines.each():
+        box = piece.bbox().to_dtype(sheet.layout.dbu)
+        if box.width() > 2 * (CROSSING_CLEARANCE - TM1_SPACE):
+            raise ValueError(f"a TopMetal1 line {box.width():.2f} um wide crosses the trunk at x = {box.center().x:.2f}")
+        centres.append(box.center().x)
+    return sorted(centres)
+
+
 def draw_feeds(sheet, row):
     stage1, stage2 = row.stage1, row.stage2
 
@@ -87,7 +101,7 @@ def draw_feeds(sheet, row):
     # where a base or bias line crosses the trunks on TopMetal1.
     sheet.rect("TopMetal2", -52.1, TRUNK[0], 326.0, TRUNK[1])
     sheet.rect("Metal5", -45.0, TRUNK[0], 326.0, TRUNK[1])
-    crossings = sorted([row.switch.pin("bt")[1], row.switch.pin("br")[1], stage1.pin("vb")[1], stage2.pin("vb")[1]])
+    crossings = crossing_lines(sheet)
     edges = [-45.0] + [x for crossing in crossings for x in (crossing - CROSSING_CLEARANCE, crossing + CROSSING_CLEARANCE)] + [326.0]
     for left, right in zip(edges[::2], edges[1::2]):
         strap(sheet, "Metal5", "TopMetal1", pya.DBox(left, TOP_TRUNK[0], right, TOP_TRUNK[1]))

@@ -3,3 +3,4 @@
 # the drivers, the bias and the decoupling sit below. Control and bias lines cross the trunks on
 # TopMetal1, between the two.
 TRUNK = (-16.0, -8.0)  # y span of both trunks
+TOP_TRUNK = (-15.5, TRUNK[1])  # TopMetal1 over the Metal5 supply trunk, clear of the y = -18 bias lines
