@@ -1,17 +1,22 @@
 import pya
 
-from ledger import LEDGER
+from ledger import LEDGER, cuts_ohm, wire_ohm
 from sheet import Sheet
 
 WIRE = 0.3  # signal stubs, tracks and trunks
 GAP = 0.5  # between tracks in a channel
 POWER = 2.0  # gnd and vcc tracks and trunks
 POWER_CUTS = (3, 4)  # Via4 columns and rows where a power track meets its trunk; wider arrays need wider spacing
-DC = 0.8  # tracks and trunks of the leg nets
-REFERENCE = 2.0  # tracks of vb1 and vb2, where the reference collectors land
+REFERENCE = 2.0  # tracks of vb1 and vb2
 REFERENCE_TRUNK = 2.0  # trunks of vb1 and vb2, with a 3 by 4 Via4 array at each track
-COLLECTOR = 1.8  # width of a reference collector's Metal3 block
-COLLECTOR_CUTS = (3, 5)  # Via1 and Via2 columns and rows on a reference collector
+COLLECTOR = 3.6  # width of a reference collector's stack, from the right edge of its contact
+COLUMNS = {"vb1": (-3.1, 0.7), "vb2": (-4.5, 2.9)}  # Metal5 column edges from the collector's x
+LEG_TRACK = {"d2a": 3.0, "d1a": 2.4, "d2b": 1.6, "d1b": 1.2}  # leg nets in the leg row's channel
+MASTER = 1.6  # po tracks
+MASTER_TRUNK = 2.0
+BARS = 3  # Metal2 straps a side on the leg and switch rows
+BAR_PITCH = 0.8
+LEG_STUBS = 3  # drain stubs of each leg
 FARM = 2.8  # width of the Via2 and Via3 arrays that take a reference emitter to its gnd track
 FARM_CUTS = (7, 3)  # columns and rows of each of those arrays
 PLATE = 6.0  # side of each TopMetal2 ground plate on the gnd trunk
@@ -20,8 +25,9 @@ PLATE_VIA4 = (10, 3)  # Via4 columns and rows where a plate meets its gnd track
 FEED = 4.0  # vcc feeds from the supply trunk across the leg row
 FEED_CUTS = (4, 3)  # Via4 columns and rows where a feed lands on the leg row's vcc track
 POWER_NETS = ("gnd", "vcc")
-DC_NETS = ("d1a", "d1b", "d2a", "d2b", "vb1", "vb2")
+LEG_NETS = ("d1a", "d1b", "d2a", "d2b")
 REFERENCE_NETS = ("vb1", "vb2")
+CARRIED = POWER_NETS + LEG_NETS + REFERENCE_NETS + ("po",)
 
 # DEVICE ROWS
 # Each row runs left to right. The PTAT array shares its middle row with the master devices,
@@ -76,10 +82,10 @@ ROWS = [
 # TRACK PLAN
 # One entry a channel, the channel above each row, from the row upward. Nets written together
 # share one track, left to right. Every terminal rises on Metal3 to its net's track in the channel
-# above its row.
+# above its row, except that a leg net's terminals on the switch row drop to the leg row's channel.
 CHANNELS = [
-    ["vcc", "d2a", "po", "d1a", "d2b", "d1b"],
-    ["vcc", "d1a", "vb1 vb2 po", "rxb d2b", "d1b", "lowb pdb", "d2a"],
+    ["vcc", "po", "d1b", "d2b", "d1a", "d2a"],
+    ["vcc", "vb1", "vb2", "po", "rxb", "lowb pdb"],
     ["gnd", "pg vb1", "emitb base1", "nb"],
     ["gnd", "pg po", "emitb", "nb"],
     ["gnd", "pg vb2", "emitb base2", "nb"],
@@ -92,9 +98,9 @@ CHANNELS = [
 # A net used in more than one channel joins its tracks on a Metal5 trunk at this x.
 TRUNKS = {
     "pg": 11.25, "emitb": 12.15, "pd": 13.05, "rx": 19.4, "nb": 20.95, "txen": 21.85, "pdi": 23.72,
-    "rxn": 32.32, "d1a": 33.6, "vb1": 35.5, "gnd": 38.95, "rxp": 46.63, "rxb": 48.71, "vb2": 54.39,
-    "lon": 58.36, "mode": 59.57, "vcc": 62.5, "d2b": 66.06, "d2a": 67.93, "lowb": 68.83, "po": 69.73,
-    "lop": 70.63, "rxd": 80.84, "d1b": 84.28, "clampg": 86.23, "pdb": 98.48,
+    "rxn": 32.32, "vb1": 35.5, "gnd": 38.95, "rxp": 46.63, "rxb": 48.71, "vb2": 54.39,
+    "lon": 58.36, "mode": 59.57, "vcc": 62.5, "po": 66.2, "lowb": 68.83, "lop": 70.63, "rxd": 80.84,
+    "clampg": 86.23, "pdb": 98.48,
 }
 
 # The legs take their supply straight from the core's trunk, through Metal5 feeds across the leg
@@ -115,16 +121,25 @@ def width(net):
         return POWER
     if net in REFERENCE_NETS:
         return REFERENCE
-    return DC if net in DC_NETS else WIRE
+    if net in LEG_TRACK:
+        return LEG_TRACK[net]
+    return MASTER if net == "po" else WIRE
+
+
+def fit(span, pitch=0.41):
+    """Cuts of a thin via level in a row across span, with the kit's end enclosure."""
+    return max(1, int((span - 0.29) / pitch + 1e-6) + 1)
+
+
+def array(across, along):
+    """Columns and rows of a thin via array over a box; past three by three the kit widens the columns' spacing."""
+    rows = fit(along)
+    return fit(across, 0.48 if rows > 3 else 0.41), rows
 
 
 def landing(net):
     """Via3 cuts, in a column, where a stub lands on its track."""
-    if net in POWER_NETS:
-        return 5
-    if net in REFERENCE_NETS:
-        return 3
-    return 2 if net in DC_NETS else 1
+    return fit(width(net))
 
 
 def channel_plan():
@@ -147,6 +162,9 @@ def draw_bias(layout):
     offsets, heights = channel_plan()
     heights[2] = heights[3] = max(heights[2], heights[3])  # equal row pitch keeps QA at the centroid in y
     terminals = []  # (row, net, x, y) where a stub rises from Metal3 to the channel above
+    sources = []  # (net, stripe xs, bottom of the Metal3 plate) of each leg switch's source
+    plates = []  # (row, net, left, right, bottom, source, Via2 cuts) of each drain plate that rises to its track
+    legs = []  # (net, drain stripes, top of the Metal3 plate) of each leg
     wells = []  # (box, body net) of each PMOS
     channels = []  # floor of the channel above each row
 
@@ -168,7 +186,8 @@ def draw_bias(layout):
     # MOS
     # Sources and drains are strapped on Metal2, the fingers are joined by a poly bar above the
     # channel with its contact past the last stripe, and a tap strip runs below. A side that
-    # carries the leg or master current also gets a Metal3 bar with a Via2 on every stripe.
+    # carries the leg or master current also gets a Metal3 plate with a Via2 on every stripe of
+    # every strap. On the leg and switch rows each side has several straps, sources below.
     def mos(row, kind, drain, gate, source, body, w, l, ng, left, bottom):
         pcell = "pmosHV" if kind == "p" else "nmosHV"
         params = dict(w=f"{w:g}u", l=f"{l:g}u", ng=ng)
@@ -181,22 +200,36 @@ def draw_bias(layout):
         height = w / ng
 
         middle = oy + height / 2
-        spread = 0 if ng == 1 else 0.4
         carries = ng > 1 and source != drain
-        sides = ((source, stripes[0::2], middle - spread, stripes[0]),
-                 (drain, stripes[1::2], middle + spread, stripes[-1] if ng % 2 else stripes[-2]))
-        for net, xs, y, stub_x in sides:
-            for x in xs:
-                sheet.via("Metal1", "Metal2", x, y)
-            sheet.rect("Metal2", xs[0] - 0.2, y - 0.2, xs[-1] + 0.2, y + 0.2)
-            if carries and (net in POWER_NETS or net in DC_NETS):
+        bars = BARS if carries and row <= 1 else 1
+        spread = 0 if ng == 1 else 0.5 if bars > 1 else 0.4  # wide Metal3 plates keep 0.6 um apart
+        sides = ((source, stripes[0::2], -1, stripes[0]),
+                 (drain, stripes[1::2], 1, stripes[-1] if ng % 2 else stripes[-2]))
+        for net, xs, sign, stub_x in sides:
+            ys = [middle + sign * (spread + BAR_PITCH * index) for index in range(bars)]
+            for y in ys:
+                for x in xs:
+                    sheet.via("Metal1", "Metal2", x, y)
+                sheet.rect("Metal2", xs[0] - 0.2, y - 0.2, xs[-1] + 0.2, y + 0.2)
+            if not (carries and net in CARRIED):
+                rise(row, net, stub_x, ys[0], "Metal2")
+                continue
+            for y in ys:
                 for x in xs:
                     sheet.via("Metal2", "Metal3", x, y)
-                sheet.rect("Metal3", xs[0] - 0.15, y - 0.15, xs[-1] + 0.15, y + 0.15)
-                rise(row, net, stub_x, y, "Metal3")
-                stripe_cuts[row, net, stub_x] = len(xs)
+            low, high = min(ys) - 0.15, max(ys) + 0.15
+            sheet.rect("Metal3", xs[0] - 0.15, low, xs[-1] + 0.15, high)
+            stripe_cuts[row, net, stub_x] = len(xs) * bars
+            if row == 1 and net in LEG_NETS:
+                sources.append((net, xs, low))
+            elif row == 1 and sign > 0:
+                plates.append((row, net, xs[0] - 0.15, xs[-1] + 0.15, low, source, len(xs) * bars))
+            elif row == 0 and net in LEG_NETS:
+                legs.append((net, xs, high))
+            elif bars > 1:
+                rise(row, net, stub_x - 0.1, ys[0], "Metal3")  # 0.6 um from the drain plate it runs beside
             else:
-                rise(row, net, stub_x, y, "Metal2")
+                rise(row, net, stub_x, ys[0], "Metal3")
 
         gate_x = stripes[-1] + 0.8
         sheet.rect("GatPoly", fingers[0].left, oy + height + 0.1, gate_x + 0.15, oy + height + 0.4)
@@ -214,18 +247,16 @@ def draw_bias(layout):
 
     # HBT
     # Collector and base come out on Metal1 tongues, so that the three stubs and the tap's stub
-    # rise side by side. A reference instead takes its collector up through arrays on a Metal1
-    # plate over the whole contact, with its base and tap stubs moved outward to make room, and
-    # its emitter goes to its own array beside the device.
+    # rise side by side. A reference instead takes its collector up a stack of plates over the
+    # contact and the device's left side (drawn with the tracks), with its base and tap stubs
+    # moved outward to make room, and its emitter goes to its own array beside the device.
     def npn(row, collector, base, emitter, left, bottom):
         ox = left + 3.35
         oy = bottom + 1.4 + 3.33
         sheet.device("npn13G2", ox, oy, Nx=1)
         sheet.device("ptap1", left, bottom, w="6.7u", l="1u")
         if collector in REFERENCE_NETS:
-            sheet.rect("Metal1", ox - 0.9, oy + 1.01, ox + 0.9, oy + 3.3)
-            sheet.via("Metal1", "Metal3", ox, oy + 2.2, *COLLECTOR_CUTS)
-            collectors.append((row, collector, ox, oy + 1.3))
+            collectors.append((row, collector, ox, oy + 1.01))
             emitters.append((row, collector, ox, oy))
             sheet.rect("Metal1", ox + 0.45, oy - 2.1, ox + 1.45, oy - 1.02)
             rise(row, base, ox + 1.3, oy - 1.9, "Metal1")
@@ -233,7 +264,7 @@ def draw_bias(layout):
             return left + 6.7, oy + 3.78
         sheet.rect("Metal1", ox - 0.75, oy + 1.01, ox - 0.45, oy + 2.6)
         sheet.rect("Metal1", ox + 0.45, oy - 2.1, ox + 0.75, oy - 1.02)
-        rise(row, collector, ox - 0.6, oy + 1.9, "Metal1")
+        rise(row, collector, ox - 0.6, oy + 1.9, "Metal1", 3 if collector == "po" else 1)
         rise(row, emitter, ox, oy, "Metal2", 3 if emitter == "gnd" else 1)
         rise(row, base, ox + 0.6, oy - 1.9, "Metal1")
         rise(row, "gnd", ox + 1.6, bottom + 0.5, "Metal1")
@@ -255,7 +286,7 @@ def draw_bias(layout):
     # A change of well net, or a well next to a bare device, gets a wider gap.
     stripe_cuts = {}
     emitters = []  # (row, reference, x, y) of each reference emitter
-    collectors = []  # (row, reference, x, bottom of its Metal3 block)
+    collectors = []  # (row, reference, x, bottom of its contact)
     farms = []  # (row, reference, left, emitter x, emitter y)
     row_tops = []
     bottom = 0.0
@@ -293,14 +324,32 @@ def draw_bias(layout):
 
     # TRACKS
     # Each track runs over its terminals and to its trunk. Nets that share a track must leave a
-    # micron between them, which checks the plan against the placement.
+    # micron between them, which checks the plan against the placement. The leg nets need no trunk.
+    def channel_of(row, net):
+        return row - 1 if row == 1 and net in LEG_NETS else row
+
     spans = {}
+
+    def reach(channel, net, low, high):
+        old_low, old_high = spans.get((channel, net), (low, high))
+        spans[channel, net] = (min(old_low, low), max(old_high, high))
+
+    columns = {}
+    for row, reference, x, _ in collectors:
+        left, right = (x + offset for offset in COLUMNS[reference])
+        columns[reference] = (row, left, right)
+        for net, trunk_x in TRUNKS.items():
+            half = (REFERENCE_TRUNK if net in REFERENCE_NETS else MASTER_TRUNK if net == "po" else width(net)) / 2
+            if net != reference and trunk_x - half < right + 0.3 and left - 0.3 < trunk_x + half:
+                raise ValueError(f"the {reference} column meets the {net} trunk")
+        reach(row, reference, x, x)
+        reach(1, reference, left + REFERENCE / 2, right - REFERENCE / 2)
     for row, net, x, _ in terminals:
-        low, high = spans.get((row, net), (x, x))
-        spans[row, net] = (min(low, x), max(high, x))
-    for row, net, x, _ in collectors:
-        low, high = spans.get((row, net), (x, x))
-        spans[row, net] = (min(low, x - COLLECTOR / 2 + 0.6), max(high, x + COLLECTOR / 2 - 0.6))
+        reach(channel_of(row, net), net, x, x)
+    for net, xs, _ in sources + legs:
+        reach(0, net, xs[0], xs[-1])
+    for row, net, left, right, *_ in plates:
+        reach(row, net, left, right)
     for (row, net), (low, high) in spans.items():
         if (row, net) not in offsets:
             raise ValueError(f"channel {row} has no track for {net}")
@@ -327,39 +376,127 @@ def draw_bias(layout):
         sheet.rect("Metal4", low - half, y - half, high + half, y + half)
 
     # STUBS
-    # Metal3 held in each row, as (left, right): the stubs and the reference blocks. Neighbours
-    # keep 0.25 um apart.
-    held = {}
+    # Metal3 held in the leaf, as boxes: stubs with their landings, plates, drops and the
+    # reference blocks. Neighbours keep 0.25 um apart.
+    held = []
 
-    def hold(row, left, right):
-        if any(left < other_right + 0.25 and other_left < right + 0.25 for other_left, other_right in held.get(row, [])):
-            raise ValueError(f"stubs collide in row {row} near x = {(left + right) / 2:.2f}")
-        held.setdefault(row, []).append((left, right))
+    def clear(left, bottom, right, top):
+        return not any(left < other[2] + 0.25 and other[0] < right + 0.25 and bottom < other[3] + 0.25
+                       and other[1] < top + 0.25 for other in held)
 
-    for row, _, left, _, _ in farms:
-        hold(row, left, left + FARM)
-    for row, reference, x, y in collectors:
-        hold(row, x - COLLECTOR / 2, x + COLLECTOR / 2)
-        top = track_y[row, reference]
-        sheet.rect("Metal3", x - COLLECTOR / 2, y, x + COLLECTOR / 2, top + REFERENCE / 2)
-        sheet.via("Metal3", "Metal4", x, top, 3, 4)
+    def hold(left, bottom, right, top):
+        if not clear(left, bottom, right, top):
+            raise ValueError(f"Metal3 collides near ({(left + right) / 2:.2f}, {(bottom + top) / 2:.2f})")
+        held.append((left, bottom, right, top))
+
+    def centre(low, high):
+        return round((low + high) / 2, 2)
+
+    for row, _, left, _, y in farms:
+        hold(left, y - 0.6, left + FARM, track_y[row, "gnd"] + POWER / 2)
     for row, net, x, y in terminals:
-        hold(row, x - WIRE / 2, x + WIRE / 2)
-        top = track_y[row, net]
-        sheet.rect("Metal3", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, top + WIRE / 2)
-        sheet.via("Metal3", "Metal4", x, top, rows=landing(net))
+        target = track_y[channel_of(row, net), net]
+        half = width(net) / 2
+        hold(x - WIRE / 2, min(y, target - half), x + WIRE / 2, max(y, target + half))
+        sheet.rect("Metal3", x - WIRE / 2, min(y, target) - WIRE / 2, x + WIRE / 2, max(y, target) + WIRE / 2)
+        sheet.via("Metal3", "Metal4", x, target, rows=landing(net))
+
+    # DRAIN PLATES
+    # A switch or master drain rises to its track on a Metal3 plate over its straps, with a Via3
+    # array across the whole overlap.
+    plate_cuts = {}
+    for row, net, left, right, bottom, source, _ in plates:
+        y = track_y[row, net]
+        top = y + width(net) / 2
+        hold(left, bottom, right, top)
+        sheet.rect("Metal3", left, bottom, right, top)
+        cuts = array(right - left, width(net))
+        sheet.via("Metal3", "Metal4", centre(left, right), y, *cuts)
+        plate_cuts[source] = cuts[0] * cuts[1]
+
+    # REFERENCE COLLECTORS
+    # Plates on Metal1 to Metal3 over the contact and the device's left side rise to the top of
+    # the reference row's channel, clear of the gnd track below on a Metal4 plate, where a Metal5
+    # column comes straight up from the switch row's track.
+    stacks = {}
+    for row, reference, x, y in collectors:
+        _, column_left, column_right = columns[reference]
+        left, right = x + 0.9 - COLLECTOR, x + 0.9
+        top = channels[row] + heights[row] - GAP
+        floor = track_y[row, "gnd"] + POWER / 2 + 0.3
+        hold(left, y, right, top)
+        for layer in ("Metal1", "Metal2", "Metal3"):
+            sheet.rect(layer, left, y, right, top)
+        lower = array(COLLECTOR, top - y - 0.1)
+        sheet.via("Metal1", "Metal3", centre(left, right), centre(y + 0.1, top), *lower)
+        sheet.rect("Metal4", left, floor, right, top)
+        upper = array(COLLECTOR, top - floor)
+        sheet.via("Metal3", "Metal4", centre(left, right), centre(floor, top), *upper)
+        low, high = max(left, column_left), min(right, column_right)
+        landing_cuts = array(high - low, top - floor)
+        sheet.via("Metal4", "Metal5", centre(low, high), centre(floor, top), *landing_cuts)
+        base = track_y[1, reference]
+        foot_cuts = array(column_right - column_left, REFERENCE)
+        sheet.via("Metal4", "Metal5", centre(column_left, column_right), base, *foot_cuts)
+        sheet.rect("Metal5", column_left, base - REFERENCE / 2, column_right, top)
+        stacks[reference] = dict(row=row, lower=lower[0] * lower[1], upper=upper[0] * upper[1],
+                                 landing=landing_cuts[0] * landing_cuts[1], foot=foot_cuts[0] * foot_cuts[1],
+                                 block=(floor + top) / 2 - y, plate=(top - y) / 2, column=(floor + top) / 2 - base,
+                                 width=column_right - column_left, left=column_left, right=column_right)
+
+    # LEG DRAINS
+    # Each leg rises from its drain plate on stubs at the first, last and middle drain stripes, or
+    # the nearest ones clear of the switch row's drops.
+    leg_stubs = []
+    for net, xs, bottom in legs:
+        target = track_y[0, net]
+        half = width(net) / 2
+        picked = []
+        for x in [xs[0], xs[-1], xs[len(xs) // 2]] + xs:
+            if len(picked) < LEG_STUBS and x not in picked and clear(x - WIRE / 2, bottom - 0.3, x + WIRE / 2, target + half):
+                hold(x - WIRE / 2, bottom - 0.3, x + WIRE / 2, target + half)
+                sheet.rect("Metal3", x - WIRE / 2, bottom - 0.3, x + WIRE / 2, target + WIRE / 2)
+                sheet.via("Metal3", "Metal4", x, target, rows=landing(net))
+                picked.append(x)
+        if not picked:
+            raise ValueError(f"no stub for a {net} leg")
+        leg_stubs.append((net, xs, bottom, len(picked)))
+
+    # SWITCH SOURCE DROPS
+    # Each switch source drops from its plate into the leg row's channel at every source stripe
+    # that is clear of the leg row's stubs.
+    drops = {}
+    for net, xs, top in sources:
+        target = track_y[0, net]
+        half = width(net) / 2
+        placed = []
+        for x in xs:
+            if clear(x - WIRE / 2, target - half, x + WIRE / 2, top + 0.3):
+                hold(x - WIRE / 2, target - half, x + WIRE / 2, top + 0.3)
+                sheet.rect("Metal3", x - WIRE / 2, target - WIRE / 2, x + WIRE / 2, top + 0.3)
+                sheet.via("Metal3", "Metal4", x, target, rows=landing(net))
+                placed.append(x)
+        if not placed:
+            raise ValueError(f"no drop for the {net} switch source")
+        drops[net] = dict(xs=placed, length=top - target, stripes=len(xs))
 
     # TRUNKS
     trunk_span = {}
     for net, x in TRUNKS.items():
-        half = (REFERENCE_TRUNK if net in REFERENCE_NETS else width(net)) / 2
+        half = (REFERENCE_TRUNK if net in REFERENCE_NETS else MASTER_TRUNK if net == "po" else width(net)) / 2
         ys = [y for (row, name), y in track_y.items() if name == net]
         if len(ys) < 2:
             raise ValueError(f"trunk {net} joins fewer than two channels")
-        columns, rows = POWER_CUTS if net in POWER_NETS or net in REFERENCE_NETS else (2, 2) if net in DC_NETS else (1, 1)
+        if net in POWER_NETS or net in REFERENCE_NETS:
+            cuts = POWER_CUTS
+        else:
+            cuts = array(MASTER_TRUNK, MASTER) if net == "po" else (1, 1)
         for (row, name), y in track_y.items():
-            if name == net and not (net == "gnd" and row in PLATE_CHANNELS):
-                sheet.via("Metal4", "Metal5", x, y, columns=columns, rows=rows)
+            if name != net or (net == "gnd" and row in PLATE_CHANNELS):
+                continue
+            if net in columns and row in (1, columns[net][0]) and columns[net][1] < x < columns[net][2]:
+                continue  # the column's own arrays land here
+            sheet.via("Metal4", "Metal5", x, y, *cuts)
         sheet.rect("Metal5", x - half, min(ys) - half, x + half, max(ys) + half)
         trunk_span[net] = (min(ys), max(ys))
 
@@ -408,6 +545,7 @@ def draw_bias(layout):
         sheet.label("Metal5", "vcc", x, -0.24 + FEED / 2)
 
     record_dc(spans, track_y, trunk_span, stripe_cuts, row_tops)
+    record_paths(track_y, terminals, leg_stubs, drops, plates, plate_cuts, stacks)
     return sheet.cell
 
 
@@ -468,3 +606,82 @@ def record_dc(spans, track_y, trunk_span, stripe_cuts, row_tops):
                    cuts=[("Via4", square)])
     LEDGER.dc_path("bias master emitter stub", MASTER_MA / 6,
                    wires=[("Metal3", track_y[3, "gnd"] - row_tops[3], WIRE)], cuts=[("Via2", 3), ("Via3", landing("gnd"))])
+
+
+def worst_run(points, target):
+    """Largest sum of current times length, in mA um, from a point along a track to the target where its current leaves."""
+    worst = 0.0
+    for x, _ in points:
+        side = [(abs(other - target), current) for other, current in points if (other - target) * (x - target) > 0]
+        stops = sorted({distance for distance, _ in side if distance <= abs(x - target)} | {0.0})
+        run = sum((high - low) * sum(current for distance, current in side if distance >= high)
+                  for low, high in zip(stops, stops[1:]))
+        worst = max(worst, run)
+    return worst
+
+
+def path_drop(current, wires, cuts):
+    return current * (sum(wire_ohm(*wire) for wire in wires) + sum(cuts_ohm(*cut) for cut in cuts))
+
+
+def record_paths(track_y, terminals, legs, drops, plates, plate_cuts, stacks):
+    """Ledger rows of the leg, reference and master paths, one a stretch of constant current."""
+
+    # LEGS TO THEIR SWITCHES
+    # Each leg's current is taken to the middle of its switch's drops along the track.
+    for net in LEG_NETS:
+        own = [leg for leg in legs if leg[0] == net]
+        current = LEG_MA[net] / len(own)
+        y = track_y[0, net]
+        stubs = min(count for *_, count in own)
+        LEDGER.dc_path(f"bias {net} leg drain stubs", current,
+                       wires=[("Metal3", max(y - top + 0.15 for _, _, top, _ in own), WIRE * stubs)],
+                       cuts=[("Via2", min(len(xs) for _, xs, _, _ in own) * BARS), ("Via3", landing(net) * stubs)])
+        drop = drops[net]
+        target = sum(drop["xs"]) / len(drop["xs"])
+        run = worst_run([(sum(xs) / len(xs), current) for _, xs, _, _ in own], target)
+        LEDGER.dc_path(f"bias {net} track, leg to switch", LEG_MA[net],
+                       wires=[("Metal4", run / LEG_MA[net], width(net))])
+        count = len(drop["xs"])
+        LEDGER.dc_path(f"bias {net} switch source drops", LEG_MA[net],
+                       wires=[("Metal3", drop["length"], WIRE * count)],
+                       cuts=[("Via3", landing(net) * count), ("Via2", drop["stripes"] * BARS)])
+
+    # SWITCHES TO THEIR REFERENCES
+    # The worst switch's plate, and on the track every switch's current entering at the far end
+    # of its plate from the column.
+    for reference, stack in stacks.items():
+        own = [plate for plate in plates if plate[1] == reference]
+        paths = [(LEG_MA[source], [("Metal3", track_y[row, net] - bottom, right - left)],
+                  [("Via2", straps), ("Via3", plate_cuts[source])])
+                 for row, net, left, right, bottom, source, straps in own]
+        LEDGER.dc_path(f"bias {reference} switch drain plate", *max(paths, key=lambda path: path_drop(*path)))
+        total = sum(LEG_MA[plate[5]] for plate in own)
+        middle = (stack["left"] + stack["right"]) / 2
+        right = [(plate[3], LEG_MA[plate[5]]) for plate in own if (plate[2] + plate[3]) / 2 > middle]
+        left = [(plate[2], LEG_MA[plate[5]]) for plate in own if (plate[2] + plate[3]) / 2 <= middle]
+        run = max(worst_run(right, stack["right"]), worst_run(left, stack["left"]))
+        LEDGER.dc_path(f"bias {reference} track to its column", total, wires=[("Metal4", run / total, REFERENCE)])
+        LEDGER.dc_path(f"bias {reference} column to the collector", total,
+                       wires=[("Metal5", stack["column"], stack["width"])],
+                       cuts=[("Via4", stack["foot"]), ("Via4", stack["landing"])])
+        LEDGER.dc_path(f"bias {reference} collector stack", total,
+                       wires=[("Metal3", stack["block"], COLLECTOR), ("Metal1", stack["plate"], COLLECTOR)],
+                       cuts=[("Via3", stack["upper"]), ("Via2", stack["lower"]), ("Via1", stack["lower"])])
+
+    # MASTER DRAIN TO THE MASTER COLLECTORS
+    row, net, left, right, bottom, source, straps = next(plate for plate in plates if plate[1] == "po")
+    LEDGER.dc_path("bias po drain plate", MASTER_MA, wires=[("Metal3", track_y[row, net] - bottom, right - left)],
+                   cuts=[("Via2", straps), ("Via3", plate_cuts[source])])
+    columns, rows = array(MASTER_TRUNK, MASTER)
+    run = 0.0 if left <= TRUNKS["po"] <= right else min(abs(left - TRUNKS["po"]), abs(right - TRUNKS["po"]))
+    LEDGER.dc_path("bias po trunk to the master row", MASTER_MA,
+                   wires=[("Metal4", run, MASTER), ("Metal5", track_y[3, "po"] - track_y[1, "po"], MASTER_TRUNK)],
+                   cuts=[("Via4", columns * rows), ("Via4", columns * rows)])
+    masters = [(x, y) for row, net, x, y in terminals if row == 3 and net == "po"]
+    each = MASTER_MA / len(masters)
+    run = worst_run([(x, each) for x, _ in masters], TRUNKS["po"])
+    LEDGER.dc_path("bias po master track", MASTER_MA, wires=[("Metal4", run / MASTER_MA, MASTER)])
+    LEDGER.dc_path("bias po master collector stub", each,
+                   wires=[("Metal3", track_y[3, "po"] - min(y for _, y in masters), WIRE)],
+                   cuts=[("Via1", 3), ("Via2", 3), ("Via3", landing("po"))])
