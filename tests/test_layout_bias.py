@@ -10,7 +10,7 @@ db = pytest.importorskip("klayout.db")
 
 DROP_MV = 5.0
 
-# Stretches of one DC path that the ledger records one current at a time, from the trunk to the device.
+# Stretches of one DC path that the ledger records one current at a time, in order along the path.
 CHAINS = {
     "leg supply": ["bias vcc feed to leg track", "bias vcc track, feed to leg", "bias leg source stub"],
     "master supply": ["bias vcc feed on the trunk", "bias vcc trunk to master track", "bias master source stub"],
@@ -20,7 +20,17 @@ CHAINS = {
                              "bias ground strip to the trunk"],
     "master ground": ["bias master emitter stub", "bias master row to plate", "bias ground plate, vb1 row",
                       "bias ground strip to the trunk"],
+    "master collectors": ["bias po drain plate", "bias po trunk to the master row", "bias po master track",
+                          "bias po master collector stub"],
 }
+for leg in ("d1a", "d1b", "d2a", "d2b"):
+    CHAINS[f"{leg} leg to switch"] = [f"bias {leg} leg drain stubs", f"bias {leg} track, leg to switch",
+                                      f"bias {leg} switch source drops"]
+for reference in ("vb1", "vb2"):
+    CHAINS[f"{reference} switches to reference"] = [f"bias {reference} switch drain plate",
+                                                    f"bias {reference} track to its column",
+                                                    f"bias {reference} column to the collector",
+                                                    f"bias {reference} collector stack"]
 
 PROBES = ["vb1", "vb2", "pd", "txen", "mode", "vcc", "gnd", "nb", "pg", "po", "emitb", "sense", "kick"]
 
