@@ -389,8 +389,8 @@ def draw_bias(layout):
             raise ValueError(f"Metal3 collides near ({(left + right) / 2:.2f}, {(bottom + top) / 2:.2f})")
         held.append((left, bottom, right, top))
 
-    def centre(low, high):
-        return round((low + high) / 2, 2)
+    def midpoint(low, high):
+        return round((low + high) / 2, 2)  # keeps an array's cuts on the grid
 
     for row, _, left, _, y in farms:
         hold(left, y - 0.6, left + FARM, track_y[row, "gnd"] + POWER / 2)
@@ -411,7 +411,7 @@ def draw_bias(layout):
         hold(left, bottom, right, top)
         sheet.rect("Metal3", left, bottom, right, top)
         cuts = array(right - left, width(net))
-        sheet.via("Metal3", "Metal4", centre(left, right), y, *cuts)
+        sheet.via("Metal3", "Metal4", midpoint(left, right), y, *cuts)
         plate_cuts[source] = cuts[0] * cuts[1]
 
     # REFERENCE COLLECTORS
@@ -428,18 +428,18 @@ def draw_bias(layout):
         for layer in ("Metal1", "Metal2", "Metal3"):
             sheet.rect(layer, left, y, right, top)
         lower = array(COLLECTOR, top - y - 0.1)
-        sheet.via("Metal1", "Metal3", centre(left, right), centre(y + 0.1, top), *lower)
+        sheet.via("Metal1", "Metal3", midpoint(left, right), midpoint(y + 0.1, top), *lower)
         sheet.rect("Metal4", left, floor, right, top)
         upper = array(COLLECTOR, top - floor)
-        sheet.via("Metal3", "Metal4", centre(left, right), centre(floor, top), *upper)
+        sheet.via("Metal3", "Metal4", midpoint(left, right), midpoint(floor, top), *upper)
         low, high = max(left, column_left), min(right, column_right)
         landing_cuts = array(high - low, top - floor)
-        sheet.via("Metal4", "Metal5", centre(low, high), centre(floor, top), *landing_cuts)
+        sheet.via("Metal4", "Metal5", midpoint(low, high), midpoint(floor, top), *landing_cuts)
         base = track_y[1, reference]
         foot_cuts = array(column_right - column_left, REFERENCE)
-        sheet.via("Metal4", "Metal5", centre(column_left, column_right), base, *foot_cuts)
+        sheet.via("Metal4", "Metal5", midpoint(column_left, column_right), base, *foot_cuts)
         sheet.rect("Metal5", column_left, base - REFERENCE / 2, column_right, top)
-        stacks[reference] = dict(row=row, lower=lower[0] * lower[1], upper=upper[0] * upper[1],
+        stacks[reference] = dict(lower=lower[0] * lower[1], upper=upper[0] * upper[1],
                                  landing=landing_cuts[0] * landing_cuts[1], foot=foot_cuts[0] * foot_cuts[1],
                                  block=(floor + top) / 2 - y, plate=(top - y) / 2, column=(floor + top) / 2 - base,
                                  width=column_right - column_left, left=column_left, right=column_right)
@@ -448,19 +448,20 @@ def draw_bias(layout):
     # Each leg rises from its drain plate on stubs at the first, last and middle drain stripes, or
     # the nearest ones clear of the switch row's drops.
     leg_stubs = []
-    for net, xs, bottom in legs:
+    for net, xs, plate_top in legs:
         target = track_y[0, net]
         half = width(net) / 2
+        bottom = plate_top - 0.3
         picked = []
         for x in [xs[0], xs[-1], xs[len(xs) // 2]] + xs:
-            if len(picked) < LEG_STUBS and x not in picked and clear(x - WIRE / 2, bottom - 0.3, x + WIRE / 2, target + half):
-                hold(x - WIRE / 2, bottom - 0.3, x + WIRE / 2, target + half)
-                sheet.rect("Metal3", x - WIRE / 2, bottom - 0.3, x + WIRE / 2, target + WIRE / 2)
+            if len(picked) < LEG_STUBS and x not in picked and clear(x - WIRE / 2, bottom, x + WIRE / 2, target + half):
+                hold(x - WIRE / 2, bottom, x + WIRE / 2, target + half)
+                sheet.rect("Metal3", x - WIRE / 2, bottom, x + WIRE / 2, target + WIRE / 2)
                 sheet.via("Metal3", "Metal4", x, target, rows=landing(net))
                 picked.append(x)
         if not picked:
             raise ValueError(f"no stub for a {net} leg")
-        leg_stubs.append((net, xs, bottom, len(picked)))
+        leg_stubs.append((net, xs, plate_top, len(picked)))
 
     # SWITCH SOURCE DROPS
     # Each switch source drops from its plate into the leg row's channel at every source stripe
@@ -663,11 +664,11 @@ def record_paths(track_y, terminals, legs, drops, plates, plate_cuts, stacks):
         run = max(worst_run(right, stack["right"]), worst_run(left, stack["left"]))
         LEDGER.dc_path(f"bias {reference} track to its column", total, wires=[("Metal4", run / total, REFERENCE)])
         LEDGER.dc_path(f"bias {reference} column to the collector", total,
-                       wires=[("Metal5", stack["column"], stack["width"])],
-                       cuts=[("Via4", stack["foot"]), ("Via4", stack["landing"])])
+                       wires=[("Metal5", stack["column"], stack["width"])], cuts=[("Via4", stack["foot"])])
         LEDGER.dc_path(f"bias {reference} collector stack", total,
                        wires=[("Metal3", stack["block"], COLLECTOR), ("Metal1", stack["plate"], COLLECTOR)],
-                       cuts=[("Via3", stack["upper"]), ("Via2", stack["lower"]), ("Via1", stack["lower"])])
+                       cuts=[("Via4", stack["landing"]), ("Via3", stack["upper"]), ("Via2", stack["lower"]),
+                             ("Via1", stack["lower"])])
 
     # MASTER DRAIN TO THE MASTER COLLECTORS
     row, net, left, right, bottom, source, straps = next(plate for plate in plates if plate[1] == "po")
@@ -675,9 +676,10 @@ def record_paths(track_y, terminals, legs, drops, plates, plate_cuts, stacks):
                    cuts=[("Via2", straps), ("Via3", plate_cuts[source])])
     columns, rows = array(MASTER_TRUNK, MASTER)
     run = 0.0 if left <= TRUNKS["po"] <= right else min(abs(left - TRUNKS["po"]), abs(right - TRUNKS["po"]))
+    LEDGER.dc_path("bias po track to its trunk", MASTER_MA, wires=[("Metal4", run, MASTER)],
+                   cuts=[("Via4", columns * rows)])
     LEDGER.dc_path("bias po trunk to the master row", MASTER_MA,
-                   wires=[("Metal4", run, MASTER), ("Metal5", track_y[3, "po"] - track_y[1, "po"], MASTER_TRUNK)],
-                   cuts=[("Via4", columns * rows), ("Via4", columns * rows)])
+                   wires=[("Metal5", track_y[3, "po"] - track_y[1, "po"], MASTER_TRUNK)], cuts=[("Via4", columns * rows)])
     masters = [(x, y) for row, net, x, y in terminals if row == 3 and net == "po"]
     each = MASTER_MA / len(masters)
     run = worst_run([(x, each) for x, _ in masters], TRUNKS["po"])

@@ -20,8 +20,8 @@ CHAINS = {
                              "bias ground strip to the trunk"],
     "master ground": ["bias master emitter stub", "bias master row to plate", "bias ground plate, vb1 row",
                       "bias ground strip to the trunk"],
-    "master collectors": ["bias po drain plate", "bias po trunk to the master row", "bias po master track",
-                          "bias po master collector stub"],
+    "master collectors": ["bias po drain plate", "bias po track to its trunk", "bias po trunk to the master row",
+                          "bias po master track", "bias po master collector stub"],
 }
 for leg in ("d1a", "d1b", "d2a", "d2b"):
     CHAINS[f"{leg} leg to switch"] = [f"bias {leg} leg drain stubs", f"bias {leg} track, leg to switch",
