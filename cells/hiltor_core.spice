@@ -4,7 +4,7 @@
 .include lna2.spice
 .include bias.spice
 
-.subckt hiltor_core ant tx j txn rxn lna_in q1e q1c vf q3c vfo rfout vcc gnd pd txen mode
+.subckt hiltor_core ant tx j txn rxn qtc qrc lna_in q1e q1c isin vf q2e q3c ocin vfo rfout vcc gnd pd txen mode
 
 * ANTENNA JUNCTION
 XCant ant j gnd cap_rfcmim w=20u l=20u $ 0.6 pF DC block, its feed inductance absorbed in the match
@@ -12,12 +12,14 @@ XRj j gnd gnd rppd w=0.5u l=20u $ about 10 kohm, holds the junction near 0 V; lo
 XCtx txn tx gnd cap_rfcmim w=20u l=20u $ 0.6 pF DC block toward the transmit buffer
 
 * SWITCH AND DRIVERS
-Xswitch txn rxn bt br gnd spdt
+Xswitch txn rxn bt br qtc qrc gnd spdt
 Xdriver bt br pd txen vcc gnd swdrv
 
 * LNA STAGES
+* The returns q1e, q2e, qtc and qrc, the interstage run from q1c to isin and the output run from q3c
+* to ocin lie outside the core, where their drawn estimates sit in series.
 Xstage1 lna_in q1c q1e vb1 gnd lna1
-Xstage2 q1c q3c vb2 vcc gnd lna2
+Xstage2 isin q3c q2e vb2 vcc gnd lna2
 
 * Q1 COLLECTOR FEED
 XRfeed vcc vf gnd rppd w=4u l=0.6u $ 56 ohm, drops about 0.3 V at 5.5 mA to keep V_CE1 near 1.25 V
@@ -33,7 +35,7 @@ XCfeedo1 vfo gnd gnd cap_rfcmim w=14u l=14u $ two small rfcmims, as on vf, retur
 XCfeedo2 vfo gnd gnd cap_rfcmim w=14u l=14u
 
 * OUTPUT DC BLOCK
-XCout q3c rfout gnd cap_rfcmim w=21u l=21u $ 0.66 pF, a few ohm in series with the output coil
+XCout ocin rfout gnd cap_rfcmim w=21u l=21u $ 0.66 pF, a few ohm in series with the output coil
 
 * BIAS
 Xbias vb1 vb2 pd txen mode vcc gnd bias

@@ -1,4 +1,4 @@
-.subckt lna2 in out vb vcc gnd
+.subckt lna2 in out emit vb vcc gnd
 * INPUT DC BLOCK
 XCin in base gnd cap_rfcmim w=10u l=10u   ; 0.15 pF, with the Q1 collector coil it matches Q2 for noise at 73.5 GHz
 
@@ -6,8 +6,8 @@ XCin in base gnd cap_rfcmim w=10u l=10u   ; 0.15 pF, with the Q1 collector coil 
 XRB base vb gnd rppd w=1u l=3.62u   ; 1 kohm, a tenth of the reference's base resistor
 
 * CASCODE
-XQ2a mid base gnd gnd npn13G2 Nx=5   ; 10 units at 10 mA
-XQ2b mid base gnd gnd npn13G2 Nx=5
+XQ2a mid base emit gnd npn13G2 Nx=5   ; 10 units at 10 mA
+XQ2b mid base emit gnd npn13G2 Nx=5
 XQ3a out cbase mid gnd npn13G2 Nx=5   ; same size as Q2
 XQ3b out cbase mid gnd npn13G2 Nx=5
 

@@ -1,5 +1,7 @@
 from sheet import Sheet
 
+BASE_RUN = (-2.3, -1.5)  # y span of the Metal2 base run
+
 
 def draw_lna1(layout):
     sheet = Sheet(layout, "lna1")
@@ -37,8 +39,14 @@ def draw_lna1(layout):
     sheet.label("Metal1", "gnd", round(right, 2), -3.6)
 
     # BASE ROUTE
-    sheet.rect("Metal1", -7.4, -2.35, -0.9, -0.95)
+    # A Metal2 run under both devices ends in a stem between them, so each half takes its base
+    # from its inner end through an equal arm, never through its partner's strip.
+    sheet.rect("Metal1", -7.4, -2.35, -3.6, -0.95)
     sheet.strap("Metal1", "Metal5", -7.4, -1.9, -5.4, -0.4)
+    tee = (8.375 + pitch - 0.975) / 2
+    sheet.rect("Metal2", -7.4, BASE_RUN[0], tee + 0.6, BASE_RUN[1])
+    sheet.rect("Metal1", tee - 0.6, BASE_RUN[0], tee + 0.6, -1.02)
+    sheet.via("Metal1", "Metal2", tee, sum(BASE_RUN) / 2, columns=2, rows=1)
 
     # INPUT DC BLOCK
     # Anchored at its bottom-plate feed, so a larger capacitor grows away from Q1. Every

@@ -1,5 +1,16 @@
 from sheet import Sheet
 
+BASE_RUN_Y = -1.95  # centre of the Q2 base run
+HOLE = 1.2  # half side of the hole in a Metal2 plate around a via stack
+
+
+def plate_with_hole(sheet, x1, y1, x2, y2, x, y):
+    """A Metal2 plate with a hole around (x, y), where a stack passes through without touching it."""
+    sheet.rect("Metal2", x1, y1, x2, y - 0.75)
+    sheet.rect("Metal2", x1, y - 0.75, x - HOLE, y2)
+    sheet.rect("Metal2", x + HOLE, y - 0.75, x2, y2)
+    sheet.rect("Metal2", x - HOLE, y + 0.75, x + HOLE, y2)
+
 
 def draw_lna2(layout):
     sheet = Sheet(layout, "lna2")
@@ -22,23 +33,22 @@ def draw_lna2(layout):
         sheet.rect("Metal1", 8.3, y - 1.26, pitch - 0.9, y - 1.02)
         sheet.rect("Metal2", 8.3, y - 0.785, pitch - 0.9, y + 0.77)
     sheet.strap("Metal1", "Metal2", -0.925, 1.02, right, 1.46)
-    sheet.rect("Metal2", -0.925, 1.02, right, rise + 0.77)
+    tee = (8.375 + pitch - 0.975) / 2
+    plate_with_hole(sheet, -0.925, 1.02, right, rise + 0.77, tee, rise - 1.8)
 
-    # GROUND
-    # Q2's emitters, the tap on the south side of the rings and the ground plate are one net.
+    # Q2 EMITTERS
+    # The emitter plate leaves on its own pin (emit) and never meets the taps' ground metal.
+    plate_with_hole(sheet, -0.925, -5.8, right, 0.77, tee, BASE_RUN_Y)
+    sheet.strap("Metal2", "TopMetal2", -0.925, -5.8, right, -3.6)
+    sheet.label("TopMetal2", "emit", round(right / 2, 2), -4.7)
+
+    # SUBSTRATE TAPS TO GROUND
+    # The south tap lies under the ground band, and the Q3 tap drops to it on Metal1.
     tap_width = pitch + 13.7
     sheet.device("ptap1", -3.15, -3.13, w=f"{tap_width}u", l="0.5u")
-    sheet.rect("Metal2", -0.925, -5.8, right, 0.77)
-    sheet.strap("Metal1", "Metal2", -0.925, -4.5, right, -2.75)
-    sheet.strap("Metal2", "TopMetal2", -0.925, -5.8, right, -3.6)
-    sheet.label("TopMetal2", "gnd", round(right / 2, 2), -4.7)
-
-    # Q3 tap, tied to Q2a's emitter strip on Metal2
     sheet.device("ptap1", -3.15, rise - 2.63, w="0.5u", l="5.71u")
-    sheet.rect("Metal1", -3.2, rise - 2.5, -2.6, rise + 2.95)
-    sheet.strap("Metal1", "Metal2", -3.2, rise - 2.0, -2.6, rise + 2.45)
-    sheet.rect("Metal2", -3.2, -0.785, -2.6, rise + 2.45)
-    sheet.rect("Metal2", -3.2, -0.785, -0.925, 0.77)
+    sheet.rect("Metal1", -3.2, -2.75, -2.6, rise + 2.95)
+    sheet.label("Metal1", "gnd", -2.9, rise)
 
     # OUTPUT
     sheet.rect("Metal1", -0.925, rise + 1.02, right, rise + 4.55)
@@ -56,9 +66,13 @@ def draw_lna2(layout):
     sheet.label("Metal1", "vcc", round(right / 2, 2), vcc_y + 0.5)
 
     # Q3 BASE
+    # A stem between the two devices rises to the TopMetal1 spine, so each half takes its base
+    # from its inner end; the spine runs over Q3b to the feed resistor and the bypass.
     spine_y = rise - 1.14
-    sheet.rect("Metal1", 22.0, rise - 1.26, rd_x, rise - 1.02)
-    sheet.rect("Metal1", 22.2, rise - 1.75, rd_x + rd_width, rise - 0.95)
+    sheet.rect("Metal1", tee - 0.6, rise - 2.4, tee + 0.6, rise - 1.02)
+    sheet.stack("Metal1", "TopMetal1", tee, rise - 1.8, 2)
+    sheet.rect("TopMetal1", tee - 1.0, rise - 2.8, 25.3, rise - 0.8)
+    sheet.rect("Metal1", 23.0, rise - 1.75, rd_x + rd_width, rise - 0.95)
     sheet.rect("Metal1", rd_x + 0.02, rise - 1.0, rd_x + rd_width - 0.02, rd_y - 0.13)
     sheet.strap("Metal1", "TopMetal1", 23.0, spine_y - 1.5, 25.3, spine_y + 1.5)
 
@@ -92,8 +106,14 @@ def draw_lna2(layout):
     cin_y = base_y - cin_side / 2
     sheet.device("rfcmim", cin_x, cin_y, w=f"{cin_side}u", l=f"{cin_side}u", wfeed="2u")
     sheet.rect("Metal1", cin_right - 1.0, -4.5, -0.925, -2.75)
-    sheet.rect("Metal1", -7.4, -2.35, -0.9, -0.95)
+    sheet.rect("Metal1", -7.4, -2.35, -3.6, -0.95)
     sheet.strap("Metal1", "Metal5", -7.4, -1.9, -5.4, -0.4)
+
+    # Q2 BASE RUN
+    # On Metal3 over the emitter plate, down through a hole in it to a stem between the devices.
+    sheet.rect("Metal3", -7.4, BASE_RUN_Y - 0.4, tee + 0.6, BASE_RUN_Y + 0.4)
+    sheet.rect("Metal1", tee - 0.6, BASE_RUN_Y - 0.4, tee + 0.6, -1.02)
+    sheet.stack("Metal1", "Metal3", tee, BASE_RUN_Y, 2)
     sheet.rect("Metal5", cin_right - 1.0, base_y - 1.5, -5.4, base_y + 1.5)
     sheet.label("TopMetal1", "in", cin_x - 4.6, base_y)
 

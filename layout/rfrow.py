@@ -27,6 +27,9 @@ def draw_rf_row(sheet, leaves):
     sheet.rect("Metal1", -30.0, 25.9, -26.0, 28.3)
     arm = switch.pin("rxn")
     sheet.pin("TopMetal1", "rxn", arm[1], 20.0)
+    for core_name, leaf_name in (("qtc", "tc"), ("qrc", "rc")):
+        layer, x, y = switch.pin(leaf_name)
+        sheet.pin(layer, core_name, x, y)
 
     # SWITCH GROUND
     sheet.strap("Metal2", "TopMetal2", -3.5, -4.3, 3.5, -1.9)
@@ -40,26 +43,28 @@ def draw_rf_row(sheet, leaves):
     sheet.strap("Metal1", "TopMetal2", 46.0, -1.9, 60.0, 1.8)
     sheet.rect("TopMetal2", 46.0, TRUNK[0], 60.0, 1.8)
 
-    # STAGE TWO AND THE INTERSTAGE
+    # STAGE TWO
+    # The interstage run from q1c to isin lies outside the core, and so does the Q2 emitter's
+    # return from q2e. The taps' ground band drops to the trunk beside the emitter plate.
     gap = stage1.bbox().right + 1.25
     stage2 = sheet.place(leaves["lna2"], gap + 1.25 - leaves["lna2"].dbbox().left, 16.84)
-    _, q1c_x, q1c_y = stage1.pin("out")
-    _, in2_x, in2_y = stage2.pin("in")
-    sheet.rect("TopMetal2", q1c_x, q1c_y - 1.0, in2_x + 1.0, q1c_y + 1.0)
-    sheet.stack("TopMetal1", "TopMetal2", in2_x, in2_y, 1)
-    _, ground2_x, ground2_y = stage2.pin("gnd")
-    sheet.rect("TopMetal2", ground2_x - 11.45, TRUNK[0], ground2_x + 11.45, ground2_y)
+    for core_name, leaf_name in (("isin", "in"), ("q2e", "emit"), ("q3c", "out")):
+        layer, x, y = stage2.pin(leaf_name)
+        sheet.pin(layer, core_name, x, y)
+    _, emit_x, emit_y = stage2.pin("emit")
+    band = (emit_x + 13.2, emit_y + 0.2, emit_x + 16.0, emit_y + 1.95)
+    sheet.strap("Metal1", "TopMetal2", *band)
+    sheet.rect("TopMetal2", band[0], TRUNK[0], band[2], band[3])
     _, mid_x, _ = stage2.pin("out")
-    sheet.pin("Metal2", "xstage2_mid", mid_x, 21.0)
+    sheet.pin("Metal2", "xstage2_mid", mid_x + 6.0, 21.0)
 
     # OUTPUT DC BLOCK
+    # Its input plate (ocin) is reached from q3c outside the core.
     _, out_x, out_y = stage2.pin("out")
-    _, q3c, rfcore = sheet.rfcmim(21, out_x + 10.5, 58.0, 1)
-    sheet.rect("TopMetal2", out_x - 3.0, out_y, out_x + 3.0, q3c.y + 1.0)
-    sheet.stack("TopMetal1", "TopMetal2", q3c.x, q3c.y, 1)
-    sheet.pin("TopMetal2", "q3c", out_x, 30.5)
+    _, ocin, rfcore = sheet.rfcmim(21, out_x + 10.5, 58.0, 1)
+    sheet.pin("TopMetal1", "ocin", ocin.x, ocin.y)
     sheet.pin("Metal5", "rfout", rfcore.x, rfcore.y)
-    sheet.strap("Metal1", "TopMetal2", q3c.x + 6.3, 52.6, q3c.x + 14.3, 56.5)
-    sheet.rect("TopMetal2", q3c.x + 6.3, 52.6, 230.0, 56.5)
+    sheet.strap("Metal1", "TopMetal2", ocin.x + 6.3, 52.6, ocin.x + 14.3, 56.5)
+    sheet.rect("TopMetal2", ocin.x + 6.3, 52.6, 230.0, 56.5)
     sheet.rect("TopMetal2", 226.0, TRUNK[0], 230.0, 56.5)
-    return SimpleNamespace(switch=switch, stage1=stage1, stage2=stage2, gap=gap)
+    return SimpleNamespace(switch=switch, stage1=stage1, stage2=stage2, gap=gap, ocin=ocin, rfcore=rfcore)

@@ -1,39 +1,51 @@
 from sheet import Sheet
 
+ROWS = 4
+PITCH = 7.2
+ORIGIN = 10.0  # device origin from the junction line
+COLLECTOR_BAND = (2.0, 2.9)  # y span from each device origin
+COLLECTOR_BAR = (15.4, 17.4)  # x span of the Metal3 collector bar from the device origin
+
 
 def draw_spdt(layout):
     sheet = Sheet(layout, "spdt")
-    rows = 4
-    pitch = 7.2
-    origin = 10.0  # device origin from the junction line
-    group = draw_spdt_group(layout, rows, pitch, origin)
+    group = draw_spdt_group(layout)
 
     # QT LEFT, QR RIGHT, MIRRORED ABOUT THE JUNCTION LINE
     sheet.place(group, 0, 0)
     sheet.place(group, 0, 0, rotation=2, mirror=True)
 
     # GROUND BETWEEN THE GROUPS
-    spine = origin - 1.2
-    for y in (-4.09, rows * pitch - 4.09):
+    spine = ORIGIN - 1.2
+    for y in (-4.09, ROWS * PITCH - 4.09):
         sheet.rect("Metal1", -spine, y, spine, y + 1.43)
         sheet.via("Metal1", "Metal2", 0, y + 0.715, columns=20, rows=3)
     sheet.label("Metal1", "gnd", 0, -3.4)
 
     # PORTS
-    for side, arm_net, base_net in ((-1, "txn", "bt"), (1, "rxn", "br")):
-        sheet.rect("TopMetal1", side * (origin - 0.9), -0.82, side * (origin + 0.74), (rows - 1) * pitch + 0.82)
-        sheet.label("TopMetal1", arm_net, side * (origin - 0.08), 0)
-        sheet.rect("Metal1", side * (origin + 28.33), -2.4, side * (origin + 28.63), (rows - 1) * pitch)
-        sheet.label("Metal1", base_net, side * (origin + 28.48), -1.64)
+    for side, arm_net, base_net, collector_net in ((-1, "txn", "bt", "tc"), (1, "rxn", "br", "rc")):
+        sheet.rect("TopMetal1", side * (ORIGIN - 0.9), -0.82, side * (ORIGIN + 0.74), (ROWS - 1) * PITCH + 0.82)
+        sheet.label("TopMetal1", arm_net, side * (ORIGIN - 0.08), 0)
+        sheet.rect("Metal1", side * (ORIGIN + 28.33), -2.4, side * (ORIGIN + 28.63), (ROWS - 1) * PITCH)
+        sheet.label("Metal1", base_net, side * (ORIGIN + 28.48), -1.64)
+        bar = [side * (ORIGIN + x) for x in COLLECTOR_BAR]
+        sheet.rect("Metal3", bar[0], COLLECTOR_BAND[0], bar[1], (ROWS - 1) * PITCH + COLLECTOR_BAND[1])
+        sheet.label("Metal3", collector_net, round(sum(bar) / 2, 2), collector_drop())
     return sheet.cell
 
 
-def draw_spdt_group(layout, rows, pitch, origin):
+def collector_drop():
+    """Height on the collector bar where a group's return leaves, midway between its rows."""
+    return round((ROWS - 1) * PITCH / 2 + sum(COLLECTOR_BAND) / 2, 2)
+
+
+def draw_spdt_group(layout):
     """One shunt group as drawn right of the junction line; the left group is its mirror image."""
     sheet = Sheet(layout, "spdt_group")
+    origin, pitch = ORIGIN, PITCH
     ring = (origin - 3.15, origin + 19.8)
 
-    for row in range(rows):
+    for row in range(ROWS):
         y = row * pitch
         sheet.device("npn13G2", origin, y, Nx=10)
 
@@ -46,13 +58,15 @@ def draw_spdt_group(layout, rows, pitch, origin):
         for layer in ("Metal3", "Metal4"):
             sheet.rect(layer, origin - 0.43, y - 0.15, origin + 0.27, y + 0.15)
 
-        # COLLECTOR TO GROUND
-        # Straps every 1.8 um join the collector strip to a band kept 1.2 um clear of the emitter strip,
-        # which runs to the tap above and to the spine on the junction side.
-        sheet.rect("Metal1", origin - 2.9, y + 1.02, origin, y + 4.2)
-        sheet.rect("Metal1", origin - 2.9, y + 2.0, origin + 17.575, y + 4.2)
+        # COLLECTORS TO THE GROUP'S OWN RETURN
+        # Straps every 1.8 um join the collector strip to a band kept 1.2 um clear of the emitter strip
+        # and clear of the substrate tap above, so no collector touches ground metal. The bands meet on
+        # a Metal3 bar at the outer end.
+        sheet.rect("Metal1", origin - 0.5, y + COLLECTOR_BAND[0], origin + 17.575, y + COLLECTOR_BAND[1])
         for strap in range(10):
             sheet.rect("Metal1", origin + 0.3 + 1.8 * strap, y + 1.2, origin + 1.15 + 1.8 * strap, y + 2.2)
+        sheet.strap("Metal1", "Metal3", origin + COLLECTOR_BAR[0], y + COLLECTOR_BAND[0],
+                    origin + COLLECTOR_BAR[1], y + COLLECTOR_BAND[1])
 
         # BASE THROUGH ITS OWN RESISTOR, OUTWARD FROM THE ARM
         base = y - 1.14
@@ -61,11 +75,11 @@ def draw_spdt_group(layout, rows, pitch, origin):
 
     # SUBSTRATE TAPS BETWEEN THE DEVICE RINGS
     # The implant is filled across each gap, because the rings' own pSD leaves notches under 0.31 um.
-    for row in range(rows + 1):
+    for row in range(ROWS + 1):
         sheet.device("ptap1", ring[0], row * pitch - 4.12, w=f"{ring[1] - ring[0]:.2f}u", l="1.49u")
         sheet.rect("pSD", ring[0] - 0.2, row * pitch - 4.32, ring[1] + 0.2, row * pitch - 2.43)
 
     # GROUND SPINE AND BASE BUS
-    sheet.rect("Metal1", origin - 2.9, -4.09, origin - 1.2, rows * pitch - 2.66)
-    sheet.rect("Metal1", origin + 28.33, -2.4, origin + 28.63, (rows - 1) * pitch)
+    sheet.rect("Metal1", origin - 2.9, -4.09, origin - 1.2, ROWS * pitch - 2.66)
+    sheet.rect("Metal1", origin + 28.33, -2.4, origin + 28.63, (ROWS - 1) * pitch)
     return sheet.cell
