@@ -12,7 +12,7 @@ Rtxen txen_drive txen 500
 Xdriver bt br pd txen vcc 0 swdrv
 XCwbt bt 0 cparasitic c=3f
 XCwbr br 0 cparasitic c=3f
-Xswitch txn rxn bt br 0 spdt
+Xswitch txn rxn bt br 0 0 0 spdt
 
 * ARMS, JUNCTION AND TERMINATIONS
 XCant ant j 0 cap_rfcmim w=20u l=20u

@@ -34,7 +34,7 @@ XCfeed1 vf 0 0 cap_rfcmim w=14u l=14u
 XCfeed2 vf 0 0 cap_rfcmim w=14u l=14u
 Vin2 q1c in2 0
 Xref2 vdd vb2 0 reference wfeed=2u lfeed=4.25u lbase=19.5u
-Xstage2 in2 q3c vb2 vdd 0 lna2
+Xstage2 in2 q3c 0 vb2 vdd 0 lna2
 XRfeed3 vdd vf3 0 rppd w=10u l=0.6u
 XCfeed3a vf3 0 0 cap_rfcmim w=14u l=14u
 XCfeed3b vf3 0 0 cap_rfcmim w=14u l=14u
@@ -53,7 +53,7 @@ XLtx junction txnz qwl z0=37.4 ca=58f cb=1f
 XLrx junction rxna qwl z0=36 ca=48.4f cb=1f
 XCtx txnz txz 0 cap_rfcmim w=20u l=20u
 Rtxz txz 0 50
-Xswitch txnz rxna bt br 0 spdt
+Xswitch txnz rxna bt br 0 0 0 spdt
 XRst vdd bt 0 rppd w=4u l=1u
 Rnmos_r br 0 500
 Ia 0 rxna dc 0 ac 1

@@ -41,7 +41,7 @@ Cs s2 in2 1
 Rdc in2 0 1g noisy=0
 Vic2 vdd supply2 0
 Xref2 vdd vb2 0 reference wfeed=2u lfeed=4.25u lbase=19.5u
-Xstage2 in2 q3c vb2 supply2 0 lna2
+Xstage2 in2 q3c 0 vb2 supply2 0 lna2
 XRfeedo supply2 vfo 0 rppd w=10u l=0.6u
 XCfeedo1 vfo 0 0 cap_rfcmim w=14u l=14u
 XCfeedo2 vfo 0 0 cap_rfcmim w=14u l=14u
@@ -56,7 +56,7 @@ Lsr esrcr s2r 1p
 Csr s2r in2r 1
 Rdcr in2r 0 1g noisy=0
 Xref2r vdd vb2r 0 reference wfeed=2u lfeed=4.25u lbase=19.5u
-Xstage2r in2r q3cr vb2r vdd 0 lna2
+Xstage2r in2r q3cr 0 vb2r vdd 0 lna2
 XRfeedor vdd vfor 0 rppd w=10u l=0.6u
 XCfeedo1r vfor 0 0 cap_rfcmim w=14u l=14u
 XCfeedo2r vfor 0 0 cap_rfcmim w=14u l=14u

@@ -8,7 +8,7 @@ XLtx j txn qwl z0=37.4 ca=58f cb=1f
 XLrx j rxn qwl z0=36 ca=48.4f cb=1f
 XCtx txn tx 0 cap_rfcmim w=20u l=20u
 
-Xdut txn rxn bt br 0 spdt
+Xdut txn rxn bt br 0 0 0 spdt
 
 * BASE DRIVE
 * Each line is fed from the supply through the driver's 82 ohm source resistor while its group

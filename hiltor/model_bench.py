@@ -20,7 +20,7 @@ MODES = {"full": 1, "low": 0}
 NGSPICE_RUNS = 2
 
 # Cuts of the front end for the block decks: instance, its node, the node it gets instead
-CUTS = (("XLg", "rxn", "rxn_match"), ("Xcore", "lna_in", "lna_core"))
+CUTS = (("XLg", "rxn_pad", "rxn_match"), ("Xcore", "lna_in", "lna_core"))
 
 NODES = ["ant", "rxn", "rxn_match", "lna_in", "lna_core", "q1c", "rfout"]
 SOURCE_R = 50.0
@@ -28,7 +28,8 @@ HOLD_R = 1e9
 
 # Devices whose noise counts to stage two: the cascode and its output network
 STAGE_TWO = re.compile(
-    r"xcore\.xstage2_|xcore\.xcout|xcore\.xrfeedo|xcore\.xcfeedo|xfe\.xlout\.|xfe\.xsq3c\.|xfe\.xsout\.|xfe\.xlso\."
+    r"xcore\.xstage2_|xcore\.xcout|xcore\.xrfeedo|xcore\.xcfeedo|xfe\.xlout\.|xfe\.xsisin\.|xfe\.xsq2e\.|xfe\.xsq3c\."
+    r"|xfe\.xsocin\.|xfe\.xsrfout\.|xfe\.xlso\."
 )
 
 # Tone levels at the stage input, dBm; the first is the small-signal reference

@@ -40,7 +40,7 @@ def draw_feeds(sheet, row):
 
     # SUPPLY TO STAGE TWO AND THE Q1 FEED
     _, vcc2_x, vcc2_y = stage2.pin("vcc")
-    sheet.path("Metal5", [(gap, TRUNK[1]), (gap, 29.8), (vcc2_x - 0.2, 29.8)], 1.0)
+    sheet.path("Metal5", [(gap, TRUNK[1]), (gap, vcc2_y), (vcc2_x - 0.2, vcc2_y)], 1.0)
     sheet.stack("Metal1", "Metal5", vcc2_x - 0.2, vcc2_y, 1)
     sheet.path("Metal5", [(gap, 29.8), (32.0, 29.8), (32.0, 39.72)], 1.0)
 

@@ -12,6 +12,9 @@ WIDTH_MA = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5"
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]  # Via1 sits on Metal1
 
 # BOUNDS
+STAGE_ONE_MA = 7.5  # 5.5 mA at slow_hot, above the mismatch spread at tt
+STAGE_TWO_MA = 13.0  # 9.7 mA at slow_hot, above the mismatch spread at tt
+BASE_DRIVE_MA = 0.3  # a shunt device, 0.22 mA at full drive
 DROP_MV = 5.0  # largest DC drop on any path
 RETURN_PH = 2.0  # largest inductance of a return dropped into the plane
 RETURN_OHM = 0.3
@@ -28,6 +31,77 @@ def cuts_ohm(level, count):
 
 def wire_ph(length):
     return PH_PER_UM * length
+
+
+# STRAP ESTIMATES
+# A via array is taken as its cuts in parallel: one level of n cuts adds PH_PER_UM times its height
+# (LEVEL_UM, from the cut's metal to the next one's) over the square root of n, and CUT_OHM over n.
+LEVEL_UM = {"Via1": 1.0, "Via2": 1.0, "Via3": 1.0, "Via4": 1.0, "TopVia1": 2.9, "TopVia2": 2.8}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+PITCH = {"Via1": (0.42, 0.19), "Via2": (0.42, 0.19), "Via3": (0.42, 0.19), "Via4": (0.42, 0.19),
+         "TopVia1": (0.84, 0.42), "TopVia2": (1.96, 0.9)}  # spacing and size of the kit's via_stack
+
+
+def via_ph(level, count):
+    return PH_PER_UM * LEVEL_UM[level] / math.sqrt(count)
+
+
+def levels(bottom, top):
+    """The via levels between two metals, from the lower one up."""
+    low, high = sorted((METALS.index(bottom), METALS.index(top)))
+    return VIAS[low:high]
+
+
+def plate_cuts(bottom, top, x1, y1, x2, y2):
+    """Cuts a level of the via arrays that Sheet.strap draws over a box."""
+    counts = {}
+    for level in levels(bottom, top):
+        spacing, size = PITCH[level]
+        columns = max(1, int((abs(x2 - x1) - 1.0 - size) / spacing) + 1)
+        rows = max(1, int((abs(y2 - y1) - 1.0 - size) / spacing) + 1)
+        counts[level] = columns * rows
+    return counts
+
+
+class Route:
+    """Series inductance and DC resistance of a drawn path, piece by piece.
+
+    share is the part of the path's current that a piece carries, so a piece counts share squared:
+    two equal arms of a tee count a quarter each, and a bus that gathers several devices counts
+    each stretch by the current it carries.
+    """
+
+    def __init__(self):
+        self.ph = 0.0
+        self.ohm = 0.0
+        self.um = 0.0  # drawn length
+        self.count = 0  # cuts
+
+    def wire(self, layer, length, width, share=1.0):
+        self.ph += wire_ph(length) * share ** 2
+        self.ohm += wire_ohm(layer, length, width) * share ** 2
+        self.um += length
+        return self
+
+    def cuts(self, counts, share=1.0):
+        """Via arrays in series, as {level: count}."""
+        for level, count in counts.items():
+            self.ph += via_ph(level, count) * share ** 2
+            self.ohm += cuts_ohm(level, count) * share ** 2
+            self.count += count
+        return self
+
+    def stack(self, bottom, top, count, share=1.0):
+        """A kit via stack of count cuts on every level."""
+        return self.cuts({level: count for level in levels(bottom, top)}, share)
+
+    def then(self, other, share=1.0):
+        self.ph += other.ph * share ** 2
+        self.ohm += other.ohm * share ** 2
+        self.um += other.um
+        self.count += other.count
+        return self
+
 
 
 class Ledger:
@@ -52,6 +126,12 @@ class Ledger:
     def strap(self, name, node_a, node_b, inductance_ph, resistance_ohm, what):
         self.straps.append((name, node_a, node_b, inductance_ph, resistance_ohm, what))
 
+    def strap_route(self, name, node_a, node_b, route, what):
+        self.strap(name, node_a, node_b, route.ph, route.ohm, what)
+
+    def return_route(self, name, route):
+        self.ground_return(name, route.um, route.count, route.ph, route.ohm)
+
     def faults(self):
         found = []
         for name, current, _, _, drop, over in self.dc:
@@ -72,6 +152,9 @@ class Ledger:
         lines += ["", "RETURNS INTO THE PLANE", f"{'return':28} {'um':>6} {'cuts':>6} {'pH':>6} {'ohm':>7}"]
         for name, length, cuts, inductance, resistance in self.returns:
             lines.append(f"{name:28} {length:6.1f} {cuts:6d} {inductance:6.2f} {resistance:7.3f}")
+        lines += ["", "STRAPS", f"{'strap':10} {'from':10} {'to':10} {'pH':>6} {'ohm':>7}  path"]
+        for name, node_a, node_b, inductance, resistance, what in self.straps:
+            lines.append(f"{name:10} {node_a:10} {node_b:10} {inductance:6.2f} {resistance:7.3f}  {what}")
         return "\n".join(lines)
 
 

@@ -1,6 +1,10 @@
+from ledger import LEDGER, STAGE_ONE_MA, Route, plate_cuts
 from sheet import Sheet
 
-BASE_RUN = (-2.3, -1.5)  # y span of the Metal2 base run
+BASE_RUN = (-2.45, -1.25)  # y span of the Metal2 base run
+COLLECTOR_STRAP = (2.6, 8.6)  # y span of the collector stack to TopMetal2
+EMITTER_STRAP = (-6.3, -1.6)  # y span of the emitter stack to TopMetal2
+ROUTES = {}  # drawn RF paths inside the cell, from its pins to the devices
 
 
 def draw_lna1(layout):
@@ -20,14 +24,14 @@ def draw_lna1(layout):
     sheet.rect("Metal2", 8.3, -0.785, pitch - 0.9, 0.77)
 
     # COLLECTOR STRAP
-    sheet.rect("Metal1", -0.925, 1.02, right, 4.8)
-    sheet.strap("Metal1", "TopMetal2", -0.925, 2.6, right, 4.8)
+    sheet.rect("Metal1", -0.925, 1.02, right, COLLECTOR_STRAP[1])
+    sheet.strap("Metal1", "TopMetal2", -0.925, COLLECTOR_STRAP[0], right, COLLECTOR_STRAP[1])
     sheet.label("TopMetal2", "out", round(right / 2, 2), 3.7)
 
     # EMITTER STRAP
-    sheet.strap("Metal2", "Metal3", -0.925, -0.785, right, 0.77)
-    sheet.rect("Metal3", -0.925, -3.8, right, 0.77)
-    sheet.strap("Metal3", "TopMetal2", -0.925, -3.8, right, -1.6)
+    sheet.rect("Metal3", -0.925, EMITTER_STRAP[0], right, 0.77)
+    sheet.via("Metal2", "Metal3", round((right - 0.925) / 2, 2), -0.01, columns=52, rows=3)
+    sheet.strap("Metal3", "TopMetal2", -0.925, EMITTER_STRAP[0], right, EMITTER_STRAP[1])
     sheet.label("TopMetal2", "emit", round(right / 2, 2), -2.7)
 
     # SUBSTRATE TIE
@@ -42,11 +46,11 @@ def draw_lna1(layout):
     # A Metal2 run under both devices ends in a stem between them, so each half takes its base
     # from its inner end through an equal arm, never through its partner's strip.
     sheet.rect("Metal1", -7.4, -2.35, -3.6, -0.95)
-    sheet.strap("Metal1", "Metal5", -7.4, -1.9, -5.4, -0.4)
+    sheet.strap("Metal1", "Metal2", -7.4, -1.9, -5.4, -0.4)
     tee = (8.375 + pitch - 0.975) / 2
     sheet.rect("Metal2", -7.4, BASE_RUN[0], tee + 0.6, BASE_RUN[1])
-    sheet.rect("Metal1", tee - 0.6, BASE_RUN[0], tee + 0.6, -1.02)
-    sheet.via("Metal1", "Metal2", tee, sum(BASE_RUN) / 2, columns=2, rows=1)
+    sheet.rect("Metal1", tee - 1.2, BASE_RUN[0], tee + 1.2, -1.02)
+    sheet.via("Metal1", "Metal2", tee, sum(BASE_RUN) / 2, columns=5, rows=3)
 
     # INPUT DC BLOCK
     # Anchored at its bottom-plate feed, so a larger capacitor grows away from Q1. Every
@@ -56,6 +60,7 @@ def draw_lna1(layout):
     cin_y = base_y - cin_side / 2
     sheet.device("rfcmim", cin_x, cin_y, w=f"{cin_side}u", l=f"{cin_side}u", wfeed="2u")
     sheet.rect("Metal5", cin_right - 1.0, base_y - 1.5, -5.4, base_y + 1.5)
+    sheet.strap("Metal2", "Metal5", cin_right - 1.0, base_y - 1.5, -5.6, base_y + 1.5)
     sheet.label("TopMetal1", "in", cin_x - 4.6, base_y)
 
     # BASE FEED
@@ -64,4 +69,33 @@ def draw_lna1(layout):
     vb_y = rb_y + rb_length + 0.13
     sheet.rect("Metal1", rb_x + 0.02, vb_y, rb_x + rb_width - 0.02, vb_y + 0.6)
     sheet.label("Metal1", "vb", rb_x + rb_width / 2, vb_y + 0.3)
+
+    # DRAWN PATHS
+    arm = tee - 1.2 - 8.375  # from the stem's edge to each strip's inner end
+    half = abs(right / 2 - 8.325 / 2)  # tee at the centre of the strap to each device's centre
+    ROUTES["base"] = (Route()
+                      .cuts(plate_cuts("Metal2", "Metal5", cin_right - 1.0, base_y - 1.5, -5.6, base_y + 1.5))
+                      .wire("Metal2", tee - (cin_right - 1.0), BASE_RUN[1] - BASE_RUN[0])
+                      .cuts({"Via1": 15})
+                      .wire("Metal1", -1.14 - sum(BASE_RUN) / 2, 2.4)
+                      .wire("Metal1", arm, 0.24, 0.5).wire("Metal1", arm, 0.24, 0.5))
+    ROUTES["emit"] = (Route()
+                      .wire("Metal3", half, 1.55, 0.5).wire("Metal3", half, 1.55, 0.5)
+                      .cuts({"Via2": 156})
+                      .wire("Metal3", 2.7, right + 0.925)
+                      .cuts(plate_cuts("Metal3", "TopMetal2", -0.925, EMITTER_STRAP[0], right, EMITTER_STRAP[1])))
+    ROUTES["collector"] = (Route()
+                           .wire("Metal1", half, 3.78, 0.5).wire("Metal1", half, 3.78, 0.5)
+                           .wire("Metal1", 3.7 - 1.24, right + 0.925)
+                           .cuts(plate_cuts("Metal1", "TopMetal2", -0.925, COLLECTOR_STRAP[0], right, COLLECTOR_STRAP[1])))
+
+    # DC PATHS
+    # Each half carries half the stage current along TopMetal2 to the tee; the cuts are whole arrays.
+    LEDGER.dc_path("stage one collector", STAGE_ONE_MA,
+                   wires=[("Metal1", 1.6, right + 0.925), ("TopMetal2", half, 2.2)],
+                   cuts=list(plate_cuts("Metal1", "TopMetal2", -0.925, COLLECTOR_STRAP[0], right, COLLECTOR_STRAP[1]).items()))
+    LEDGER.dc_path("stage one emitter", STAGE_ONE_MA,
+                   wires=[("Metal3", 2.7, right + 0.925), ("TopMetal2", half, 2.2)],
+                   cuts=[("Via2", 156)]
+                   + list(plate_cuts("Metal3", "TopMetal2", -0.925, EMITTER_STRAP[0], right, EMITTER_STRAP[1]).items()))
     return sheet.cell

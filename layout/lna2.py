@@ -1,15 +1,19 @@
+from ledger import LEDGER, STAGE_TWO_MA, Route, plate_cuts
 from sheet import Sheet
 
-BASE_RUN_Y = -1.95  # centre of the Q2 base run
-HOLE = 1.2  # half side of the hole in a Metal2 plate around a via stack
+BASE_RUN_Y = -1.85  # centre of the Q2 base run
+COLLECTOR_STRAP = (1.8, 8.0)  # y span of the Q3 collector stack to TopMetal2, above Q3
+EMITTER_STRAP = (-9.8, -3.6)  # y span of the Q2 emitter stack to TopMetal2
+HOLE = (1.6, 0.9)  # half sides of the hole in a Metal2 plate around a via stack
+ROUTES = {}  # drawn RF paths inside the cell, from its pins to the devices
 
 
 def plate_with_hole(sheet, x1, y1, x2, y2, x, y):
     """A Metal2 plate with a hole around (x, y), where a stack passes through without touching it."""
-    sheet.rect("Metal2", x1, y1, x2, y - 0.75)
-    sheet.rect("Metal2", x1, y - 0.75, x - HOLE, y2)
-    sheet.rect("Metal2", x + HOLE, y - 0.75, x2, y2)
-    sheet.rect("Metal2", x - HOLE, y + 0.75, x + HOLE, y2)
+    sheet.rect("Metal2", x1, y1, x2, y - HOLE[1])
+    sheet.rect("Metal2", x1, y - HOLE[1], x - HOLE[0], y2)
+    sheet.rect("Metal2", x + HOLE[0], y - HOLE[1], x2, y2)
+    sheet.rect("Metal2", x - HOLE[0], y + HOLE[1], x + HOLE[0], y2)
 
 
 def draw_lna2(layout):
@@ -32,14 +36,15 @@ def draw_lna2(layout):
     for y in (0.0, rise):
         sheet.rect("Metal1", 8.3, y - 1.26, pitch - 0.9, y - 1.02)
         sheet.rect("Metal2", 8.3, y - 0.785, pitch - 0.9, y + 0.77)
-    sheet.strap("Metal1", "Metal2", -0.925, 1.02, right, 1.46)
+    sheet.rect("Metal1", -0.925, 1.02, right, 2.4)
+    sheet.via("Metal1", "Metal2", round((right - 0.925) / 2, 2), 1.71, columns=52, rows=3)
     tee = (8.375 + pitch - 0.975) / 2
     plate_with_hole(sheet, -0.925, 1.02, right, rise + 0.77, tee, rise - 1.8)
 
     # Q2 EMITTERS
     # The emitter plate leaves on its own pin (emit) and never meets the taps' ground metal.
-    plate_with_hole(sheet, -0.925, -5.8, right, 0.77, tee, BASE_RUN_Y)
-    sheet.strap("Metal2", "TopMetal2", -0.925, -5.8, right, -3.6)
+    plate_with_hole(sheet, -0.925, EMITTER_STRAP[0], right, 0.77, tee, BASE_RUN_Y)
+    sheet.strap("Metal2", "TopMetal2", -0.925, EMITTER_STRAP[0], right, EMITTER_STRAP[1])
     sheet.label("TopMetal2", "emit", round(right / 2, 2), -4.7)
 
     # SUBSTRATE TAPS TO GROUND
@@ -51,12 +56,12 @@ def draw_lna2(layout):
     sheet.label("Metal1", "gnd", -2.9, rise)
 
     # OUTPUT
-    sheet.rect("Metal1", -0.925, rise + 1.02, right, rise + 4.55)
-    sheet.strap("Metal1", "TopMetal2", -0.925, rise + 1.8, right, rise + 4.0)
+    sheet.rect("Metal1", -0.925, rise + 1.02, right, rise + COLLECTOR_STRAP[1] + 0.55)
+    sheet.strap("Metal1", "TopMetal2", -0.925, rise + COLLECTOR_STRAP[0], right, rise + COLLECTOR_STRAP[1])
     sheet.label("TopMetal2", "out", round(right / 2, 2), rise + 2.9)
 
     # OUTPUT DAMPING AND SUPPLY
-    ro_x, ro_y = round(right / 2 - ro_width / 2, 2), rise + 4.75
+    ro_x, ro_y = round(right / 2 - ro_width / 2, 2), rise + COLLECTOR_STRAP[1] + 0.75
     sheet.device("rppd", ro_x, ro_y, w=f"{ro_width}u", l=f"{ro_length}u")
     vcc_y = ro_y + ro_length + 0.13
     rd_x = 25.6
@@ -69,8 +74,8 @@ def draw_lna2(layout):
     # A stem between the two devices rises to the TopMetal1 spine, so each half takes its base
     # from its inner end; the spine runs over Q3b to the feed resistor and the bypass.
     spine_y = rise - 1.14
-    sheet.rect("Metal1", tee - 0.6, rise - 2.4, tee + 0.6, rise - 1.02)
-    sheet.stack("Metal1", "TopMetal1", tee, rise - 1.8, 2)
+    sheet.rect("Metal1", tee - 1.2, rise - 2.4, tee + 1.2, rise - 1.02)
+    sheet.stack("Metal1", "TopMetal1", tee, rise - 1.8, 3)
     sheet.rect("TopMetal1", tee - 1.0, rise - 2.8, 25.3, rise - 0.8)
     sheet.rect("Metal1", 23.0, rise - 1.75, rd_x + rd_width, rise - 0.95)
     sheet.rect("Metal1", rd_x + 0.02, rise - 1.0, rd_x + rd_width - 0.02, rd_y - 0.13)
@@ -107,13 +112,14 @@ def draw_lna2(layout):
     sheet.device("rfcmim", cin_x, cin_y, w=f"{cin_side}u", l=f"{cin_side}u", wfeed="2u")
     sheet.rect("Metal1", cin_right - 1.0, -4.5, -0.925, -2.75)
     sheet.rect("Metal1", -7.4, -2.35, -3.6, -0.95)
-    sheet.strap("Metal1", "Metal5", -7.4, -1.9, -5.4, -0.4)
+    sheet.strap("Metal1", "Metal3", -7.4, -1.9, -5.4, -0.4)
 
     # Q2 BASE RUN
     # On Metal3 over the emitter plate, down through a hole in it to a stem between the devices.
-    sheet.rect("Metal3", -7.4, BASE_RUN_Y - 0.4, tee + 0.6, BASE_RUN_Y + 0.4)
-    sheet.rect("Metal1", tee - 0.6, BASE_RUN_Y - 0.4, tee + 0.6, -1.02)
-    sheet.stack("Metal1", "Metal3", tee, BASE_RUN_Y, 2)
+    sheet.strap("Metal3", "Metal5", cin_right - 1.0, base_y - 1.5, -5.6, base_y + 1.5)
+    sheet.rect("Metal3", -7.4, BASE_RUN_Y - 0.6, tee + 1.2, BASE_RUN_Y + 0.6)
+    sheet.rect("Metal1", tee - 1.2, BASE_RUN_Y - 0.6, tee + 1.2, -1.02)
+    sheet.via("Metal1", "Metal3", tee, BASE_RUN_Y, columns=5, rows=3)
     sheet.rect("Metal5", cin_right - 1.0, base_y - 1.5, -5.4, base_y + 1.5)
     sheet.label("TopMetal1", "in", cin_x - 4.6, base_y)
 
@@ -123,4 +129,46 @@ def draw_lna2(layout):
     vb_y = rb_y + rb_length + 0.13
     sheet.rect("Metal1", rb_x + 0.02, vb_y, rb_x + rb_width - 0.02, vb_y + 0.6)
     sheet.label("Metal1", "vb", rb_x + rb_width / 2, vb_y + 0.3)
+
+    # DRAWN PATHS
+    arm = tee - 1.2 - 8.375  # from the stem's edge to each strip's inner end
+    half = abs(right / 2 - 8.325 / 2)  # tee at the centre of the strap to each device's centre
+    ROUTES["base"] = (Route()
+                      .cuts(plate_cuts("Metal3", "Metal5", cin_right - 1.0, base_y - 1.5, -5.6, base_y + 1.5))
+                      .wire("Metal3", tee - (cin_right - 1.0), 1.2)
+                      .stack("Metal1", "Metal3", 15)
+                      .wire("Metal1", -1.14 - BASE_RUN_Y, 2.4)
+                      .wire("Metal1", arm, 0.24, 0.5).wire("Metal1", arm, 0.24, 0.5))
+    ROUTES["emit"] = (Route()
+                      .wire("Metal2", half, 1.55, 0.5).wire("Metal2", half, 1.55, 0.5)
+                      .wire("Metal2", 3.6, right + 0.925)
+                      .cuts(plate_cuts("Metal1", "Metal2", -0.925, -4.5, right, -2.75)))
+    ROUTES["collector"] = (Route()
+                           .wire("Metal1", half, 3.53, 0.5).wire("Metal1", half, 3.53, 0.5)
+                           .wire("Metal1", 2.9 - 1.24, right + 0.925)
+                           .cuts(plate_cuts("Metal1", "TopMetal2", -0.925, rise + COLLECTOR_STRAP[0], right, rise + COLLECTOR_STRAP[1])))
+    bypass = (Route()
+              .wire("Metal1", arm, 0.24, 0.5).wire("Metal1", arm, 0.24, 0.5)
+              .wire("Metal1", 0.66, 1.2)
+              .stack("Metal1", "TopMetal1", 9)
+              .wire("TopMetal1", first + 5.6 + side / 2 - tee, 2.0)
+              .wire("TopMetal1", slot, 3.0, 0.5))
+    for share in (0.25,) * 4:
+        bypass.wire("TopMetal1", 1.5, 2.0, share)
+        bypass.cuts(plate_cuts("Metal1", "Metal5", 0, 0, 3.0, 2.0), share)
+    ROUTES["bypass"] = bypass
+
+    # DC PATHS
+    LEDGER.dc_path("stage two collector", STAGE_TWO_MA,
+                   wires=[("Metal1", 1.6, right + 0.925), ("TopMetal2", half, 2.2)],
+                   cuts=list(plate_cuts("Metal1", "TopMetal2", -0.925, rise + COLLECTOR_STRAP[0], right, rise + COLLECTOR_STRAP[1]).items()))
+    LEDGER.dc_path("stage two cascode node", STAGE_TWO_MA,
+                   wires=[("Metal2", rise, right + 0.925)],
+                   cuts=[("Via1", 156)])
+    LEDGER.dc_path("stage two emitter", STAGE_TWO_MA,
+                   wires=[("Metal2", 3.6, right + 0.925), ("TopMetal2", half, 2.2)],
+                   cuts=list(plate_cuts("Metal2", "TopMetal2", -0.925, EMITTER_STRAP[0], right, EMITTER_STRAP[1]).items()))
+    LEDGER.dc_path("Q3 base feed", STAGE_TWO_MA / 50, wires=[("Metal1", rd_y - rise, rd_width - 0.04),
+                                                           ("TopMetal1", 25.3 - tee, 2.0)],
+                   cuts=[(level, 9) for level in ("Via1", "Via2", "Via3", "Via4", "TopVia1")])
     return sheet.cell

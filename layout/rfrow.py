@@ -1,6 +1,10 @@
 from types import SimpleNamespace
 
+import lna1
+import lna2
+import spdt
 from floorplan import TRUNK
+from ledger import LEDGER, Route
 
 
 def draw_rf_row(sheet, leaves):
@@ -67,4 +71,37 @@ def draw_rf_row(sheet, leaves):
     sheet.strap("Metal1", "TopMetal2", ocin.x + 6.3, 52.6, ocin.x + 14.3, 56.5)
     sheet.rect("TopMetal2", ocin.x + 6.3, 52.6, 230.0, 56.5)
     sheet.rect("TopMetal2", 226.0, TRUNK[0], 230.0, 56.5)
+
+    # STRAP ESTIMATES
+    def pin(placed, name):
+        return placed.pin(name)[1:]
+
+    def run(a, b):
+        return abs(a[0] - b[0]) + abs(a[1] - b[1])
+
+    pad = Route().wire("TopMetal1", 1.0, 1.0)
+    LEDGER.strap_route("ant", "ant", "ant_pad", pad, "ANT pin pad, the arm lines leave from j")
+    tx_run = abs(txn.y - 21.41) + abs(txn.x + 20.0)
+    LEDGER.strap_route("tx", "tx", "tx_pad", Route().wire("TopMetal1", tx_run, 2.0),
+                       "TX DC block to the txn pin on TopMetal1")
+    LEDGER.strap_route("txn", "txn", "txn_pad",
+                       Route().wire("TopMetal1", abs(-20.0 - switch.pin("txn")[1]), 2.02).then(spdt.arm_route(21.41)),
+                       "txn pin along the TX arm to the QT emitters")
+    LEDGER.strap_route("rxn", "rxn", "rxn_pad", spdt.arm_route(20.0), "rxn pin along the RX arm to the QR emitters")
+    for name in ("qtc", "qrc"):
+        LEDGER.strap_route(name, name, "gnd", spdt.collector_route(), "shunt group's collectors to the plane")
+    LEDGER.strap_route("lna_in", "lna_in", "lna_pad", lna1.ROUTES["base"], "input DC block to the Q1 bases by the tee")
+    LEDGER.strap_route("q1e", "q1e", "q1e_pad", lna1.ROUTES["emit"], "Q1 emitters by the tee to the q1e pin")
+    LEDGER.strap_route("q1c", "q1c", "q1c_pad", lna1.ROUTES["collector"], "Q1 collectors by the tee to the q1c pin")
+    interstage = Route().wire("TopMetal2", run(pin(stage1, "out"), pin(stage2, "in")), 2.0)
+    interstage.cuts({"TopVia2": 2}).then(lna2.ROUTES["base"])
+    LEDGER.strap_route("isin", "q1c_pad", "isin", interstage,
+                       "interstage run from q1c on TopMetal2, then the DC block to the Q2 bases by the tee")
+    LEDGER.strap_route("q2e", "q2e", "gnd", lna2.ROUTES["emit"], "Q2 emitters by the tee into the plane")
+    LEDGER.strap_route("q3c", "q3c", "q3c_pad", lna2.ROUTES["collector"], "Q3 collectors by the tee to the q3c pin")
+    output = Route().wire("TopMetal2", run(pin(stage2, "out"), (ocin.x, ocin.y)), 6.0).cuts({"TopVia2": 1})
+    LEDGER.strap_route("ocin", "q3c_pad", "ocin", output, "output run from q3c to the DC block on TopMetal2")
+    LEDGER.strap_route("rfout", "rfout", "rfout_pad", Route().wire("Metal5", 1.0, 1.0), "RFOUT pin pad")
+    LEDGER.return_route("Q3 base bypass", lna2.ROUTES["bypass"])
+
     return SimpleNamespace(switch=switch, stage1=stage1, stage2=stage2, gap=gap, ocin=ocin, rfcore=rfcore)

@@ -12,26 +12,29 @@ Rmode mode_drive mode 500
 
 * CORE
 * The input match ends on lna_source, not on the core's lna_in pin, so stage one and the network
-* that drives it can be measured apart. Every other coil and line is that of cells/hiltor_fe.spice.
-Xcore ant tx j txn rxn lna_in q1e q1c vf q3c vfo rfcore vcc 0 pd txen mode hiltor_core
-XLtx j txn qwl z0=37.4 ca=58f cb=1f
-XLrx j rxn qwl z0=36 ca=48.4f cb=1f
-XSq1e q1e q1e_pad coil l=1p
-XSin lna_source lna_pad coil l=0.5p
+* that drives it can be measured apart: the generated strap in front of lna_in starts there.
+* Every other coil, line and strap is that of cells/hiltor_fe.spice.
+.subckt circles_straps ant ant_pad tx tx_pad txn txn_pad rxn rxn_pad qtc qrc lna_in lna_pad q1e q1e_pad
++ q1c q1c_pad isin q2e q3c q3c_pad ocin rfout rfout_pad gnd
+.include ../../cells/straps.spice
+.ends circles_straps
+Xcore ant tx j txn rxn qtc qrc lna_in q1e q1c isin vf q2e q3c ocin vfo rfcore vcc 0 pd txen mode hiltor_core
+Xstraps ant ant_pad tx tx_pad txn txn_pad rxn rxn_pad qtc qrc lna_source lna_pad q1e q1e_pad
++ q1c q1c_pad isin q2e q3c q3c_pad ocin rfcore rfout_pad 0 circles_straps
 XSvf vf vf_pad coil l=3p
-XSq1c q1c q1c_pad coil l=1p
-XSq3c q3c q3c_pad coil l=2p
-XSout rfcore rfout_pad coil l=12p
-XLg rxn lna_pad coil l=10.2p
+Rvfo vfo vfo_pad 1m
+XLtx j txn_pad qwl z0=37.4 ca=58f cb=1f
+XLrx j rxn_pad qwl z0=36 ca=48.4f cb=1f
+XLg rxn_pad lna_pad coil l=1p
 XLsh lna_pad 0 coil l=60.2p
-XLe q1e_pad 0 coil l=5.9p
-XLq1 vf_pad q1c_pad coil l=35.2p
-XLout vfo q3c_pad coil l=85.8p
-XLso rfout_pad rfout coil l=176.6p
+XLe q1e_pad 0 coil l=3.37p
+XLq1 vf_pad q1c_pad coil l=32.77p
+XLout vfo_pad q3c_pad coil l=84.73p
+XLso rfout_pad rfout coil l=174.76p
 
 * TERMINATIONS
-Rant ant 0 50
-Rtx tx 0 50
+Rant ant_pad 0 50
+Rtx tx_pad 0 50
 Rload rfout 0 50 noisy=0
 
 * BIAS CORE START

@@ -10,7 +10,7 @@ Vant esrc 0 dc 0 ac 0
 Rant esrc ant 50 noisy=0
 Rtx tx 0 50
 Iant 0 ant dc 0 ac 0
-Irxn 0 xfe.rxn dc 0 ac 0
+Irxn 0 xfe.rxn_pad dc 0 ac 0
 
 * INPUT MATCH, RXN TO LNA_IN
 Imatch 0 xfe.rxn_match dc 0 ac 0
@@ -44,7 +44,7 @@ print iq1 iq3 rise1 rise2 > op.txt
 foreach source iant irxn imatch ilna icore iq1c iout
   alter $source acmag=1
   ac lin 1 73.5e9 73.5e9
-  wrdata ac_{$source}.txt v(ant) v(xfe.rxn) v(xfe.rxn_match) v(xfe.lna_in) v(xfe.lna_core) v(xfe.q1c) v(rfout)
+  wrdata ac_{$source}.txt v(ant) v(xfe.rxn_pad) v(xfe.rxn_match) v(xfe.lna_in) v(xfe.lna_core) v(xfe.q1c) v(rfout)
   alter $source acmag=0
 end
 
@@ -65,7 +65,7 @@ foreach source ivb1 ivb2
 end
 
 alter vant acmag=1
-noise v(xfe.rxn) vant lin 1 73.5e9 73.5e9
+noise v(xfe.rxn_pad) vant lin 1 73.5e9 73.5e9
 wrdata noise_switch.txt inoise_spectrum
 .endc
 .end
