@@ -11,7 +11,7 @@ from feeds import draw_feeds  # noqa: E402
 from lna1 import draw_lna1  # noqa: E402
 from ledger import LEDGER, straps_spice  # noqa: E402
 from lna2 import draw_lna2  # noqa: E402
-from rfrow import draw_rf_row  # noqa: E402
+from rfrow import draw_plane, draw_rf_row  # noqa: E402
 from sheet import Sheet  # noqa: E402
 from spdt import draw_spdt  # noqa: E402
 from swdrv import draw_swdrv  # noqa: E402
@@ -30,6 +30,7 @@ def draw_core(layout, leaves):
     row = draw_rf_row(sheet, leaves)
     draw_control(sheet, leaves, row)
     draw_feeds(sheet, row)
+    draw_plane(sheet)
     return sheet.cell
 
 

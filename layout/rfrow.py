@@ -1,10 +1,13 @@
 from types import SimpleNamespace
 
+import pya
+
 import lna1
 import lna2
 import spdt
 from floorplan import TRUNK
-from ledger import LEDGER, Route
+from ledger import LEDGER, VIAS, Route
+from sheet import LAYER, METALS, TEXT_DATATYPE
 
 
 def draw_rf_row(sheet, leaves):
@@ -105,3 +108,170 @@ def draw_rf_row(sheet, leaves):
     LEDGER.return_route("Q3 base bypass", lna2.ROUTES["bypass"])
 
     return SimpleNamespace(switch=switch, stage1=stage1, stage2=stage2, gap=gap, ocin=ocin, rfcore=rfcore)
+
+
+# GROUND PLANE
+PLANE = (-52.0, TRUNK[1], 232.0, 64.0)  # under the whole RF row, from the trunk to the top of the row
+CLEAR = 1.0  # from any other net's metal on the plane's layers
+KEEP_OUT = 1.0  # around the HBTs and resistors
+STITCH = 2.6  # side of a stitch stack from the plane to the TopMetal2 ground
+STITCH_PITCH = 8.0
+SHEET_CLEAR = 2.5  # TopMetal2 ground from other TopMetal2 nets
+LINE_CLEAR = 3.0  # TopMetal2 ground kept off the TopMetal1 RF lines
+SLIT = 3.0
+SLIT_PITCH = 24.0
+
+
+def net_shapes(sheet, name):
+    """Every shape of one labelled net of the cell, layer by layer, on metal alone (no substrate)."""
+    layout, cell = sheet.layout, sheet.cell
+    l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, cell, []))
+    metals = {}
+    previous = None
+    for metal, via in zip(METALS, VIAS + [None]):
+        metals[metal] = l2n.make_layer(sheet.layer(metal), metal)
+        text = l2n.make_text_layer(layout.layer(LAYER[metal][0], TEXT_DATATYPE), metal + "_text")
+        l2n.connect(metals[metal])
+        l2n.connect(metals[metal], text)
+        if previous is not None:
+            l2n.connect(previous, metals[metal])
+        if via is not None:
+            previous = l2n.make_layer(sheet.layer(via), via)
+            l2n.connect(previous)
+            l2n.connect(metals[metal], previous)
+    l2n.extract_netlist()
+    net = l2n.netlist().circuit_by_name(cell.name).net_by_name(name)
+    return {metal: l2n.shapes_of_net(net, region, True) for metal, region in metals.items()}
+
+
+def kit_shapes(sheet, layer, pcells):
+    """Shapes of one layer inside every instance of the named kit cells."""
+    region = pya.Region()
+    iterator = sheet.cell.begin_shapes_rec(sheet.layer(layer))
+    while not iterator.at_end():
+        if iterator.cell().name.split("$")[0] in pcells:
+            region.insert(iterator.shape().polygon.transformed(iterator.trans()))
+        iterator.next()
+    return region.merged()
+
+
+def device_boxes(sheet, pcells, grow):
+    region = pya.Region()
+    iterator = sheet.cell.begin_shapes_rec(sheet.layer("Activ"))
+    for inst in sheet.cell.each_inst():
+        if inst.cell.name.split("$")[0] in pcells:
+            region.insert(inst.bbox())
+    return region.sized(int(grow * 1000)).merged()
+
+
+def draw_plane(sheet):
+    """A Metal1 and Metal2 ground plane under the RF row, stitched to the TopMetal2 ground.
+
+    The plane joins every ground shape it meets (substrate taps, capacitor shields, ground
+    straps) and clears every other net. The own-pin returns (q1e, q2e, qtc, qrc) are other nets,
+    so they never touch it.
+    """
+    dbu = sheet.layout.dbu
+
+    def um(value):
+        return int(round(value / dbu))
+
+    def shapes(layer):
+        return pya.Region(sheet.cell.begin_shapes_rec(sheet.layer(layer))).merged()
+
+    area = pya.Region(pya.Box(*[um(value) for value in PLANE]))
+    ground = net_shapes(sheet, "gnd")
+    for layer in ("Metal1", "Metal2"):
+        ground[layer] += kit_shapes(sheet, layer, ("ptap1",))
+    shields = kit_shapes(sheet, "Metal1", ("rfcmim",))
+    every = {layer: shapes(layer) for layer in METALS}
+    other = {layer: every[layer] - ground[layer] for layer in METALS}
+    other["Metal1"] -= shields
+    devices = device_boxes(sheet, ("npn13G2", "rppd", "cmim"), KEEP_OUT)
+    capacitors = device_boxes(sheet, ("rfcmim",), 0.5)
+
+    # SLITS
+    # Square holes on a grid keep every piece of plane under the kit's 30 um width without a slit.
+    # They sit midway between stitches.
+    slits = pya.Region()
+    x = PLANE[0] + STITCH_PITCH
+    while x < PLANE[2]:
+        y = PLANE[1] + STITCH_PITCH
+        while y < PLANE[3]:
+            slits.insert(pya.Box(um(x - SLIT / 2), um(y - SLIT / 2), um(x + SLIT / 2), um(y + SLIT / 2)))
+            y += SLIT_PITCH
+        x += SLIT_PITCH
+
+    # PLANE ON METAL1 AND METAL2
+    # The plane meets each capacitor shield through a bridge in the middle of each side, across a
+    # moat, so that no merged piece is wider than the slit rule allows.
+    moats = shields.sized(um(CLEAR)) - shields
+    bridges = pya.Region()
+    for polygon in shields.each():
+        box = polygon.bbox()
+        middle = box.center()
+        bridges.insert(pya.Box(box.left - um(2 * CLEAR), middle.y - um(1.0), box.right + um(2 * CLEAR), middle.y + um(1.0)))
+        bridges.insert(pya.Box(middle.x - um(1.0), box.bottom - um(2 * CLEAR), middle.x + um(1.0), box.top + um(2 * CLEAR)))
+    plane = {}
+    for layer in ("Metal1", "Metal2"):
+        region = area - other[layer].sized(um(CLEAR)) - devices - slits
+        if layer == "Metal2":
+            region -= capacitors
+        else:
+            region -= moats - bridges
+        region = region.sized(-um(1.0)).sized(um(1.0))
+        closed = (region + ground[layer]).sized(um(0.4)).sized(-um(0.4))
+        region = (closed - other[layer].sized(um(CLEAR)) - devices - slits) & area
+        if layer == "Metal1":
+            region -= moats - bridges
+        plane[layer] = region.sized(-um(0.5)).sized(um(0.5)).merged()
+
+    # TOPMETAL2 GROUND, CLEAR OF THE RF LINES
+    keep = other["TopMetal2"].sized(um(SHEET_CLEAR)) + other["TopMetal1"].sized(um(LINE_CLEAR))
+    top = (area - keep - slits).sized(-um(1.5)).sized(um(1.5))
+    top = ((top + ground["TopMetal2"]).sized(um(1.1)).sized(-um(1.1)) - keep - slits) & area
+    top = top.sized(-um(1.0)).sized(um(1.0)).merged().interacting(ground["TopMetal2"])
+
+    # STITCHES
+    # A stack from Metal1 to TopMetal2 wherever the plane lies under the TopMetal2 ground and the
+    # metals between are empty.
+    half = um(STITCH / 2)
+    blocked = pya.Region()
+    for layer in ("Metal3", "Metal4", "Metal5", "TopMetal1"):
+        blocked += every[layer].sized(um(2.0))
+    for via in VIAS:
+        blocked += shapes(via).sized(um(1.0))
+    both = plane["Metal1"] & plane["Metal2"] & top
+    stitches = pya.Region()
+    x = PLANE[0] + STITCH_PITCH / 2
+    while x < PLANE[2]:
+        y = PLANE[1] + STITCH_PITCH / 2
+        while y < PLANE[3]:
+            box = pya.Region(pya.Box(um(x) - half, um(y) - half, um(x) + half, um(y) + half))
+            if (box - both.sized(-um(0.5))).is_empty() and (box & blocked).is_empty():
+                stitches += box
+            y += STITCH_PITCH
+        x += STITCH_PITCH
+
+    # Only plane pieces that a stitch or a ground shape reaches are kept, so none floats. Where a new
+    # piece would leave a gap or notch under the kit's spacing against a drawn shape, it is cut back.
+    plane["TopMetal2"] = top
+    for layer, space, width in (("Metal1", 0.6, 0.5), ("Metal2", 0.6, 0.5), ("TopMetal2", 2.0, 1.05)):
+        region = plane[layer]
+        if layer != "TopMetal2":
+            region = region.interacting(stitches + ground[layer] + shields)
+        for _ in range(3):
+            near = pya.Region()
+            for polygon in (region + every[layer]).merged().space_check(um(space)).polygons().each():
+                near.insert(polygon.bbox())
+            if near.is_empty():
+                break
+            region = (region - near.sized(um(space)).snapped(5, 5)).sized(-um(width)).sized(um(width))
+        region = region.sized(-um(width)).sized(um(width))
+        for polygon in (region - every[layer]).each():
+            sheet.cell.shapes(sheet.layer(layer)).insert(polygon)
+    for box in stitches.each():
+        b = box.bbox().to_dtype(dbu)
+        sheet.strap("Metal1", "TopMetal2", round(b.left, 2), round(b.bottom, 2), round(b.right, 2), round(b.top, 2))
+    print(f"GROUND PLANE\n{stitches.count()} stitches to the TopMetal2 ground at {STITCH_PITCH:g} um pitch\n")
+    return stitches.count()
