@@ -28,19 +28,19 @@ XLrx j rxn_pad qwl z0=36 ca=48.4f cb=1f
 
 * INPUT MATCH
 * The shunt coil sets the noise optimum of Q1, and Le is little more than a ground strap.
-XLg rxn_pad lna_pad coil l=1p
+XLg rxn_pad lna_pad coil l=1.27p
 XLsh lna_pad gnd coil l=60.2p
-XLe q1e_pad gnd coil l=3.37p
+XLe q1e_pad gnd coil l=3.67p
 
 * INTERSTAGE
 * Tuned below the band, where Q2 sees its noise optimum; the output match flattens the gain.
-XLq1 vf_pad q1c_pad coil l=32.77p
+XLq1 vf_pad q1c_pad coil l=33.16p
 
 * OUTPUT MATCH
 * The shunt coil leaves the output node a little capacitive, and the series coil turns the
 * output resistance of the cascode and its damping load down to 50 ohm. The shunt coil returns
 * to vfo, the core's decoupled feed 0.2 V below VCC, which also sets Q3's DC V_CE.
-XLout vfo_pad q3c_pad coil l=84.73p
+XLout vfo_pad q3c_pad coil l=85.12p
 XLso rfout_pad out coil l=174.76p
 
 .ends hiltor_fe

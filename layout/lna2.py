@@ -1,10 +1,12 @@
 from ledger import LEDGER, STAGE_TWO_MA, Route, plate_cuts
 from sheet import Sheet
 
-BASE_RUN_Y = -1.85  # centre of the Q2 base run
+BASE_RUN_Y = -1.74  # centre of the Q2 base stack
+BASE_RUN = (-3.0, -0.6)  # y span of the Metal3 base run
+STEM_HALF = 1.75
 COLLECTOR_STRAP = (1.8, 8.0)  # y span of the Q3 collector stack to TopMetal2, above Q3
 EMITTER_STRAP = (-9.8, -3.6)  # y span of the Q2 emitter stack to TopMetal2
-HOLE = (1.6, 0.9)  # half sides of the hole in a Metal2 plate around a via stack
+HOLE = (1.8, 0.9)  # half sides of the hole in a Metal2 plate around a via stack
 ROUTES = {}  # drawn RF paths inside the cell, from its pins to the devices
 
 
@@ -116,11 +118,11 @@ def draw_lna2(layout):
 
     # Q2 BASE RUN
     # On Metal3 over the emitter plate, down through a hole in it to a stem between the devices.
-    sheet.strap("Metal3", "Metal5", cin_right - 1.0, base_y - 1.5, -5.6, base_y + 1.5)
-    sheet.rect("Metal3", -7.4, BASE_RUN_Y - 0.6, tee + 1.2, BASE_RUN_Y + 0.6)
-    sheet.rect("Metal1", tee - 1.2, BASE_RUN_Y - 0.6, tee + 1.2, -1.02)
-    sheet.via("Metal1", "Metal3", tee, BASE_RUN_Y, columns=5, rows=3)
-    sheet.rect("Metal5", cin_right - 1.0, base_y - 1.5, -5.4, base_y + 1.5)
+    sheet.strap("Metal3", "Metal5", cin_right - 1.0, base_y - 3.5, -5.6, base_y + 1.5)
+    sheet.rect("Metal3", -7.4, BASE_RUN[0], tee + STEM_HALF, BASE_RUN[1])
+    sheet.rect("Metal1", tee - STEM_HALF, -2.45, tee + STEM_HALF, -1.02)
+    sheet.via("Metal1", "Metal3", tee, BASE_RUN_Y, columns=7, rows=3)
+    sheet.rect("Metal5", cin_right - 1.0, base_y - 3.5, -5.4, base_y + 1.5)
     sheet.label("TopMetal1", "in", cin_x - 4.6, base_y)
 
     # BASE FEED
@@ -131,13 +133,14 @@ def draw_lna2(layout):
     sheet.label("Metal1", "vb", rb_x + rb_width / 2, vb_y + 0.3)
 
     # DRAWN PATHS
-    arm = tee - 1.2 - 8.375  # from the stem's edge to each strip's inner end
+    arm = tee - STEM_HALF - 8.375  # from the stem's edge to each strip's inner end
+    q3_arm = tee - 1.2 - 8.375
     half = abs(right / 2 - 8.325 / 2)  # tee at the centre of the strap to each device's centre
     ROUTES["base"] = (Route()
-                      .cuts(plate_cuts("Metal3", "Metal5", cin_right - 1.0, base_y - 1.5, -5.6, base_y + 1.5))
-                      .wire("Metal3", tee - (cin_right - 1.0), 1.2)
-                      .stack("Metal1", "Metal3", 15)
-                      .wire("Metal1", -1.14 - BASE_RUN_Y, 2.4)
+                      .cuts(plate_cuts("Metal3", "Metal5", cin_right - 1.0, base_y - 3.5, -5.6, base_y + 1.5))
+                      .wire("Metal3", tee - (cin_right - 1.0), BASE_RUN[1] - BASE_RUN[0])
+                      .stack("Metal1", "Metal3", 21)
+                      .wire("Metal1", -1.14 - BASE_RUN_Y, 2 * STEM_HALF)
                       .wire("Metal1", arm, 0.24, 0.5).wire("Metal1", arm, 0.24, 0.5))
     ROUTES["emit"] = (Route()
                       .wire("Metal2", half, 1.55, 0.5).wire("Metal2", half, 1.55, 0.5)
@@ -148,7 +151,7 @@ def draw_lna2(layout):
                            .wire("Metal1", 2.9 - 1.24, right + 0.925)
                            .cuts(plate_cuts("Metal1", "TopMetal2", -0.925, rise + COLLECTOR_STRAP[0], right, rise + COLLECTOR_STRAP[1])))
     bypass = (Route()
-              .wire("Metal1", arm, 0.24, 0.5).wire("Metal1", arm, 0.24, 0.5)
+              .wire("Metal1", q3_arm, 0.24, 0.5).wire("Metal1", q3_arm, 0.24, 0.5)
               .wire("Metal1", 0.66, 1.2)
               .stack("Metal1", "TopMetal1", 9)
               .wire("TopMetal1", first + 5.6 + side / 2 - tee, 2.0)

@@ -25,11 +25,11 @@ XSvf vf vf_pad coil l=3p
 Rvfo vfo vfo_pad 1m
 XLtx j txn_pad qwl z0=37.4 ca=58f cb=1f
 XLrx j rxn_pad qwl z0=36 ca=48.4f cb=1f
-XLg rxn_pad lna_pad coil l=1p
+XLg rxn_pad lna_pad coil l=1.27p
 XLsh lna_pad 0 coil l=60.2p
-XLe q1e_pad 0 coil l=3.37p
-XLq1 vf_pad q1c_pad coil l=32.77p
-XLout vfo_pad q3c_pad coil l=84.73p
+XLe q1e_pad 0 coil l=3.67p
+XLq1 vf_pad q1c_pad coil l=33.16p
+XLout vfo_pad q3c_pad coil l=85.12p
 XLso rfout_pad rfout coil l=174.76p
 
 * TERMINATIONS
