@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pya
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
 
 from bias import draw_bias  # noqa: E402
 from control import draw_control  # noqa: E402
@@ -11,7 +12,7 @@ from feeds import draw_feeds  # noqa: E402
 from lna1 import draw_lna1  # noqa: E402
 from ledger import LEDGER, straps_spice  # noqa: E402
 from lna2 import draw_lna2  # noqa: E402
-from rfrow import draw_rf_row  # noqa: E402
+from rfrow import draw_plane, draw_rf_row  # noqa: E402
 from sheet import Sheet  # noqa: E402
 from spdt import draw_spdt  # noqa: E402
 from swdrv import draw_swdrv  # noqa: E402
@@ -30,10 +31,11 @@ def draw_core(layout, leaves):
     row = draw_rf_row(sheet, leaves)
     draw_control(sheet, leaves, row)
     draw_feeds(sheet, row)
+    draw_plane(sheet)
     return sheet.cell
 
 
-def main(out, names, straps):
+def main(out, names, straps, pending_file):
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
@@ -51,13 +53,20 @@ def main(out, names, straps):
     if LEDGER.straps:
         straps.write_text(straps_spice(LEDGER, "layout/core.py"))
         print(f"wrote {straps}")
+    # A fault listed in signoff/pending is an open item and is printed as such; any other fails.
+    pending = {line.split()[0] for line in pending_file.read_text().splitlines()
+               if line.strip() and not line.startswith("#")}
     faults = LEDGER.faults()
-    for fault in faults:
-        print(f"layout fault: {fault}")
-    if faults:
+    for key, text in faults:
+        print(f"layout {'open, in signoff/pending' if key in pending else 'fault'}: {text} ({key})")
+    stale = {key for key in pending if key.startswith("layout:")} - {key for key, _ in faults}
+    for key in sorted(stale):
+        print(f"layout fault: signoff/pending lists {key}, which the drawing meets")
+    if stale or any(key not in pending for key, _ in faults):
         sys.exit(1)
 
 
 # klayout -zz -r layout/core.py -rd out=build/gds [-rd cells="spdt swdrv"] [-rd straps=cells/straps.spice]
+# [-rd pending=signoff/pending]
 main(Path(globals().get("out", "build/gds")), globals().get("cells", "").split(),
-     Path(globals().get("straps", "cells/straps.spice")))
+     Path(globals().get("straps", "cells/straps.spice")), Path(globals().get("pending", ROOT / "signoff" / "pending")))

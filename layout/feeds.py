@@ -3,7 +3,7 @@ from pathlib import Path
 import pya
 
 from floorplan import TOP_TRUNK, TRUNK
-from ledger import LEDGER, PH_PER_UM, cuts_ohm, cuts_ph, wire_ohm
+from ledger import LEDGER, PH_PER_UM, cuts_ohm, plate_cuts, via_ph, wire_ohm
 from sheet import METALS
 
 # DESIGN CURRENTS (mA)
@@ -20,29 +20,18 @@ SUPPLY_PIN_X = 160.0  # vcc and gnd land here, between the two stage feeds
 TM1_SPACE = 1.64  # TopMetal1 to TopMetal1
 CROSSING_CLEARANCE = 2.7  # half gap in the TopMetal1 trunk where a control line crosses on TopMetal1
 RISER = (99.6, 106.6)  # x span of the supply riser between the stages
-Q1_FEED = (99.8, 33.0)  # Q1 feed resistor, above the riser
+Q1_FEED = (99.8, 6.2)  # Q1 feed resistor: x, and height over the riser top
 Q3_FEED = (236.0, -4.0)  # Q3 feed resistor, over the trunks
 HEAD_PLATE = 1.0  # plates overhang a resistor head by this much on each side
 DROP_GAP = 1.4  # from the MIM edge to a capacitor's ground drop, clear of its top plate
 DROP_DEPTH, DROP_WIDTH = 6.0, 10.0  # the drop's via array, 15 TopVia2 cuts
 SHUNT_FF = 2.0  # fill capacitance on a pin above this is carried in the straps
 ROOT = Path(__file__).resolve().parents[1]
-VIA_PAIRS = list(zip(["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"],
-                     ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]))
-CUT_GEOMETRY = {"Via1": (0.42, 0.19), "TopVia1": (0.84, 0.42), "TopVia2": (1.96, 0.9)}
 
 
 def strap_cuts(bottom, top, box):
-    """Cut count per level of Sheet.strap over the box, from the same formula the strap uses."""
-    found = []
-    for lower, level in VIA_PAIRS:
-        if METALS.index(lower) < METALS.index(bottom) or METALS.index(lower) >= METALS.index(top):
-            continue
-        spacing, size = CUT_GEOMETRY.get(level, CUT_GEOMETRY["Via1"])
-        columns = max(1, int((box.width() - 1.0 - size) / spacing) + 1)
-        rows = max(1, int((box.height() - 1.0 - size) / spacing) + 1)
-        found.append((level, columns * rows))
-    return found
+    """Cut count per level of Sheet.strap over the box."""
+    return list(plate_cuts(bottom, top, box.left, box.bottom, box.right, box.top).items())
 
 
 def strap(sheet, bottom, top, box):
@@ -70,7 +59,7 @@ def ground_drop(sheet, name, placed, side):
 
 def record_return(name, length, wires, cuts):
     upward = [(level, count) for level, count in cuts if level in ("TopVia1", "TopVia2")]
-    inductance = PH_PER_UM * length + sum(cuts_ph(*cut) for cut in upward)
+    inductance = PH_PER_UM * length + sum(via_ph(*cut) for cut in upward)
     resistance = sum(wire_ohm(*wire) for wire in wires) + sum(cuts_ohm(*cut) for cut in upward)
     LEDGER.ground_return(name, length, min(count for _, count in upward), inductance, resistance)
 
@@ -120,9 +109,9 @@ def draw_feeds(sheet, row):
 
     # SUPPLY RISER TO STAGE TWO AND THE Q1 FEED
     # Metal2 to Metal5 run in parallel between the stages, stitched along their whole length.
-    riser = pya.DBox(RISER[0], TOP_TRUNK[0], RISER[1], 26.8)
-    strap(sheet, "Metal2", "Metal5", riser)
     _, vcc2_x, vcc2_y = stage2.pin("vcc")
+    riser = pya.DBox(RISER[0], TOP_TRUNK[0], RISER[1], vcc2_y + 3.5)
+    strap(sheet, "Metal2", "Metal5", riser)
     supply2 = pya.DBox(vcc2_x - 0.6, vcc2_y - 0.5, vcc2_x + 14.6, vcc2_y + 3.5)  # over stage two's Metal1 vcc rail
     supply2_cuts = strap(sheet, "Metal1", "Metal5", supply2)
     sheet.rect("Metal5", RISER[1] - 0.5, vcc2_y - 0.5, supply2.left + 0.5, vcc2_y + 2.5)  # clear of the output strap below
@@ -138,13 +127,13 @@ def draw_feeds(sheet, row):
     # Q1 FEED
     # The 56 ohm resistor sits on the riser. Its lower head takes VCC from a Metal5 plate and its
     # upper head rises to TopMetal1, which runs down to the vf bar that the two capacitors hang from.
-    resistor = sheet.device("rppd", *Q1_FEED, w="4u", l="0.6u")
+    resistor = sheet.device("rppd", Q1_FEED[0], riser.top + Q1_FEED[1], w="4u", l="0.6u")
     low, high = rppd_heads(resistor, 4.0, 0.6)
     supply_plate = pya.DBox(RISER[0], riser.top, RISER[1], low.top)
     feed_plate = pya.DBox(RISER[0], high.bottom, RISER[1], high.bottom + 10.0)
     supply_cuts = strap(sheet, "Metal1", "Metal5", supply_plate)  # Via2 to Via4 of the riser below share the load
     feed_cuts = strap(sheet, "Metal1", "TopMetal1", feed_plate)
-    bar = pya.DBox(55.6, 22.0, feed_plate.right, 26.5)
+    bar = pya.DBox(55.6, 22.8, feed_plate.right, 27.3)  # clear of stage one's TopMetal1 below
     sheet.rect("TopMetal1", feed_plate.left, bar.bottom, feed_plate.right, feed_plate.top)
     sheet.rect("TopMetal1", *box_coords(bar))
     vf_pin = (71.1, 25.25)
