@@ -6,8 +6,17 @@ import lna1
 import lna2
 import spdt
 from floorplan import TRUNK
-from ledger import LEDGER, VIAS, Route
+from ledger import LEDGER, VIAS, Route, plate_cuts
 from sheet import LAYER, METALS, TEXT_DATATYPE
+
+
+TX_BLOCK = (-22.3, 33.6)  # TX DC block origin, its ring 1 um clear of the ANT capacitor's
+LANDING_HEIGHT = 6.8  # TopMetal1 pad of the TX arm line over the top of the TX spine
+RX_LANDING = (spdt.ROWS - 1) * spdt.PITCH / 2  # the RX arm line lands midway along its spine
+
+
+def spdt_half_spine():
+    return (spdt.SPINE[1] - spdt.SPINE[0]) / 2
 
 
 def draw_rf_row(sheet, leaves):
@@ -26,14 +35,18 @@ def draw_rf_row(sheet, leaves):
     sheet.rect("Metal1", -3.0, 25.5, 3.0, 30.4)
 
     # TX DC BLOCK
-    _, txn, tx = sheet.rfcmim(20, -23.6, 33.6, 1)
+    # Beside the ANT capacitor, over the QT group. Its txn feed drops onto a TopMetal1 pad at the top
+    # of the TX spine, where the TX arm line lands, and the pad steps down to the spine's Metal4.
+    _, txn, tx = sheet.rfcmim(20, TX_BLOCK[0], TX_BLOCK[1], 1)
     sheet.pin("Metal5", "tx", tx.x, tx.y)
-    sheet.rect("TopMetal1", txn.x - 1.0, 20.4, txn.x + 1.0, txn.y + 1.0)
-    sheet.rect("TopMetal1", txn.x - 1.0, 20.4, -8.87, 22.42)
-    sheet.pin("TopMetal1", "txn", -20.0, 21.41)
+    _, spine_x, landing_y = switch.pin("txn")
+    landing = (txn.x - 1.0, landing_y - 0.5, spine_x + spdt_half_spine(), landing_y + LANDING_HEIGHT - 0.5)
+    sheet.strap("Metal4", "TopMetal1", *landing)
+    sheet.rect("TopMetal1", txn.x - 1.0, landing[3] - 1.0, txn.x + 1.0, txn.y + 1.0)
+    sheet.pin("TopMetal1", "txn", txn.x, landing_y + 1.0)
     sheet.rect("Metal1", -30.0, 25.9, -26.0, 28.3)
-    arm = switch.pin("rxn")
-    sheet.pin("TopMetal1", "rxn", arm[1], 20.0)
+    _, spine_x, _ = switch.pin("rxn")
+    sheet.pin("Metal4", "rxn", spine_x, RX_LANDING)
     for core_name, leaf_name in (("qtc", "tc"), ("qrc", "rc")):
         layer, x, y = switch.pin(leaf_name)
         sheet.pin(layer, core_name, x, y)
@@ -84,15 +97,16 @@ def draw_rf_row(sheet, leaves):
 
     pad = Route().wire("TopMetal1", 1.0, 1.0)
     LEDGER.strap_route("ant", "ant", "ant_pad", pad, "ANT pin pad, the arm lines leave from j")
-    tx_run = abs(txn.y - 21.41) + abs(txn.x + 20.0)
+    tx_run = abs(txn.y - landing[3])
     LEDGER.strap_route("tx", "tx", "tx_pad", Route().wire("TopMetal1", tx_run, 2.0),
-                       "TX DC block to the txn pin on TopMetal1")
-    LEDGER.strap_route("txn", "txn", "txn_pad",
-                       Route().wire("TopMetal1", abs(-20.0 - switch.pin("txn")[1]), 2.02).then(spdt.arm_route(21.41)),
-                       "txn pin along the TX arm to the QT emitters")
-    LEDGER.strap_route("rxn", "rxn", "rxn_pad", spdt.arm_route(20.0), "rxn pin along the RX arm to the QR emitters")
+                       "TX DC block down to the txn pad at the top of the TX spine on TopMetal1")
+    landing_cuts = plate_cuts("Metal4", "TopMetal1", *landing)
+    LEDGER.strap_route("txn", "txn", "txn_pad", Route().cuts(landing_cuts).then(spdt.arm_route(spdt.arm_landing())),
+                       "txn pad down to the TX spine and along it to the QT fingers")
+    LEDGER.strap_route("rxn", "rxn", "rxn_pad", spdt.arm_route(RX_LANDING), "rxn pin along the RX spine to the QR fingers")
     for name in ("qtc", "qrc"):
-        LEDGER.strap_route(name, name, "gnd", spdt.collector_route(), "shunt group's collectors to the plane")
+        LEDGER.strap_route(name, name, "gnd", spdt.collector_route(),
+                           "shunt group's fingers, emitter stacks and collectors to its pin")
     LEDGER.strap_route("lna_in", "lna_in", "lna_pad", lna1.ROUTES["base"], "input DC block to the Q1 bases by the tee")
     LEDGER.strap_route("q1e", "q1e", "q1e_pad", lna1.ROUTES["emit"], "Q1 emitters by the tee to the q1e pin")
     LEDGER.strap_route("q1c", "q1c", "q1c_pad", lna1.ROUTES["collector"], "Q1 collectors by the tee to the q1c pin")
@@ -114,6 +128,7 @@ def draw_rf_row(sheet, leaves):
 PLANE = (-52.0, TRUNK[1], 232.0, 64.0)  # under the whole RF row, from the trunk to the top of the row
 CLEAR = 1.0  # from any other net's metal on the plane's layers
 KEEP_OUT = 1.0  # around the HBTs and resistors
+ARM_CLEAR = 3.0  # plane from the switch arms on Metal3 and Metal4
 STITCH = 2.6  # side of a stitch stack from the plane to the TopMetal2 ground
 STITCH_PITCH = 8.0
 SHEET_CLEAR = 2.5  # TopMetal2 ground from other TopMetal2 nets
@@ -188,6 +203,15 @@ def draw_plane(sheet):
     other = {layer: every[layer] - ground[layer] for layer in METALS}
     other["Metal1"] -= shields
     devices = device_boxes(sheet, ("npn13G2", "rppd", "cmim"), KEEP_OUT)
+
+    # SWITCH ARMS
+    # The arms run on Metal3 and Metal4 over the shunt groups. Neither the plane nor the TopMetal2
+    # ground may lie near them, because each fF on an arm costs about 0.03 dB of transmit loss.
+    arms = pya.Region()
+    for name in ("txn", "rxn"):
+        arm = net_shapes(sheet, name)
+        arms += arm["Metal3"] + arm["Metal4"]
+    devices += arms.sized(um(ARM_CLEAR))
     capacitors = device_boxes(sheet, ("rfcmim",), 0.5)
 
     # SLITS
@@ -228,7 +252,7 @@ def draw_plane(sheet):
 
     # TOPMETAL2 GROUND, CLEAR OF THE RF LINES
     # TopMetal1 that the TopMetal2 ground already covers (the supply trunk) is no RF line.
-    lines = other["TopMetal1"] - ground["TopMetal2"]
+    lines = other["TopMetal1"] - ground["TopMetal2"] + arms
     keep = other["TopMetal2"].sized(um(SHEET_CLEAR)) + lines.sized(um(LINE_CLEAR))
     top = (area - keep - slits).sized(-um(1.5)).sized(um(1.5))
     top = ((top + ground["TopMetal2"]).sized(um(1.1)).sized(-um(1.1)) - keep - slits) & area

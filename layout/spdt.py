@@ -1,14 +1,25 @@
-from ledger import BASE_DRIVE_MA, LEDGER, Route, plate_cuts
+from ledger import BASE_DRIVE_MA, LEDGER, Route
 from sheet import Sheet
 
 ROWS = 4
 PITCH = 7.2
 ORIGIN = 10.0  # device origin from the junction line
-COLLECTOR_BAND = (2.0, 2.9)  # y span from each device origin
-COLLECTOR_TAKE = 1.0  # start of the band's Metal3 plate from the device origin
 BASE_BUS = (28.33, 29.53)  # x span of the Metal1 base bus from the device origin
 BASE_STUB = 0.3  # width of the Metal1 stub from a base strip to its resistor
-COLLECTOR_BAR = (14.4, 17.4)  # x span of the Metal3 collector bar from the device origin
+
+# EMITTER FINGERS, FROM EACH DEVICE ORIGIN
+STRIP = (-0.925, 17.575, -0.785, 0.77)  # the PCell's Metal2 emitter strip
+STRIP_CENTRE = (8.325, -0.01)
+STRIP_CUTS = (42, 3)  # Via2 along the strip, columns and rows
+FINGER = 1.02  # Metal3 over the strip, as wide as the Via2 pad
+SPINE = (17.3, 20.3)  # x span of the Metal3 and Metal4 arm that joins the fingers at the outer end
+
+# COLLECTOR RETURN, FROM EACH DEVICE ORIGIN
+COLLECTOR_BAND = (2.0, 2.9)  # y span of the Metal1 band
+COLLECTOR_CUTS = (42, 1)  # Via1 along the band, columns and rows
+PLATE = (2.0, 4.8)  # y span of a row's Metal2 plate, over the band and the tap row above it
+PLATE_END = 16.8  # clear of the spine
+BAR = (-3.1, -1.2)  # x span of the collector bar at the inner end, Metal2 to Metal4
 
 
 def draw_spdt(layout):
@@ -28,19 +39,25 @@ def draw_spdt(layout):
 
     # PORTS
     for side, arm_net, base_net, collector_net in ((-1, "txn", "bt", "tc"), (1, "rxn", "br", "rc")):
-        sheet.rect("TopMetal1", side * (ORIGIN - 0.9), -0.82, side * (ORIGIN + 0.74), (ROWS - 1) * PITCH + 0.82)
-        sheet.label("TopMetal1", arm_net, side * (ORIGIN - 0.08), 0)
+        sheet.label("Metal4", arm_net, side * (ORIGIN + sum(SPINE) / 2), arm_landing())
         sheet.rect("Metal1", side * (ORIGIN + BASE_BUS[0]), -2.4, side * (ORIGIN + BASE_BUS[1]), (ROWS - 1) * PITCH)
         sheet.label("Metal1", base_net, side * (ORIGIN + 28.48), -1.64)
-        bar = [side * (ORIGIN + x) for x in COLLECTOR_BAR]
-        sheet.rect("Metal3", bar[0], COLLECTOR_BAND[0], bar[1], (ROWS - 1) * PITCH + COLLECTOR_BAND[1])
-        sheet.label("Metal3", collector_net, round(sum(bar) / 2, 2), collector_drop())
+        sheet.label("Metal3", collector_net, side * (ORIGIN + sum(BAR) / 2), collector_drop())
     return sheet.cell
 
 
+def arm_landing():
+    """Height on the spine where an arm line lands: at the top finger, nearest the DC block."""
+    return (ROWS - 1) * PITCH
+
+
+def bar_span():
+    return PLATE[0], (ROWS - 1) * PITCH + PLATE[1]
+
+
 def collector_drop():
-    """Height on the collector bar where a group's return leaves, midway between its rows."""
-    return round((ROWS - 1) * PITCH / 2 + sum(COLLECTOR_BAND) / 2, 2)
+    """Height on the collector bar where a group's return leaves, midway along it."""
+    return round(sum(bar_span()) / 2, 2)
 
 
 def draw_spdt_group(layout):
@@ -53,24 +70,24 @@ def draw_spdt_group(layout):
         y = row * pitch
         sheet.device("npn13G2", origin, y, Nx=10)
 
-        # EMITTER TO THE ARM ON TOPMETAL1
-        # One stack at the inner end lifts each emitter strip to the arm, which crosses the four strips at
-        # the minimum TopMetal1 width. Every strap along the strips costs the arm capacitance to ground
-        # (about 0.02 dB of receive loss a fF), so the strip's own 0.4 ohm is accepted against the
-        # device's 10 ohm on-resistance.
-        sheet.via("Metal2", "TopMetal1", origin - 0.08, y, columns=2, rows=1)
-        for layer in ("Metal3", "Metal4"):
-            sheet.rect(layer, origin - 0.43, y - 0.15, origin + 0.27, y + 0.15)
+        # EMITTER TO THE ARM
+        # Via2 runs the whole emitter strip, and a Metal3 finger over the strip joins the spine at the
+        # outer end. The arm stays on Metal3 and Metal4 over the devices: a stack to TopMetal1 along
+        # every strip added about 9 fF to the arm, against 0.03 dB of transmit loss a fF.
+        sheet.device("via_stack", origin + STRIP_CENTRE[0], y + STRIP_CENTRE[1], b_layer="Metal2", t_layer="Metal3",
+                     vn_columns=STRIP_CUTS[0], vn_rows=STRIP_CUTS[1])
+        sheet.rect("Metal3", origin + STRIP_CENTRE[0] - 8.55, y - FINGER / 2, origin + SPINE[0], y + FINGER / 2)
 
         # COLLECTORS TO THE GROUP'S OWN RETURN
-        # Straps every 1.8 um join the collector strip to a band kept 1.2 um clear of the emitter strip
-        # and clear of the substrate tap above, so no collector touches ground metal. The bands meet on
-        # a Metal3 bar at the outer end.
+        # Metal1 straps every 1.8 um join the collector strip to a band, and a Via1 row along the band
+        # lifts the collectors onto a Metal2 plate over the tap row that runs to the bar at the inner
+        # end. The plate stays on Metal2 and clear of the emitter strips on both sides, because each fF
+        # between them loads the arm. No collector metal touches the taps or the ground spine.
         sheet.rect("Metal1", origin - 0.5, y + COLLECTOR_BAND[0], origin + 17.575, y + COLLECTOR_BAND[1])
         for strap in range(10):
             sheet.rect("Metal1", origin + 0.3 + 1.8 * strap, y + 1.2, origin + 1.15 + 1.8 * strap, y + 2.2)
-        sheet.strap("Metal1", "Metal3", origin + COLLECTOR_TAKE, y + COLLECTOR_BAND[0],
-                    origin + COLLECTOR_BAR[1], y + COLLECTOR_BAND[1])
+        sheet.via("Metal1", "Metal2", origin + 8.54, y + sum(COLLECTOR_BAND) / 2, *COLLECTOR_CUTS)
+        sheet.rect("Metal2", origin + BAR[0], y + PLATE[0], origin + PLATE_END, y + PLATE[1])
 
         # BASE THROUGH ITS OWN RESISTOR, OUTWARD FROM THE ARM
         base = y - 1.14
@@ -83,7 +100,9 @@ def draw_spdt_group(layout):
         sheet.device("ptap1", ring[0], row * pitch - 4.12, w=f"{ring[1] - ring[0]:.2f}u", l="1.49u")
         sheet.rect("pSD", ring[0] - 0.2, row * pitch - 4.32, ring[1] + 0.2, row * pitch - 2.43)
 
-    # GROUND SPINE AND BASE BUS
+    # SPINE, COLLECTOR BAR, GROUND SPINE AND BASE BUS
+    sheet.strap("Metal3", "Metal4", origin + SPINE[0], -FINGER / 2, origin + SPINE[1], (ROWS - 1) * pitch + FINGER / 2)
+    sheet.strap("Metal2", "Metal4", origin + BAR[0], bar_span()[0], origin + BAR[1], bar_span()[1])
     sheet.rect("Metal1", origin - 2.9, -4.09, origin - 1.2, ROWS * pitch - 2.66)
     sheet.rect("Metal1", origin + BASE_BUS[0], -2.4, origin + BASE_BUS[1], (ROWS - 1) * pitch)
 
@@ -107,20 +126,31 @@ def bus(route, layer, width, feed, taps):
 
 
 def arm_route(landing_y):
-    """From where the arm line lands on the TopMetal1 arm to the emitter stacks.
+    """From where the arm line lands on the spine to the fingers.
 
-    Each device's own stack and strip sit in series with its on-resistance only, not in the arm,
-    so they are left to the device.
+    Each device's own finger and stack sit in series with its on-resistance only, not in the arm,
+    so they are counted in its group's return.
     """
-    return bus(Route(), "TopMetal1", 1.64, landing_y, [row * PITCH for row in range(ROWS)])
+    return bus(Route(), "Metal3+Metal4", SPINE[1] - SPINE[0], landing_y, [row * PITCH for row in range(ROWS)])
+
+
+def device_route():
+    """One device from the spine to its collector bar: finger, emitter cuts, collector cuts and plate.
+
+    The strip with its finger, and the plate, each gather their current evenly along the device, so
+    each counts a third of its length.
+    """
+    route = Route().wire("Metal2+Metal3", (SPINE[0] - STRIP[0]) / 3, FINGER)
+    route.cuts({"Via2": STRIP_CUTS[0] * STRIP_CUTS[1]})
+    route.cuts({"Via1": COLLECTOR_CUTS[0] * COLLECTOR_CUTS[1]})
+    return route.wire("Metal2", (PLATE_END - BAR[1]) / 3, PLATE[1] - PLATE[0])
 
 
 def collector_route():
-    """From the four collectors to the group's drop into the plane, midway along the Metal3 bar."""
-    band = sum(COLLECTOR_BAND) / 2
-    route = bus(Route(), "Metal3", COLLECTOR_BAR[1] - COLLECTOR_BAR[0], collector_drop(),
-                [row * PITCH + band for row in range(ROWS)])
+    """From the arm's spine through the four devices in parallel to the group's pin on the collector bar."""
+    route = Route()
     for _ in range(ROWS):
-        route.wire("Metal3", (COLLECTOR_BAR[1] - COLLECTOR_TAKE) / 3, COLLECTOR_BAND[1] - COLLECTOR_BAND[0], 1 / ROWS)
-        route.cuts(plate_cuts("Metal1", "Metal3", COLLECTOR_TAKE, 0, COLLECTOR_BAR[1], 0.9), 1 / ROWS)
-    return route.cuts(plate_cuts("Metal2", "Metal3", 0, 0, COLLECTOR_BAR[1] - COLLECTOR_BAR[0], 8.0))
+        route.then(device_route(), 1 / ROWS)
+    middle = sum(PLATE) / 2
+    return bus(route, "Metal2+Metal3+Metal4", BAR[1] - BAR[0], collector_drop(),
+               [row * PITCH + middle for row in range(ROWS)])

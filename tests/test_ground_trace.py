@@ -21,7 +21,7 @@ def draw_and_trace(folder):
     environment = dict(os.environ, KLAYOUT_PATH=str(kit))
     gds = folder / "gds"
     drawn = subprocess.run([klayout, "-zz", "-r", "layout/core.py", "-rd", f"out={gds}", "-rd", "cells=hiltor_core",
-                            "-rd", f"straps={folder / 'straps.spice'}"],
+                            "-rd", f"straps={folder / 'straps.spice'}", "-rd", f"pending={ROOT / 'signoff' / 'pending'}"],
                            cwd=folder, env=environment, capture_output=True, text=True)
     assert drawn.returncode == 0, drawn.stdout + drawn.stderr
     return subprocess.run([klayout, "-zz", "-r", "layout/trace.py", "-rd", f"gds={gds / 'hiltor_core.gds'}"],
