@@ -12,6 +12,7 @@ from sheet import LAYER, METALS, TEXT_DATATYPE
 
 TX_BLOCK = (-22.3, 33.6)  # TX DC block origin, its ring 1 um clear of the ANT capacitor's
 LANDING_HEIGHT = 6.8  # TopMetal1 pad of the TX arm line over the top of the TX spine
+LANDING_REACH = 3.0  # of the pad beyond the DC block feed, away from the spine
 RX_LANDING = (spdt.ROWS - 1) * spdt.PITCH / 2  # the RX arm line lands midway along its spine
 
 
@@ -40,7 +41,7 @@ def draw_rf_row(sheet, leaves):
     _, txn, tx = sheet.rfcmim(20, TX_BLOCK[0], TX_BLOCK[1], 1)
     sheet.pin("Metal5", "tx", tx.x, tx.y)
     _, spine_x, landing_y = switch.pin("txn")
-    landing = (txn.x - 1.0, landing_y - 0.5, spine_x + spdt_half_spine(), landing_y + LANDING_HEIGHT - 0.5)
+    landing = (txn.x - LANDING_REACH, landing_y - 0.5, spine_x + spdt_half_spine(), landing_y + LANDING_HEIGHT - 0.5)
     sheet.strap("Metal4", "TopMetal1", *landing)
     sheet.rect("TopMetal1", txn.x - 1.0, landing[3] - 1.0, txn.x + 1.0, txn.y + 1.0)
     sheet.pin("TopMetal1", "txn", txn.x, landing_y + 1.0)

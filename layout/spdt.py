@@ -15,11 +15,11 @@ FINGER = 1.02  # Metal3 over the strip, as wide as the Via2 pad
 SPINE = (17.3, 20.3)  # x span of the Metal3 and Metal4 arm that joins the fingers at the outer end
 
 # COLLECTOR RETURN, FROM EACH DEVICE ORIGIN
-COLLECTOR_BAND = (2.0, 2.9)  # y span of the Metal1 band
-COLLECTOR_CUTS = (42, 1)  # Via1 along the band, columns and rows
+COLLECTOR_BAND = (1.64, 2.9)  # y span of the Metal1 band
+COLLECTOR_CUTS = (42, 2)  # Via1 along the band, columns and rows
 PLATE = (2.0, 4.8)  # y span of a row's Metal2 plate, over the band and the tap row above it
 PLATE_END = 16.8  # clear of the spine
-BAR = (-3.1, -1.2)  # x span of the collector bar at the inner end, Metal2 to Metal4
+BAR = (-5.0, -1.2)  # x span of the collector bar at the inner end, Metal2 to Metal4
 
 
 def draw_spdt(layout):
