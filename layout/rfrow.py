@@ -13,7 +13,6 @@ from sheet import LAYER, METALS, TEXT_DATATYPE
 TX_BLOCK = (-22.3, 33.6)  # TX DC block origin, its ring 1 um clear of the ANT capacitor's
 LANDING_HEIGHT = 6.8  # TopMetal1 pad of the TX arm line over the top of the TX spine
 LANDING_REACH = 3.0  # of the pad beyond the DC block feed, away from the spine
-RX_LANDING = (spdt.ROWS - 1) * spdt.PITCH / 2  # the RX arm line lands midway along its spine
 
 
 def spdt_half_spine():
@@ -46,8 +45,8 @@ def draw_rf_row(sheet, leaves):
     sheet.rect("TopMetal1", txn.x - 1.0, landing[3] - 1.0, txn.x + 1.0, txn.y + 1.0)
     sheet.pin("TopMetal1", "txn", txn.x, landing_y + 1.0)
     sheet.rect("Metal1", -30.0, 25.9, -26.0, 28.3)
-    _, spine_x, _ = switch.pin("rxn")
-    sheet.pin("Metal4", "rxn", spine_x, RX_LANDING)
+    _, spine_x, landing_y = switch.pin("rxn")
+    sheet.pin("Metal4", "rxn", spine_x, landing_y)
     for core_name, leaf_name in (("qtc", "tc"), ("qrc", "rc")):
         layer, x, y = switch.pin(leaf_name)
         sheet.pin(layer, core_name, x, y)
@@ -104,7 +103,7 @@ def draw_rf_row(sheet, leaves):
     landing_cuts = plate_cuts("Metal4", "TopMetal1", *landing)
     LEDGER.strap_route("txn", "txn", "txn_pad", Route().cuts(landing_cuts).then(spdt.arm_route(spdt.arm_landing())),
                        "txn pad down to the TX spine and along it to the QT fingers")
-    LEDGER.strap_route("rxn", "rxn", "rxn_pad", spdt.arm_route(RX_LANDING), "rxn pin along the RX spine to the QR fingers")
+    LEDGER.strap_route("rxn", "rxn", "rxn_pad", spdt.arm_route(spdt.arm_landing()), "rxn pin along the RX spine to the QR fingers")
     for name in ("qtc", "qrc"):
         LEDGER.strap_route(name, name, "gnd", spdt.collector_route(),
                            "shunt group's fingers, emitter stacks and collectors to its pin")

@@ -47,7 +47,7 @@ def draw_spdt(layout):
 
 
 def arm_landing():
-    """Height on the spine where an arm line lands: at the top finger, nearest the DC block."""
+    """Height on the spine where an arm line lands: at the top finger, nearest the junction."""
     return (ROWS - 1) * PITCH
 
 
