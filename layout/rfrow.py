@@ -129,6 +129,7 @@ PLANE = (-52.0, TRUNK[1], 232.0, 64.0)  # under the whole RF row, from the trunk
 CLEAR = 1.0  # from any other net's metal on the plane's layers
 KEEP_OUT = 1.0  # around the HBTs and resistors
 ARM_CLEAR = 3.0  # plane from the switch arms on Metal3 and Metal4
+TX_TOP_CLEAR = 10.0  # TopMetal2 ground from the txn net's TopMetal1 (TX DC block and landing pad)
 STITCH = 2.6  # side of a stitch stack from the plane to the TopMetal2 ground
 STITCH_PITCH = 8.0
 SHEET_CLEAR = 2.5  # TopMetal2 ground from other TopMetal2 nets
@@ -206,11 +207,14 @@ def draw_plane(sheet):
 
     # SWITCH ARMS
     # The arms run on Metal3 and Metal4 over the shunt groups. Neither the plane nor the TopMetal2
-    # ground may lie near them, because each fF on an arm costs about 0.03 dB of transmit loss.
+    # ground may lie near them, and the TopMetal2 ground keeps further off the TX DC block's top
+    # plate, because each fF at txn costs about 0.03 dB of transmit loss.
     arms = pya.Region()
     for name in ("txn", "rxn"):
         arm = net_shapes(sheet, name)
         arms += arm["Metal3"] + arm["Metal4"]
+        if name == "txn":
+            txn_top = arm["TopMetal1"]
     devices += arms.sized(um(ARM_CLEAR))
     capacitors = device_boxes(sheet, ("rfcmim",), 0.5)
 
@@ -253,7 +257,7 @@ def draw_plane(sheet):
     # TOPMETAL2 GROUND, CLEAR OF THE RF LINES
     # TopMetal1 that the TopMetal2 ground already covers (the supply trunk) is no RF line.
     lines = other["TopMetal1"] - ground["TopMetal2"] + arms
-    keep = other["TopMetal2"].sized(um(SHEET_CLEAR)) + lines.sized(um(LINE_CLEAR))
+    keep = other["TopMetal2"].sized(um(SHEET_CLEAR)) + lines.sized(um(LINE_CLEAR)) + txn_top.sized(um(TX_TOP_CLEAR))
     top = (area - keep - slits).sized(-um(1.5)).sized(um(1.5))
     top = ((top + ground["TopMetal2"]).sized(um(1.1)).sized(-um(1.1)) - keep - slits) & area
     top = top.sized(-um(1.0)).sized(um(1.0)).merged().interacting(ground["TopMetal2"])
