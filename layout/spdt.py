@@ -111,6 +111,14 @@ def draw_spdt_group(layout):
     LEDGER.dc_path("switch base bus, one group", ROWS * BASE_DRIVE_MA,
                    wires=[("Metal1", (ROWS - 1) * pitch + 2.4, BASE_BUS[1] - BASE_BUS[0])])
     LEDGER.dc_path("switch base stub, one device", BASE_DRIVE_MA, wires=[("Metal1", 3.5, BASE_STUB)])
+
+    # COLLECTOR RETURN OF THE BASE DRIVE
+    # Each device's drive leaves through its band and plate, and the group's along half the bar.
+    LEDGER.dc_path("switch collector plate, one device", BASE_DRIVE_MA,
+                   wires=[("Metal2", PLATE_END - BAR[1], PLATE[1] - PLATE[0])],
+                   cuts=[("Via1", COLLECTOR_CUTS[0] * COLLECTOR_CUTS[1])])
+    LEDGER.dc_path("switch collector bar, one group", ROWS * BASE_DRIVE_MA,
+                   wires=[("Metal2+Metal3+Metal4", (bar_span()[1] - bar_span()[0]) / 2, BAR[1] - BAR[0])])
     return sheet.cell
 
 
@@ -140,7 +148,8 @@ def device_route():
     The strip with its finger, and the plate, each gather their current evenly along the device, so
     each counts a third of its length.
     """
-    route = Route().wire("Metal2+Metal3", (SPINE[0] - STRIP[0]) / 3, FINGER)
+    # Both layers have the same sheet resistance, so their mean width stands for the pair.
+    route = Route().wire("Metal2+Metal3", (SPINE[0] - STRIP[0]) / 3, (STRIP[3] - STRIP[2] + FINGER) / 2)
     route.cuts({"Via2": STRIP_CUTS[0] * STRIP_CUTS[1]})
     route.cuts({"Via1": COLLECTOR_CUTS[0] * COLLECTOR_CUTS[1]})
     return route.wire("Metal2", (PLATE_END - BAR[1]) / 3, PLATE[1] - PLATE[0])
