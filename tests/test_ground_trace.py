@@ -30,6 +30,8 @@ def draw_and_trace(folder):
 
 def copy_layout(tmp_path):
     shutil.copytree(ROOT / "layout", tmp_path / "layout", ignore=shutil.ignore_patterns("__pycache__"))
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "pending", tmp_path / "signoff" / "pending")
     return tmp_path
 
 
