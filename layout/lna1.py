@@ -1,9 +1,11 @@
 from ledger import LEDGER, STAGE_ONE_MA, Route, plate_cuts
 from sheet import Sheet
 
-BASE_RUN = (-4.2, -1.05)  # y span of the Metal2 base run
+BASE_RUN = (-6.0, -1.05)  # y span of the Metal2 base run
 STEM = (-2.45, -1.02)  # y span of the Metal1 stem between the devices, above the taps
-STEM_HALF = 1.75
+STEM_HALF = 2.1  # reaches both strips' inner ends
+STEM_COLUMNS = 9
+FEED_STRAP = (-9.0, -8.5, -5.6, 5.5)  # Metal2 to Metal5 over the bottom-plate feed of the DC block
 COLLECTOR_STRAP = (2.6, 8.6)  # y span of the collector stack to TopMetal2
 EMITTER_STRAP = (-6.3, -1.6)  # y span of the emitter stack to TopMetal2
 ROUTES = {}  # drawn RF paths inside the cell, from its pins to the devices
@@ -52,7 +54,7 @@ def draw_lna1(layout):
     tee = (8.375 + pitch - 0.975) / 2
     sheet.rect("Metal2", -7.4, BASE_RUN[0], tee + STEM_HALF, BASE_RUN[1])
     sheet.rect("Metal1", tee - STEM_HALF, STEM[0], tee + STEM_HALF, STEM[1])
-    sheet.via("Metal1", "Metal2", tee, round(sum(STEM) / 2, 2), columns=7, rows=3)
+    sheet.via("Metal1", "Metal2", tee, round(sum(STEM) / 2, 2), columns=STEM_COLUMNS, rows=3)
 
     # INPUT DC BLOCK
     # Anchored at its bottom-plate feed, so a larger capacitor grows away from Q1. Every
@@ -61,8 +63,8 @@ def draw_lna1(layout):
     cin_x = cin_right - cin_side - 5.6
     cin_y = base_y - cin_side / 2
     sheet.device("rfcmim", cin_x, cin_y, w=f"{cin_side}u", l=f"{cin_side}u", wfeed="2u")
-    sheet.rect("Metal5", cin_right - 1.0, base_y - 3.5, -5.4, base_y + 1.5)
-    sheet.strap("Metal2", "Metal5", cin_right - 1.0, base_y - 3.5, -5.6, base_y + 1.5)
+    sheet.rect("Metal5", FEED_STRAP[0], FEED_STRAP[1], -5.4, FEED_STRAP[3])
+    sheet.strap("Metal2", "Metal5", *FEED_STRAP)
     sheet.label("TopMetal1", "in", cin_x - 4.6, base_y)
 
     # BASE FEED
@@ -76,9 +78,9 @@ def draw_lna1(layout):
     arm = tee - STEM_HALF - 8.375  # from the stem's edge to each strip's inner end
     half = abs(right / 2 - 8.325 / 2)  # tee at the centre of the strap to each device's centre
     ROUTES["base"] = (Route()
-                      .cuts(plate_cuts("Metal2", "Metal5", cin_right - 1.0, base_y - 3.5, -5.6, base_y + 1.5))
-                      .wire("Metal2", tee - (cin_right - 1.0), BASE_RUN[1] - BASE_RUN[0])
-                      .cuts({"Via1": 21})
+                      .cuts(plate_cuts("Metal2", "Metal5", *FEED_STRAP))
+                      .wire("Metal2", tee - FEED_STRAP[0], BASE_RUN[1] - BASE_RUN[0])
+                      .cuts({"Via1": STEM_COLUMNS * 3})
                       .wire("Metal1", -1.14 - sum(STEM) / 2, 2 * STEM_HALF)
                       .wire("Metal1", arm, 0.24, 0.5).wire("Metal1", arm, 0.24, 0.5))
     ROUTES["emit"] = (Route()

@@ -2,20 +2,23 @@ from ledger import LEDGER, STAGE_TWO_MA, Route, plate_cuts
 from sheet import Sheet
 
 BASE_RUN_Y = -1.74  # centre of the Q2 base stack
-BASE_RUN = (-3.0, -0.6)  # y span of the Metal3 base run
-STEM_HALF = 1.75
+BASE_RUN = (-3.0, 0.4)  # y span of the Metal3 base run
+STEM_HALF = 2.1  # reaches both strips' inner ends
+STEM_COLUMNS = 9
+FEED_STRAP = (-9.0, -8.5, -5.6, 5.5)  # Metal3 to Metal5 over the bottom-plate feed of the DC block
 COLLECTOR_STRAP = (1.8, 8.0)  # y span of the Q3 collector stack to TopMetal2, above Q3
 EMITTER_STRAP = (-9.8, -3.6)  # y span of the Q2 emitter stack to TopMetal2
 HOLE = (1.8, 0.9)  # half sides of the hole in a Metal2 plate around a via stack
+STEM_HOLE = (2.25, 0.9)
 ROUTES = {}  # drawn RF paths inside the cell, from its pins to the devices
 
 
-def plate_with_hole(sheet, x1, y1, x2, y2, x, y):
+def plate_with_hole(sheet, x1, y1, x2, y2, x, y, hole=HOLE):
     """A Metal2 plate with a hole around (x, y), where a stack passes through without touching it."""
-    sheet.rect("Metal2", x1, y1, x2, y - HOLE[1])
-    sheet.rect("Metal2", x1, y - HOLE[1], x - HOLE[0], y2)
-    sheet.rect("Metal2", x + HOLE[0], y - HOLE[1], x2, y2)
-    sheet.rect("Metal2", x - HOLE[0], y + HOLE[1], x + HOLE[0], y2)
+    sheet.rect("Metal2", x1, y1, x2, y - hole[1])
+    sheet.rect("Metal2", x1, y - hole[1], x - hole[0], y2)
+    sheet.rect("Metal2", x + hole[0], y - hole[1], x2, y2)
+    sheet.rect("Metal2", x - hole[0], y + hole[1], x + hole[0], y2)
 
 
 def draw_lna2(layout):
@@ -45,7 +48,7 @@ def draw_lna2(layout):
 
     # Q2 EMITTERS
     # The emitter plate leaves on its own pin (emit) and never meets the taps' ground metal.
-    plate_with_hole(sheet, -0.925, EMITTER_STRAP[0], right, 0.77, tee, BASE_RUN_Y)
+    plate_with_hole(sheet, -0.925, EMITTER_STRAP[0], right, 0.77, tee, BASE_RUN_Y, STEM_HOLE)
     sheet.strap("Metal2", "TopMetal2", -0.925, EMITTER_STRAP[0], right, EMITTER_STRAP[1])
     sheet.label("TopMetal2", "emit", round(right / 2, 2), -4.7)
 
@@ -118,12 +121,14 @@ def draw_lna2(layout):
 
     # Q2 BASE RUN
     # On Metal3 over the emitter plate, down through a hole in it to a stem between the devices.
-    sheet.strap("Metal3", "Metal5", cin_right - 1.0, base_y - 3.5, -5.6, base_y + 1.5)
+    sheet.strap("Metal3", "Metal5", *FEED_STRAP)
     sheet.rect("Metal3", -7.4, BASE_RUN[0], tee + STEM_HALF, BASE_RUN[1])
     sheet.rect("Metal1", tee - STEM_HALF, -2.45, tee + STEM_HALF, -1.02)
-    sheet.via("Metal1", "Metal3", tee, BASE_RUN_Y, columns=7, rows=3)
-    sheet.rect("Metal5", cin_right - 1.0, base_y - 3.5, -5.4, base_y + 1.5)
-    sheet.label("TopMetal1", "in", cin_x - 4.6, base_y)
+    sheet.via("Metal1", "Metal3", tee, BASE_RUN_Y, columns=STEM_COLUMNS, rows=3)
+    sheet.rect("Metal5", FEED_STRAP[0], FEED_STRAP[1], -5.4, FEED_STRAP[3])
+    pad = (cin_x - 5.6, base_y - 2.2, cin_x - 1.7, base_y + 2.2)  # clear of the top plate by a TopMetal1 space
+    sheet.strap("TopMetal1", "TopMetal2", *pad)
+    sheet.label("TopMetal2", "in", round((pad[0] + pad[2]) / 2, 2), base_y)
 
     # BASE FEED
     rb_x, rb_y = -5.2, -0.75
@@ -137,9 +142,10 @@ def draw_lna2(layout):
     q3_arm = tee - 1.2 - 8.375
     half = abs(right / 2 - 8.325 / 2)  # tee at the centre of the strap to each device's centre
     ROUTES["base"] = (Route()
-                      .cuts(plate_cuts("Metal3", "Metal5", cin_right - 1.0, base_y - 3.5, -5.6, base_y + 1.5))
-                      .wire("Metal3", tee - (cin_right - 1.0), BASE_RUN[1] - BASE_RUN[0])
-                      .stack("Metal1", "Metal3", 21)
+                      .cuts(plate_cuts("TopMetal1", "TopMetal2", *pad))
+                      .cuts(plate_cuts("Metal3", "Metal5", *FEED_STRAP))
+                      .wire("Metal3", tee - FEED_STRAP[0], BASE_RUN[1] - BASE_RUN[0])
+                      .stack("Metal1", "Metal3", STEM_COLUMNS * 3)
                       .wire("Metal1", -1.14 - BASE_RUN_Y, 2 * STEM_HALF)
                       .wire("Metal1", arm, 0.24, 0.5).wire("Metal1", arm, 0.24, 0.5))
     ROUTES["emit"] = (Route()

@@ -6,7 +6,7 @@ import lna1
 import lna2
 import spdt
 from floorplan import TRUNK
-from ledger import LEDGER, VIAS, Route
+from ledger import LEDGER, VIAS, Route, plate_cuts
 from sheet import LAYER, METALS, TEXT_DATATYPE
 
 
@@ -69,7 +69,9 @@ def draw_rf_row(sheet, leaves):
     # Its input plate (ocin) is reached from q3c outside the core.
     _, out_x, out_y = stage2.pin("out")
     _, ocin, rfcore = sheet.rfcmim(21, out_x + 10.5, 58.0, 1)
-    sheet.pin("TopMetal1", "ocin", ocin.x, ocin.y)
+    landing = (ocin.x - 3.0, ocin.y - 3.0, ocin.x + 3.0, ocin.y + 3.0)
+    sheet.strap("TopMetal1", "TopMetal2", *landing)
+    sheet.pin("TopMetal2", "ocin", ocin.x, ocin.y)
     sheet.pin("Metal5", "rfout", rfcore.x, rfcore.y)
     sheet.strap("Metal1", "TopMetal2", ocin.x + 6.3, 52.6, ocin.x + 14.3, 56.5)
     sheet.rect("TopMetal2", ocin.x + 6.3, 52.6, 230.0, 56.5)
@@ -97,12 +99,13 @@ def draw_rf_row(sheet, leaves):
     LEDGER.strap_route("q1e", "q1e", "q1e_pad", lna1.ROUTES["emit"], "Q1 emitters by the tee to the q1e pin")
     LEDGER.strap_route("q1c", "q1c", "q1c_pad", lna1.ROUTES["collector"], "Q1 collectors by the tee to the q1c pin")
     interstage = Route().wire("TopMetal2", run(pin(stage1, "out"), pin(stage2, "in")), 2.0)
-    interstage.cuts({"TopVia2": 2}).then(lna2.ROUTES["base"])
+    interstage.then(lna2.ROUTES["base"])
     LEDGER.strap_route("isin", "q1c_pad", "isin", interstage,
                        "interstage run from q1c on TopMetal2, then the DC block to the Q2 bases by the tee")
     LEDGER.strap_route("q2e", "q2e", "gnd", lna2.ROUTES["emit"], "Q2 emitters by the tee into the plane")
     LEDGER.strap_route("q3c", "q3c", "q3c_pad", lna2.ROUTES["collector"], "Q3 collectors by the tee to the q3c pin")
-    output = Route().wire("TopMetal2", run(pin(stage2, "out"), (ocin.x, ocin.y)), 6.0).cuts({"TopVia2": 1})
+    output = (Route().wire("TopMetal2", run(pin(stage2, "out"), (ocin.x, ocin.y)), 6.0)
+              .cuts(plate_cuts("TopMetal1", "TopMetal2", *landing)))
     LEDGER.strap_route("ocin", "q3c_pad", "ocin", output, "output run from q3c to the DC block on TopMetal2")
     LEDGER.strap_route("rfout", "rfout", "rfout_pad", Route().wire("Metal5", 1.0, 1.0), "RFOUT pin pad")
     LEDGER.return_route("Q3 base bypass", lna2.ROUTES["bypass"])
