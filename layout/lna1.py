@@ -2,9 +2,10 @@ from ledger import LEDGER, STAGE_ONE_MA, Route, plate_cuts
 from sheet import Sheet
 
 BASE_RUN = (-6.0, -1.05)  # y span of the Metal2 base run
-STEM = (-2.45, -1.02)  # y span of the Metal1 stem between the devices, above the taps
+STEM = (-5.8, -1.02)  # y span of the Metal1 stem between the devices, through the gap in the tap
 STEM_HALF = 2.1  # reaches both strips' inner ends
-STEM_COLUMNS = 9
+STEM_COLUMNS, STEM_ROWS = 9, 11
+TAP_GAP = 0.3  # from the stem to each tap
 FEED_STRAP = (-9.0, -8.5, -5.6, 5.5)  # Metal2 to Metal5 over the bottom-plate feed of the DC block
 COLLECTOR_STRAP = (2.6, 8.6)  # y span of the collector stack to TopMetal2
 EMITTER_STRAP = (-6.3, -1.6)  # y span of the emitter stack to TopMetal2
@@ -38,12 +39,17 @@ def draw_lna1(layout):
     sheet.strap("Metal3", "TopMetal2", -0.925, EMITTER_STRAP[0], right, EMITTER_STRAP[1])
     sheet.label("TopMetal2", "emit", round(right / 2, 2), -2.7)
 
-    # SUBSTRATE TIE
-    # The tap sits on the south side of both rings, under the emitter strap.
-    tap_width = pitch + 13.7
+    # SUBSTRATE TIES
+    # One tap a device on the south side of the rings, under the emitter strap. The gap
+    # between them lets the base stem reach down to the whole width of the base run.
+    tee = (8.375 + pitch - 0.975) / 2
+    tap_width = round(tee - STEM_HALF - TAP_GAP + 3.15, 3)
+    east_tap = round(tee + STEM_HALF + TAP_GAP, 3)
     sheet.device("ptap1", -3.15, -3.13, w=f"{tap_width}u", l="0.5u")
+    sheet.device("ptap1", east_tap, -3.13, w=f"{tap_width}u", l="0.5u")
     cin_right = -8.0
-    sheet.rect("Metal1", cin_right - 1.0, -4.5, -3.15 + tap_width - 0.21, -2.75)
+    sheet.rect("Metal1", cin_right - 1.0, -4.5, -3.15 + tap_width - 0.19, -2.75)
+    sheet.rect("Metal1", east_tap + 0.19, -4.5, east_tap + tap_width - 0.21, -2.75)
     sheet.label("Metal1", "gnd", round(right, 2), -3.6)
 
     # BASE ROUTE
@@ -51,10 +57,9 @@ def draw_lna1(layout):
     # from its inner end through an equal arm, never through its partner's strip.
     sheet.rect("Metal1", -7.4, -2.35, -3.6, -0.95)
     sheet.strap("Metal1", "Metal2", -7.4, -1.9, -5.4, -0.4)
-    tee = (8.375 + pitch - 0.975) / 2
     sheet.rect("Metal2", -7.4, BASE_RUN[0], tee + STEM_HALF, BASE_RUN[1])
     sheet.rect("Metal1", tee - STEM_HALF, STEM[0], tee + STEM_HALF, STEM[1])
-    sheet.via("Metal1", "Metal2", tee, round(sum(STEM) / 2, 2), columns=STEM_COLUMNS, rows=3)
+    sheet.via("Metal1", "Metal2", tee, round(sum(STEM) / 2, 2), columns=STEM_COLUMNS, rows=STEM_ROWS)
 
     # INPUT DC BLOCK
     # Anchored at its bottom-plate feed, so a larger capacitor grows away from Q1. Every
@@ -80,8 +85,8 @@ def draw_lna1(layout):
     ROUTES["base"] = (Route()
                       .cuts(plate_cuts("Metal2", "Metal5", *FEED_STRAP))
                       .wire("Metal2", tee - FEED_STRAP[0], BASE_RUN[1] - BASE_RUN[0])
-                      .cuts({"Via1": STEM_COLUMNS * 3})
-                      .wire("Metal1", -1.14 - sum(STEM) / 2, 2 * STEM_HALF)
+                      .cuts({"Via1": STEM_COLUMNS * STEM_ROWS})
+                      .wire("Metal1+Metal2", -1.14 - sum(STEM) / 2, 2 * STEM_HALF)
                       .wire("Metal1", arm, 0.24, 0.5).wire("Metal1", arm, 0.24, 0.5))
     ROUTES["emit"] = (Route()
                       .wire("Metal3", half, 1.55, 0.5).wire("Metal3", half, 1.55, 0.5)

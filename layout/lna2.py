@@ -1,15 +1,17 @@
 from ledger import LEDGER, STAGE_TWO_MA, Route, plate_cuts
 from sheet import Sheet
 
-BASE_RUN_Y = -1.74  # centre of the Q2 base stack
+BASE_RUN_Y = -2.05  # centre of the Q2 base stack
+STEM = (-3.3, -1.02)  # y span of the Metal1 stem between the devices, through the gap in the tap
 BASE_RUN = (-3.0, 0.4)  # y span of the Metal3 base run
 STEM_HALF = 2.1  # reaches both strips' inner ends
-STEM_COLUMNS = 9
+STEM_COLUMNS, STEM_ROWS = 9, 4
+TAP_GAP = 0.3  # from the stem to each tap
 FEED_STRAP = (-9.0, -8.5, -5.6, 5.5)  # Metal3 to Metal5 over the bottom-plate feed of the DC block
 COLLECTOR_STRAP = (1.8, 8.0)  # y span of the Q3 collector stack to TopMetal2, above Q3
 EMITTER_STRAP = (-9.8, -3.6)  # y span of the Q2 emitter stack to TopMetal2
 HOLE = (1.8, 0.9)  # half sides of the hole in a Metal2 plate around a via stack
-STEM_HOLE = (2.25, 0.9)
+STEM_HOLE = (2.5, 1.2)
 ROUTES = {}  # drawn RF paths inside the cell, from its pins to the devices
 
 
@@ -53,9 +55,12 @@ def draw_lna2(layout):
     sheet.label("TopMetal2", "emit", round(right / 2, 2), -4.7)
 
     # SUBSTRATE TAPS TO GROUND
-    # The south tap lies under the ground band, and the Q3 tap drops to it on Metal1.
-    tap_width = pitch + 13.7
+    # The south taps lie under the ground band, one a device with the base stem between them,
+    # and the Q3 tap drops to the west one on Metal1.
+    tap_width = round(tee - STEM_HALF - TAP_GAP + 3.15, 3)
+    east_tap = round(tee + STEM_HALF + TAP_GAP, 3)
     sheet.device("ptap1", -3.15, -3.13, w=f"{tap_width}u", l="0.5u")
+    sheet.device("ptap1", east_tap, -3.13, w=f"{tap_width}u", l="0.5u")
     sheet.device("ptap1", -3.15, rise - 2.63, w="0.5u", l="5.71u")
     sheet.rect("Metal1", -3.2, -2.75, -2.6, rise + 2.95)
     sheet.label("Metal1", "gnd", -2.9, rise)
@@ -106,7 +111,7 @@ def draw_lna2(layout):
     sheet.rect("Metal1", first, spine_y - 2.5, feed_x + side / 2 + 5.6, spine_y + 2.5)
 
     # BYPASS GROUND
-    sheet.rect("Metal1", -0.925, -4.5, first + 2.0, -2.75)
+    sheet.rect("Metal1", east_tap + 0.19, -4.5, first + 2.0, -2.75)
 
     # INPUT DC BLOCK
     # Anchored at its bottom-plate feed, so a larger capacitor grows away from Q2.
@@ -115,16 +120,19 @@ def draw_lna2(layout):
     cin_x = cin_right - cin_side - 5.6
     cin_y = base_y - cin_side / 2
     sheet.device("rfcmim", cin_x, cin_y, w=f"{cin_side}u", l=f"{cin_side}u", wfeed="2u")
-    sheet.rect("Metal1", cin_right - 1.0, -4.5, -0.925, -2.75)
+    sheet.rect("Metal1", cin_right - 1.0, -4.5, -3.15 + tap_width - 0.19, -2.75)
     sheet.rect("Metal1", -7.4, -2.35, -3.6, -0.95)
     sheet.strap("Metal1", "Metal3", -7.4, -1.9, -5.4, -0.4)
 
     # Q2 BASE RUN
-    # On Metal3 over the emitter plate, down through a hole in it to a stem between the devices.
+    # On Metal3 and Metal4 over the emitter plate, joined along their length, down through a
+    # hole in the plate to a stem between the devices.
     sheet.strap("Metal3", "Metal5", *FEED_STRAP)
     sheet.rect("Metal3", -7.4, BASE_RUN[0], tee + STEM_HALF, BASE_RUN[1])
-    sheet.rect("Metal1", tee - STEM_HALF, -2.45, tee + STEM_HALF, -1.02)
-    sheet.via("Metal1", "Metal3", tee, BASE_RUN_Y, columns=STEM_COLUMNS, rows=3)
+    sheet.rect("Metal4", -7.4, BASE_RUN[0], tee + STEM_HALF, BASE_RUN[1])
+    sheet.strap("Metal3", "Metal4", FEED_STRAP[2] + 0.5, BASE_RUN[0], tee + STEM_HALF, BASE_RUN[1])
+    sheet.rect("Metal1", tee - STEM_HALF, STEM[0], tee + STEM_HALF, STEM[1])
+    sheet.via("Metal1", "Metal3", tee, BASE_RUN_Y, columns=STEM_COLUMNS, rows=STEM_ROWS)
     sheet.rect("Metal5", FEED_STRAP[0], FEED_STRAP[1], -5.4, FEED_STRAP[3])
     pad = (cin_x - 5.6, base_y - 2.2, cin_x - 1.7, base_y + 2.2)  # clear of the top plate by a TopMetal1 space
     sheet.strap("TopMetal1", "TopMetal2", *pad)
@@ -144,8 +152,8 @@ def draw_lna2(layout):
     ROUTES["base"] = (Route()
                       .cuts(plate_cuts("TopMetal1", "TopMetal2", *pad))
                       .cuts(plate_cuts("Metal3", "Metal5", *FEED_STRAP))
-                      .wire("Metal3", tee - FEED_STRAP[0], BASE_RUN[1] - BASE_RUN[0])
-                      .stack("Metal1", "Metal3", STEM_COLUMNS * 3)
+                      .wire("Metal3+Metal4", tee - FEED_STRAP[0], BASE_RUN[1] - BASE_RUN[0])
+                      .stack("Metal1", "Metal3", STEM_COLUMNS * STEM_ROWS)
                       .wire("Metal1", -1.14 - BASE_RUN_Y, 2 * STEM_HALF)
                       .wire("Metal1", arm, 0.24, 0.5).wire("Metal1", arm, 0.24, 0.5))
     ROUTES["emit"] = (Route()
