@@ -7,10 +7,12 @@ BASE_RUN = (-3.0, 0.4)  # y span of the Metal3 base run
 STEM_HALF = 2.1  # reaches both strips' inner ends
 STEM_COLUMNS, STEM_ROWS = 9, 4
 TAP_GAP = 0.3  # from the stem to each tap
+DROP_HALF = 4.0  # half width of each bypass capacitor's drop to its ring
 FEED_STRAP = (-9.0, -8.5, -5.6, 5.5)  # Metal3 to Metal5 over the bottom-plate feed of the DC block
 COLLECTOR_STRAP = (1.8, 8.0)  # y span of the Q3 collector stack to TopMetal2, above Q3
 EMITTER_STRAP = (-9.8, -3.6)  # y span of the Q2 emitter stack to TopMetal2
 HOLE = (1.8, 0.9)  # half sides of the hole in a Metal2 plate around a via stack
+Q3_PLATE = (2.0, 0.1)  # y span of the Q3 base plates from Metal3 up, below Q3 and clear of its collector strap
 STEM_HOLE = (2.5, 1.2)
 ROUTES = {}  # drawn RF paths inside the cell, from its pins to the devices
 
@@ -46,7 +48,7 @@ def draw_lna2(layout):
     sheet.rect("Metal1", -0.925, 1.02, right, 2.4)
     sheet.via("Metal1", "Metal2", round((right - 0.925) / 2, 2), 1.71, columns=52, rows=3)
     tee = (8.375 + pitch - 0.975) / 2
-    plate_with_hole(sheet, -0.925, 1.02, right, rise + 0.77, tee, rise - 1.8)
+    plate_with_hole(sheet, -0.925, 1.02, right, rise + 0.77, tee, rise + BASE_RUN_Y, STEM_HOLE)
 
     # Q2 EMITTERS
     # The emitter plate leaves on its own pin (emit) and never meets the taps' ground metal.
@@ -81,12 +83,15 @@ def draw_lna2(layout):
     sheet.label("Metal1", "vcc", round(right / 2, 2), vcc_y + 0.5)
 
     # Q3 BASE
-    # A stem between the two devices rises to the TopMetal1 spine, so each half takes its base
-    # from its inner end; the spine runs over Q3b to the feed resistor and the bypass.
+    # A stem between the two devices rises through the cascode plate to plates on Metal3 up to
+    # TopMetal1 over Q3b, so each half takes its base from its inner end; the TopMetal1 spine
+    # runs on to the feed resistor and the bypass.
     spine_y = rise - 1.14
-    sheet.rect("Metal1", tee - 1.2, rise - 2.4, tee + 1.2, rise - 1.02)
-    sheet.stack("Metal1", "TopMetal1", tee, rise - 1.8, 3)
-    sheet.rect("TopMetal1", tee - 1.0, rise - 2.8, 25.3, rise - 0.8)
+    q3_plate = (tee - STEM_HALF, Q3_PLATE[0], right, rise + Q3_PLATE[1])
+    sheet.rect("Metal1", tee - STEM_HALF, rise + STEM[0], tee + STEM_HALF, rise + STEM[1])
+    sheet.via("Metal1", "Metal3", tee, rise + BASE_RUN_Y, columns=STEM_COLUMNS, rows=STEM_ROWS)
+    sheet.strap("Metal3", "TopMetal1", *q3_plate)
+    sheet.rect("TopMetal1", tee - STEM_HALF, q3_plate[1], 25.3, q3_plate[3])
     sheet.rect("Metal1", 23.0, rise - 1.75, rd_x + rd_width, rise - 0.95)
     sheet.rect("Metal1", rd_x + 0.02, rise - 1.0, rd_x + rd_width - 0.02, rd_y - 0.13)
     sheet.strap("Metal1", "TopMetal1", 23.0, spine_y - 1.5, 25.3, spine_y + 1.5)
@@ -104,9 +109,9 @@ def draw_lna2(layout):
         sheet.device("rfcmim", feed_x + side / 2, spine_y + 6.1, rotation=1, **size)
         sheet.device("rfcmim", feed_x - side / 2, spine_y - 6.1, rotation=3, **size)
         top, bottom = spine_y + 6.1 + side, spine_y - 6.1 - side
-        sheet.strap("Metal1", "Metal5", feed_x - 1.5, top + 3.6, feed_x + 1.5, top + 5.6)
-        sheet.strap("Metal1", "Metal5", feed_x - 1.5, bottom - 5.6, feed_x + 1.5, bottom - 3.6)
-    sheet.rect("TopMetal1", 23.0, spine_y - 1.5, feed_x + 1.5, spine_y + 1.5)
+        sheet.strap("Metal1", "Metal5", feed_x - DROP_HALF, top + 3.6, feed_x + DROP_HALF, top + 5.6)
+        sheet.strap("Metal1", "Metal5", feed_x - DROP_HALF, bottom - 5.6, feed_x + DROP_HALF, bottom - 3.6)
+    sheet.rect("TopMetal1", 23.0, spine_y - 3.0, feed_x + 1.5, spine_y + 1.5)
     sheet.rect("TopMetal1", first, spine_y - 3.0, feed_x + 1.5, spine_y + 3.0)
     sheet.rect("Metal1", first, spine_y - 2.5, feed_x + side / 2 + 5.6, spine_y + 2.5)
 
@@ -147,7 +152,7 @@ def draw_lna2(layout):
 
     # DRAWN PATHS
     arm = tee - STEM_HALF - 8.375  # from the stem's edge to each strip's inner end
-    q3_arm = tee - 1.2 - 8.375
+    q3_arm = tee - STEM_HALF - 8.375
     half = abs(right / 2 - 8.325 / 2)  # tee at the centre of the strap to each device's centre
     ROUTES["base"] = (Route()
                       .cuts(plate_cuts("TopMetal1", "TopMetal2", *pad))
@@ -166,13 +171,16 @@ def draw_lna2(layout):
                            .cuts(plate_cuts("Metal1", "TopMetal2", -0.925, rise + COLLECTOR_STRAP[0], right, rise + COLLECTOR_STRAP[1])))
     bypass = (Route()
               .wire("Metal1", q3_arm, 0.24, 0.5).wire("Metal1", q3_arm, 0.24, 0.5)
-              .wire("Metal1", 0.66, 1.2)
-              .stack("Metal1", "TopMetal1", 9)
-              .wire("TopMetal1", first + 5.6 + side / 2 - tee, 2.0)
-              .wire("TopMetal1", slot, 3.0, 0.5))
+              .wire("Metal1", -1.14 - BASE_RUN_Y, 2 * STEM_HALF)
+              .stack("Metal1", "Metal3", STEM_COLUMNS * STEM_ROWS)
+              .cuts(plate_cuts("Metal3", "TopMetal1", *q3_plate))
+              .wire("TopMetal1", right - tee, q3_plate[3] - q3_plate[1])
+              .wire("TopMetal1", first - right, 4.5)
+              .wire("TopMetal1", 5.6 + side / 2, 6.0)
+              .wire("TopMetal1", slot, 6.0, 0.5))
     for share in (0.25,) * 4:
         bypass.wire("TopMetal1", 1.5, 2.0, share)
-        bypass.cuts(plate_cuts("Metal1", "Metal5", 0, 0, 3.0, 2.0), share)
+        bypass.cuts(plate_cuts("Metal1", "Metal5", 0, 0, 2 * DROP_HALF, 2.0), share)
     ROUTES["bypass"] = bypass
 
     # DC PATHS
@@ -187,5 +195,6 @@ def draw_lna2(layout):
                    cuts=list(plate_cuts("Metal2", "TopMetal2", -0.925, EMITTER_STRAP[0], right, EMITTER_STRAP[1]).items()))
     LEDGER.dc_path("Q3 base feed", STAGE_TWO_MA / 50, wires=[("Metal1", rd_y - rise, rd_width - 0.04),
                                                            ("TopMetal1", 25.3 - tee, 2.0)],
-                   cuts=[(level, 9) for level in ("Via1", "Via2", "Via3", "Via4", "TopVia1")])
+                   cuts=[("Via1", STEM_COLUMNS * STEM_ROWS), ("Via2", STEM_COLUMNS * STEM_ROWS)]
+                   + list(plate_cuts("Metal3", "TopMetal1", *q3_plate).items()))
     return sheet.cell
