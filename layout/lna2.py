@@ -164,7 +164,7 @@ def draw_lna2(layout):
     ROUTES["emit"] = (Route()
                       .wire("Metal2", half, 1.55, 0.5).wire("Metal2", half, 1.55, 0.5)
                       .wire("Metal2", 3.6, right + 0.925)
-                      .cuts(plate_cuts("Metal1", "Metal2", -0.925, -4.5, right, -2.75)))
+                      .cuts(plate_cuts("Metal2", "TopMetal2", -0.925, EMITTER_STRAP[0], right, EMITTER_STRAP[1])))
     ROUTES["collector"] = (Route()
                            .wire("Metal1", half, 3.53, 0.5).wire("Metal1", half, 3.53, 0.5)
                            .wire("Metal1", 2.9 - 1.24, right + 0.925)
