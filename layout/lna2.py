@@ -1,11 +1,11 @@
 from ledger import LEDGER, STAGE_TWO_MA, Route, plate_cuts
 from sheet import Sheet
 
-BASE_RUN_Y = -2.05  # centre of the Q2 base stack
-STEM = (-3.3, -1.02)  # y span of the Metal1 stem between the devices, through the gap in the tap
-BASE_RUN = (-3.0, 0.4)  # y span of the Metal3 base run
+BASE_RUN_Y = -2.225  # centre of the Q2 base stack
+STEM = (-3.6, -1.02)  # y span of the Metal1 stem between the devices, through the gap in the tap
+BASE_RUN = (-3.35, 0.4)  # y span of the Metal3 base run
 STEM_HALF = 2.1  # reaches both strips' inner ends
-STEM_COLUMNS, STEM_ROWS = 9, 4
+STEM_COLUMNS, STEM_ROWS = 9, 5
 TAP_GAP = 0.3  # from the stem to each tap
 DROP_HALF = 4.0  # half width of each bypass capacitor's drop to its ring
 FEED_STRAP = (-9.0, -8.5, -5.6, 5.5)  # Metal3 to Metal5 over the bottom-plate feed of the DC block
@@ -13,7 +13,7 @@ COLLECTOR_STRAP = (1.8, 8.0)  # y span of the Q3 collector stack to TopMetal2, a
 EMITTER_STRAP = (-9.8, -3.6)  # y span of the Q2 emitter stack to TopMetal2
 HOLE = (1.8, 0.9)  # half sides of the hole in a Metal2 plate around a via stack
 Q3_PLATE = (2.0, 0.1)  # y span of the Q3 base plates from Metal3 up, below Q3 and clear of its collector strap
-STEM_HOLE = (2.5, 1.2)
+STEM_HOLE = (2.5, 1.375)  # from the emitter strap up to the emitter bridge
 ROUTES = {}  # drawn RF paths inside the cell, from its pins to the devices
 
 
