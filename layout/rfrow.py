@@ -66,16 +66,21 @@ def draw_rf_row(sheet, leaves):
     sheet.pin("Metal2", "xstage2_mid", mid_x + 6.0, 21.0)
 
     # OUTPUT DC BLOCK
-    # Its input plate (ocin) is reached from q3c outside the core.
+    # Its input plate (ocin) is reached from q3c outside the core. The block sits above the
+    # stage-two supply strap and just west of the bypass rings, and its ring drops to the ground
+    # line along its top side. Keep its ring 4.5 um off the supply strap: at 1 um the slow_hot
+    # operating point no longer converged, with the same DC netlist.
     _, out_x, out_y = stage2.pin("out")
-    _, ocin, rfcore = sheet.rfcmim(21, out_x + 10.5, 58.0, 1)
+    block, ocin, rfcore = sheet.rfcmim(21, out_x + OUT_BLOCK[0], OUT_BLOCK[1], 1)
     landing = (ocin.x - 3.0, ocin.y - 3.0, ocin.x + 3.0, ocin.y + 3.0)
     sheet.strap("TopMetal1", "TopMetal2", *landing)
     sheet.pin("TopMetal2", "ocin", ocin.x, ocin.y)
     sheet.pin("Metal5", "rfout", rfcore.x, rfcore.y)
-    sheet.strap("Metal1", "TopMetal2", ocin.x + 6.3, 52.6, ocin.x + 14.3, 56.5)
-    sheet.rect("TopMetal2", ocin.x + 6.3, 52.6, 230.0, 56.5)
-    sheet.rect("TopMetal2", 226.0, TRUNK[0], 230.0, 56.5)
+    ring_top = block.bbox().top
+    sheet.strap("Metal1", "TopMetal2", ocin.x + 6.3, ring_top - 4.1, ocin.x + 14.3, ring_top - 0.2)
+    # The line overhangs the ring so that it stays 5 um from the plane's TopMetal2 along its whole run.
+    sheet.rect("TopMetal2", ocin.x + 6.3, ring_top - 2.1, 230.0, ring_top + 1.8)
+    sheet.rect("TopMetal2", 226.0, TRUNK[0], 230.0, ring_top + 1.8)
 
     # STRAP ESTIMATES
     def pin(placed, name):
@@ -112,6 +117,8 @@ def draw_rf_row(sheet, leaves):
 
     return SimpleNamespace(switch=switch, stage1=stage1, stage2=stage2, gap=gap, ocin=ocin, rfcore=rfcore)
 
+
+OUT_BLOCK = (9.5, 48.0)  # output DC block from the q3c pin in x, and its height in the core
 
 # GROUND PLANE
 PLANE = (-52.0, TRUNK[1], 232.0, 64.0)  # under the whole RF row, from the trunk to the top of the row
