@@ -139,7 +139,7 @@ def draw_lna2(layout):
     sheet.rect("Metal1", tee - STEM_HALF, STEM[0], tee + STEM_HALF, STEM[1])
     sheet.via("Metal1", "Metal3", tee, BASE_RUN_Y, columns=STEM_COLUMNS, rows=STEM_ROWS)
     sheet.rect("Metal5", FEED_STRAP[0], FEED_STRAP[1], -5.4, FEED_STRAP[3])
-    pad = (cin_x - 5.6, base_y - 2.2, cin_x - 1.7, base_y + 2.2)  # clear of the top plate by a TopMetal1 space
+    pad = (cin_x - 5.6, base_y - 4.2, cin_x - 1.7, base_y + 4.2)  # clear of the top plate by a TopMetal1 space
     sheet.strap("TopMetal1", "TopMetal2", *pad)
     sheet.label("TopMetal2", "in", round((pad[0] + pad[2]) / 2, 2), base_y)
 
