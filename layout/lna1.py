@@ -8,7 +8,7 @@ STEM_COLUMNS, STEM_ROWS = 9, 11
 TAP_GAP = 0.3  # from the stem to each tap
 FEED_STRAP = (-9.0, -8.5, -5.6, 5.5)  # Metal2 to Metal5 over the bottom-plate feed of the DC block
 COLLECTOR_STRAP = (2.6, 8.6)  # y span of the collector stack to TopMetal2
-EMITTER_STRAP = (-6.3, -1.6)  # y span of the emitter stack to TopMetal2
+EMITTER_STRAP = (-8.3, -1.6)  # y span of the emitter stack to TopMetal2
 ROUTES = {}  # drawn RF paths inside the cell, from its pins to the devices
 
 
