@@ -12,7 +12,7 @@ FEED_STRAP = (-9.0, -8.5, -5.6, 5.5)  # Metal3 to Metal5 over the bottom-plate f
 COLLECTOR_STRAP = (1.8, 8.0)  # y span of the Q3 collector stack to TopMetal2, above Q3
 EMITTER_STRAP = (-11.8, -3.6)  # y span of the Q2 emitter stack to TopMetal2
 HOLE = (1.8, 0.9)  # half sides of the hole in a Metal2 plate around a via stack
-Q3_PLATE = (2.0, 0.1)  # y span of the Q3 base plates from Metal3 up, below Q3 and clear of its collector strap
+Q3_PLATE = (2.0, 0.1)  # Q3 base plates from Metal3 up: bottom in the cell, top above Q3 (clear of its collector strap)
 STEM_HOLE = (2.5, 1.375)  # from the emitter strap up to the emitter bridge
 ROUTES = {}  # drawn RF paths inside the cell, from its pins to the devices
 
