@@ -1,6 +1,6 @@
 .subckt lna2 in out emit vb vcc gnd
 * INPUT DC BLOCK
-XCin in base gnd cap_rfcmim w=10u l=10u   ; 0.15 pF, with the Q1 collector coil it matches Q2 for noise at 73.5 GHz
+XCin in base gnd cap_rfcmim w=8.5u l=8.5u   ; 0.11 pF, in series with the interstage run it matches Q2 at 73.5 GHz
 
 * BASE FEED
 XRB base vb gnd rppd w=1u l=3.62u   ; 1 kohm, a tenth of the reference's base resistor

@@ -28,7 +28,7 @@ def plate_with_hole(sheet, x1, y1, x2, y2, x, y, hole=HOLE):
 def draw_lna2(layout):
     sheet = Sheet(layout, "lna2")
     q2_fingers = q3_fingers = 5  # each of the four devices
-    cin_side = 10.0  # 0.15 pF
+    cin_side = 8.5  # 0.11 pF
     bypass_side = 14.0  # 0.29 pF each, four in parallel
     rb_width, rb_length = 1.0, 3.62  # 1 kohm
     rd_width, rd_length = 1.0, 2.0  # 580 ohm
