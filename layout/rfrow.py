@@ -85,8 +85,8 @@ def draw_rf_row(sheet, leaves):
     # operating point no longer converged, with the same DC netlist.
     _, out_x, out_y = stage2.pin("out")
     block, ocin, rfcore = sheet.rfcmim(21, out_x + OUT_BLOCK[0], OUT_BLOCK[1], 1)
-    landing = (ocin.x - 3.0, ocin.y - 3.0, ocin.x + 3.0, ocin.y + 3.0)
-    sheet.strap("TopMetal1", "TopMetal2", *landing)
+    out_landing = (ocin.x - 3.0, ocin.y - 3.0, ocin.x + 3.0, ocin.y + 3.0)
+    sheet.strap("TopMetal1", "TopMetal2", *out_landing)
     sheet.pin("TopMetal2", "ocin", ocin.x, ocin.y)
     sheet.pin("Metal5", "rfout", rfcore.x, rfcore.y)
     ring_top = block.bbox().top
@@ -124,7 +124,7 @@ def draw_rf_row(sheet, leaves):
     LEDGER.strap_route("q2e", "q2e", "gnd", lna2.ROUTES["emit"], "Q2 emitters by the tee into the plane")
     LEDGER.strap_route("q3c", "q3c", "q3c_pad", lna2.ROUTES["collector"], "Q3 collectors by the tee to the q3c pin")
     output = (Route().wire("TopMetal2", run(pin(stage2, "out"), (ocin.x, ocin.y)), 6.0)
-              .cuts(plate_cuts("TopMetal1", "TopMetal2", *landing)))
+              .cuts(plate_cuts("TopMetal1", "TopMetal2", *out_landing)))
     LEDGER.strap_route("ocin", "q3c_pad", "ocin", output, "output run from q3c to the DC block on TopMetal2")
     LEDGER.strap_route("rfout", "rfout", "rfout_pad", Route().wire("Metal5", 1.0, 1.0), "RFOUT pin pad")
     LEDGER.return_route("Q3 base bypass", lna2.ROUTES["bypass"])
