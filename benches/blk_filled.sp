@@ -5,12 +5,17 @@ Vsupply vcc 0 dc {vdd}
 Vpd pd 0 dc 0
 Vtxen txen 0 dc 0
 Vmode mode 0 dc {vdd}
-Xdut ant tx j txn rxn lna_in q1e q1c vf q3c vfo rfout vcc 0 pd txen mode hiltor_core_filled
+Xdut ant tx j txn rxn qtc qrc lna_in q1e q1c isin vf q2e q3c ocin vfo rfout vcc 0 pd txen mode hiltor_core_filled
 
-* COIL AND LINE RETURNS
+* COIL, LINE AND STRAP RETURNS
 Rq1 vf q1c 0.2
 Rout vfo q3c 0.43
 Rle q1e 0 0.03
+Rqtc qtc 0 0.24
+Rqrc qrc 0 0.24
+Rq2e q2e 0 0.38
+Risin q1c isin 1.8
+Rocin q3c ocin 0.29
 Rsh lna_in 0 0.3
 Rarmt j txn 3.3
 Rarmr j rxn 3.3

@@ -277,6 +277,78 @@ of ``signoff/hiltor.toml`` unless a schematic run is named.
   switch HBT at 0.61 us, as VCC passed about 0.9 V. The power-up deck now
   integrates with Gear's method, which it can, because it carries no tone.
 
+Core drawn for silicon
+----------------------
+
+Figures in this section are extracted (capacitance only, with the strap
+estimates that ``make gds`` generates into ``cells/straps.spice``), from
+``signoff sim`` runs of ``signoff/hiltor.toml`` at slow_hot unless another
+corner is named.
+
+- The coil model's Q-15 loss was a series resistor, so it also dropped at DC.
+  The loss now sits in a resistor across a part of the winding that shorts at
+  DC, and the coil shows at DC only its metal (``rdc``, 5 mohm per pH by
+  default). On the core as it stood, the short benches moved by under 0.15 dB
+  at every corner and the V_CE peaks at fast_cold stayed at 1.5959 V
+  (settle_pd) and 1.5895 V (settle_trx).
+- Once the RF row had its plane, its own-pin returns and every route
+  estimated from the drawing, slow_hot read 11.1 dB of gain, 8.07 dB of noise
+  figure and 2.71 dB of transmit loss (2.32 dB before), with each discrete
+  coil shortened only by the hand strap it replaced. The estimates that cost
+  most were series resistance from cut arrays at the kit's 20 ohm a cut: the
+  Q1 base route 2.73 ohm, the interstage with the Q2 base route 18 pH and
+  4.78 ohm, the output run 2.27 ohm. This is attempt 1 on ``gain_full``,
+  ``nf_full`` and ``il_tx`` after the redraw.
+- Each switch device's emitter reached the arm through 2 cuts a level, about
+  30 ohm a device at the kit's figure, which no simulation saw. Counted into
+  the shunt branch on the old drawing, it reads 4.06 dB of transmit loss and
+  13.5 dB of isolation at slow_hot. Via2 now runs along each emitter strip
+  onto Metal3 fingers (0.47 ohm a device), and the stacks are counted in the
+  qtc and qrc estimates.
+- Attempt 2 (routes): the base runs got wider runs and far more cuts (lna_in
+  0.98 ohm, the interstage 1.83 ohm, the output run 0.29 ohm), the TX DC
+  block moved onto the TX arm's spine (9.5 pH to 0.5 pH), and the plane was
+  kept off the switch arms. slow_hot then read 11.4 dB, 7.57 dB and 2.61 dB.
+- Attempt 3 (retune): every discrete coil, both arm sections, the stage-two
+  and output DC blocks and both switch DC blocks were retuned together by a
+  Nelder-Mead search over the four corners' short benches, and the
+  stage-two DC block went from 10 to 8.5 um (0.15 to 0.11 pF). slow_hot then
+  reads 13.40 dB, 7.54 dB and 2.63 dB, and slow_cold 2.53 dB of transmit loss,
+  so ``il_tx`` stays missed at both slow corners and is listed.
+- Analysis. With every strap estimate set to zero on the same extraction,
+  slow_hot reads 15.9 dB, 7.15 dB and 2.53 dB, so the straps cost about
+  3.2 dB of gain and the plane's capacitance and the split pins about 0.9 dB
+  against the 16.8 dB before. The largest single straps are the interstage
+  (1.0 dB with the coils unchanged), the Q1 emitter and the Q2 emitter (0.4
+  dB each) and the Q3 collector (0.3 dB). Transmit loss and receive gain
+  trade through the arm sections: the best setting that held the loss at
+  2.50 dB at slow_hot gave 12.9 dB of gain there (a search run while the TX
+  strap estimate was 7 pH too long, which moved the loss by 0.02 dB once
+  mended). Raising the stage currents by about 20% (the PTAT resistor from 4
+  to 3.25 um) reached 13.4 dB at 2.50 dB in the same search, still not both
+  rows with margin, and it would move every current-density row of the
+  ledger, so it was not taken.
+- The Q3 base bypass cannot meet its 2 pH and 0.3 ohm bound with four
+  rfcmims: each needs its 25 um ring, so the nearest feed is 29 um from the
+  base stem, and the hole through the cascode plate allows 45 cuts a level
+  (0.9 ohm). It reads 17.6 pH and 1.88 ohm and is listed. A cmim at each end
+  of the Q3 pair would reach the bound, at the price of the floorplan.
+- Merging the parts found three faults that each part alone could not: the
+  vb2 line crossed the new TopMetal1 supply trunk (vb2 shorted to VCC in
+  LVS), so the trunk's TopMetal1 is now cut wherever a drawn TopMetal1 line
+  crosses it; the Q1 feed plate met the stage-two supply run after Q3's
+  collector stack grew (stage two's VCC joined vf), so the riser now rises to
+  stage two's supply rail and the feed resistor sits above it; and the row's
+  TopMetal2 ground stopped 3 um short of the trunk it shares a net with
+  (TM2.bR), because the trunk's TopMetal1 read as an RF line.
+- With the output DC block 1 um above the stage-two supply strap, sp_full
+  and sp_low failed their operating point at slow_hot although the DC
+  netlist was the same (only four small capacitors differed). It sits 4.5 um
+  up, where every corner converges.
+- The fill (5 um from the RF lines) adds nothing that Magic resolves to any
+  RF pin (under 0.01 fF, tiles taken as grounded), so no shunt capacitor is
+  generated. The filled wrapper reaches 30 to 50% on every metal.
+
 Path model, helper and datasheet
 --------------------------------
 

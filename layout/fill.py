@@ -11,7 +11,8 @@ from trace import CONDUCTORS, TEXT_DATATYPE, top_labels, trace  # noqa: E402
 # No fill on any layer comes within RF_CLEARANCE of an RF net's metal on any layer, or of the
 # leaves that hold the RF devices and their inner nodes.
 RF_CLEARANCE = 5.0
-RF_PINS = ("ant", "tx", "j", "txn", "rxn", "lna_in", "q1e", "q1c", "vf", "q3c", "vfo", "rfout")
+RF_PINS = ("ant", "tx", "j", "txn", "rxn", "qtc", "qrc", "lna_in", "q1e", "q1c", "isin", "vf", "q2e", "q3c", "ocin", "vfo",
+           "rfout")
 RF_CELLS = ("spdt", "lna1", "lna2", "rfcmim", "cmim")  # the capacitors' own substrate and plates stay bare
 FILL_BORDER = 25.0  # fill ring around the core, inside the wrapper's boundary
 FILLER = 22  # the kit's filler datatype

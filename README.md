@@ -36,7 +36,7 @@ The coil values include the strap estimates. Every kit device and every kit pass
 
 ## Drawn core
 
-`layout/core.py` draws the five leaves and the assembled core from the kit's PCells and wires them by hand. `make gds` writes one GDS a cell to `build/gds/`. The switch groups are mirror images about the junction, the PTAT pair is common-centroid (QA at the centre of the 3 by 3 array of QB units), the reference HBTs sit in the orientation of Q1 and Q2, and the leg PMOS devices are one interdigitated row with a dummy at each end. The RF row (switch, junction, both stages and the output capacitor) runs along the top, over a TopMetal2 ground trunk and a Metal5 supply trunk, and the drivers, the bias and the decoupling sit below. Every core pin and every bias net that a bench probes or sets a nodeset on is labelled in the top cell.
+`layout/core.py` draws the five leaves and the assembled core from the kit's PCells and wires them by hand, one file a part under `layout/`: the leaves (`spdt.py`, `swdrv.py`, `lna1.py`, `lna2.py`, `bias.py`), the RF row with its ground plane (`rfrow.py`), the control and bias lines (`control.py`) and the feeds, trunks and decoupling (`feeds.py`). `make gds` writes one GDS a cell to `build/gds/`, the filled wrapper `hiltor_core_filled`, and `cells/straps.spice`. The switch groups are mirror images about the junction, the PTAT pair is common-centroid (QA at the centre of the 3 by 3 array of QB units), the reference HBTs sit in the orientation of Q1 and Q2, the leg PMOS devices are one interdigitated row with a dummy at each end, and each half of Q1, Q2 and Q3 takes its base through a tee between the two. The RF row (switch, junction, both stages and the output capacitor) runs along the top over a Metal1 and Metal2 ground plane, stitched at 8 um pitch to a TopMetal2 ground that joins the TopMetal2 ground trunk. A Metal5 and TopMetal1 supply trunk runs under the ground trunk, and the drivers, the bias and the decoupling sit below. Every core pin and every bias net that a bench probes or sets a nodeset on is labelled in the top cell.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -44,13 +44,27 @@ The picture is drawn by `make plots` (`layout/plot.py`) from `build/gds/hiltor_c
 
 | Configuration | Cells | Checks | Last run |
 |---|---|---|---|
-| `signoff/leaves.toml` (analog) | `spdt`, `swdrv`, `lna1`, `lna2`, `bias` | DRC, LVS, extraction, one row each from `blk_switch`, `blk_driver`, `blk_stage1`, `blk_stage2`, `blk_bias` at tt, slow_hot and fast_cold | `SIGNOFF OPEN`: `stage1_noise` misses at slow_hot (4.36 dB against 4.2 dB) and is listed |
-| `signoff/core.toml` (analog) | `hiltor_core` | DRC, LVS against `cells/hiltor_core.spice`, extraction, `core_gain` from `blk_core`, the layout fault | `SIGNOFF PASS`, layout fault caught by LVS |
-| `signoff/hiltor.toml` (models) | `hiltor_core` as extracted | every locked row at every corner, the path model's agreement, two circuit faults | `SIGNOFF PASS` (the stretch rows isolation and P1dB are printed as missed and gate nothing) |
+| `signoff/leaves.toml` (analog) | `spdt`, `swdrv`, `lna1`, `lna2`, `bias` | DRC, LVS, extraction, one row each from `blk_switch`, `blk_driver`, `blk_stage1`, `blk_stage2`, `blk_bias` at tt, slow_hot and fast_cold | LEAVES_VERDICT |
+| `signoff/core.toml` (analog) | `hiltor_core` | DRC, LVS against `cells/hiltor_core.spice`, extraction, `core_gain` from `blk_core`, the layout fault | CORE_VERDICT |
+| `signoff/fill.toml` (analog) | `hiltor_core_filled` | DRC with the density rules, LVS against `cells/hiltor_core_filled.spice`, the wrapper's area | FILL_VERDICT |
+| `signoff/hiltor.toml` (models) | `hiltor_core` as extracted | every locked row at every corner, the project's own rows, the path model's agreement, two circuit faults | HILTOR_VERDICT |
 
 Magic's netlist of the core holds one MOS device per finger, merges the two halves of each RF transistor and drops the switch HBTs' selft=0. `make extract` therefore writes the project's own extraction (`hiltor/extraction.py`): the schematic's devices on the drawn connectivity that LVS matched, with every wiring capacitor that Magic extracted, each MOS one device with its fingers' junction areas summed, and each HBT its own instance. `signoff/hiltor.toml` simulates it through `extracted = "path"`, which signoff holds to the schematic and to Magic's capacitance.
 
-The extraction holds capacitance only. Magic extracts no inductance and no wire resistance, so the RF straps get estimates of their inductance (about 0.45 pH per um of top metal over ground, from the lengths that `layout/core.py` draws) as series coils at their pins in `cells/hiltor_fe.spice`: q1e 1 pH, lna_in 0.5 pH, vf 3 pH, q1c 1 pH, q3c 2 pH and 12 pH at rfout, which also carries the strap from the cascode to the output capacitor. Left out are the inductance of the interstage wire between the stages (about 27 um), of the ground returns (the switch collectors, the Q2 emitter, the trunks) and of the Q3 base bypass. Isolation in particular is optimistic, because 5 pH of unseen ground return at the switch is 2.3 ohm at 73.5 GHz.
+### What the extraction cannot see
+
+The extraction holds capacitance only, so the script carries the rest from the drawing. What it covers, and how:
+
+| Item | How it is carried | Where |
+|---|---|---|
+| RF paths between two core nets (ANT, TX and its DC block, both arms, lna_in to the Q1 bases, q1c, the interstage run to the Q2 bases, q3c, the output run, rfout, vf, vfo) | a series coil from the drawn route: 0.45 pH per um of metal over the plane, a via array at 0.45 pH per um of its height over the square root of its cuts, and the kit's sheet and cut resistance as its `rdc` | `cells/straps.spice`, simulated |
+| Returns that set a row (the Q1 emitter, the Q2 emitter, each shunt group's collectors) | their own core pin, never joined to ground in the core, reaching ground at the top level through their estimate | `cells/straps.spice`, simulated |
+| Every other return (decoupling, feed and VB2 capacitors, the Q3 base bypass) | a drop into the plane beside the device, printed by `make gds` against 2 pH and 0.3 ohm | bounded, not simulated |
+| DC paths | cut arrays and widths from the kit's LEF (0.4 mA and 20 ohm a Via1 to Via4 cut, 1 mA/um Metal1, 2 mA/um Metal2 to Metal5) at the worst corner's current with margin, none dropping over 5 mV | bounded by `make gds`, not simulated |
+| Ground islands | `layout/trace.py` traces ground on metal and vias alone (no substrate) and fails on any island | `make gds` |
+| Fill | drawn in the wrapper only, 5 um from the RF lines; its capacitance at each RF pin is recorded once by `make fill-capacitance` into `layout/fill_capacitance.txt`, and a pin that gains more than 2 fF would get a generated shunt capacitor | under 0.01 fF at every pin, none generated |
+
+`make gds` fails on any of these bounds that is missed and not listed in `signoff/pending`. Left out are the mutual inductance between paths, the plane's own impedance between its stitches, substrate loss, and skin effect beyond the coil model's Q of 15 at 73.5 GHz. The Q3 base bypass is over its bound (listed), and isolation is still optimistic wherever a ground return is shorter in the estimate than in silicon.
 
 ## Results at the typical corner
 
