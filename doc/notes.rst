@@ -341,6 +341,10 @@ corner is named.
   stage two's supply rail and the feed resistor sits above it; and the row's
   TopMetal2 ground stopped 3 um short of the trunk it shares a net with
   (TM2.bR), because the trunk's TopMetal1 read as an RF line.
+- In the merge the output block's landing pad took the name of the TX arm's
+  landing in ``layout/rfrow.py``, so the TX strap read 7.8 pH instead of
+  0.5 pH for a time. The second name is now its own, and the retune above
+  was repeated on the mended estimates.
 - With the output DC block 1 um above the stage-two supply strap, sp_full
   and sp_low failed their operating point at slow_hot although the DC
   netlist was the same (only four small capacitors differed). It sits 4.5 um
@@ -429,3 +433,49 @@ The switch losses in the table are losses into 50 ohm, which
 available loss (see the leaf rows above). Into 50 ohm the receive arm read
 2.01 dB with the slow HBT and bcs passives. The crossings were not rerun
 after the row changed.
+
+``make crossings`` ran again on the core drawn for silicon and retuned on
+its generated strap estimates (commit 5c33440, on 2026-12-23). Every block
+works at every crossing and every leaf row and the core row are met. The
+leaf benches still load each leaf with the neighbours of the core before the
+redraw (see ``signoff/pending``), so their figures describe the leaves, not
+the retuned path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row limit)
+     - ff, 1.425 V, 85 C
+     - ss, 1.575 V, -40 C
+     - slow HBT, bcs passives
+     - fast HBT, wcs passives
+   * - ``rx_loss_db`` (at most 2 dB)
+     - 1.37
+     - 1.57
+     - 1.60
+     - 1.34
+   * - ``t_on_ns`` (at most 5 ns)
+     - 1.30
+     - 1.26
+     - 1.55
+     - 1.09
+   * - ``f1_db`` (at most 4.2 dB)
+     - 3.37
+     - 3.04
+     - 3.83
+     - 2.78
+   * - ``g2_db`` (at least 8 dB)
+     - 15.1
+     - 14.1
+     - 12.5
+     - 16.3
+   * - ``ic1_ref_ma`` (3.5 to 8 mA)
+     - 7.27
+     - 3.94
+     - 5.79
+     - 5.22
+   * - ``blk_core`` gain (at least 13 dB)
+     - 20.7
+     - 16.9
+     - 15.7
+     - 21.5

@@ -19,6 +19,9 @@ Rhold xfe.lna_core 0 1g
 Rload rfout 0 50
 
 .control
+* Gear integration: with the default method an off switch HBT stopped the first level step at
+* fast_cold with a timestep too small once the drawn straps were estimated.
+option method=gear
 save v(esrc) v(xfe.lna_core) v(xfe.q1c) v(rfout)
 tran 0.35p @STOP@ 0 0.7p
 wrdata tone.txt v(esrc) v(xfe.lna_core) v(xfe.q1c) v(rfout)

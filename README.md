@@ -44,9 +44,9 @@ The picture is drawn by `make plots` (`layout/plot.py`) from `build/gds/hiltor_c
 
 | Configuration | Cells | Checks | Last run |
 |---|---|---|---|
-| `signoff/leaves.toml` (analog) | `spdt`, `swdrv`, `lna1`, `lna2`, `bias` | DRC, LVS, extraction, one row each from `blk_switch`, `blk_driver`, `blk_stage1`, `blk_stage2`, `blk_bias` at tt, slow_hot and fast_cold | LEAVES_VERDICT |
-| `signoff/core.toml` (analog) | `hiltor_core` | DRC, LVS against `cells/hiltor_core.spice`, extraction, `core_gain` from `blk_core`, the layout fault | CORE_VERDICT |
-| `signoff/fill.toml` (analog) | `hiltor_core_filled` | DRC with the density rules, LVS against `cells/hiltor_core_filled.spice`, the wrapper's area | FILL_VERDICT |
+| `signoff/leaves.toml` (analog) | `spdt`, `swdrv`, `lna1`, `lna2`, `bias` | DRC, LVS, extraction, one row each from `blk_switch`, `blk_driver`, `blk_stage1`, `blk_stage2`, `blk_bias` at tt, slow_hot and fast_cold | `SIGNOFF OPEN`: `stage1_noise` misses at slow_hot (4.34 dB against 4.2 dB) and is listed |
+| `signoff/core.toml` (analog) | `hiltor_core` | DRC, LVS against `cells/hiltor_core.spice`, extraction, `core_gain` from `blk_core`, the layout fault | `SIGNOFF PASS`, layout fault caught by LVS |
+| `signoff/fill.toml` (analog) | `hiltor_core_filled` | DRC with the density rules, LVS against `cells/hiltor_core_filled.spice`, extraction, `filled_supply` (the filled core's supply current from `blk_filled`) | `SIGNOFF PASS` |
 | `signoff/hiltor.toml` (models) | `hiltor_core` as extracted | every locked row at every corner, the project's own rows, the path model's agreement, two circuit faults | HILTOR_VERDICT |
 
 Magic's netlist of the core holds one MOS device per finger, merges the two halves of each RF transistor and drops the switch HBTs' selft=0. `make extract` therefore writes the project's own extraction (`hiltor/extraction.py`): the schematic's devices on the drawn connectivity that LVS matched, with every wiring capacitor that Magic extracted, each MOS one device with its fingers' junction areas summed, and each HBT its own instance. `signoff/hiltor.toml` simulates it through `extracted = "path"`, which signoff holds to the schematic and to Magic's capacitance.
@@ -151,23 +151,24 @@ The path model (`hiltor/model.py`) cascades the switch, the input match and both
 ## Set-up and use
 
 - `make` runs every bench at tt and prints the results table (`build/results_tt/spec/table.md`).
-- `make gds` draws the layouts, and `make extract` writes Magic's and the project's own extraction of the core.
+- `make gds` draws the layouts, writes `cells/straps.spice`, prints the DC paths, the returns and the straps, traces ground on metal alone, and draws the filled wrapper. It fails on a ground island, or on a DC path or return past its bound that `signoff/pending` does not list. `make extract` then writes Magic's and the project's own extraction of the core.
 - `make check` runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+- `make fill-capacitance` extracts the filled wrapper once, outside CI, and writes what the fill adds to each RF pin to `layout/fill_capacitance.txt`.
 - `make crossings` runs each block's shortest bench at the crossing corners of `crossings/corners.toml`, outside CI. The results are in `doc/notes.rst`.
 - `make compression` and `make temperature` run the path model's long sweeps (the input compression curve at tt with transistor points, gain and noise figure from -40 to 85 C at each process corner) into `build/model/`. Their results are in the datasheet.
 - `make touchstone` writes .s3p files of every corner in full gain, low power and transmit to `build/touchstone/`. `make txpower` and `make supply` run the transmit power-handling and supply-current benches (outside CI), `make source_match` draws the stage-one circles, and `make datasheet-plots` draws the datasheet's curves from the runs under `build/`.
-- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. A whole run from a clean clone with an empty HOME took 1388 s of `make check` on this 8-core machine on 2026-12-22 (commit a9d7c41), and ended with core and hiltor at `SIGNOFF PASS` and leaves at `SIGNOFF OPEN`. It has not been timed on 2 cores.
+- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. CI_TIMING
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
-| `cells/` | one SPICE subcircuit a block (`spdt`, `swdrv`, `lna1`, `lna2`, `bias`), the drawn core `hiltor_core.spice`, the lumped coil and quarter-wave models, and the top level `hiltor_fe.spice` |
-| `layout/` | `core.py`, the KLayout script of the leaves and the core, and `plot.py`, which draws its picture |
+| `cells/` | one SPICE subcircuit a block (`spdt`, `swdrv`, `lna1`, `lna2`, `bias`), the drawn core `hiltor_core.spice` and its filled wrapper, the lumped coil and quarter-wave models, the strap estimates `straps.spice` (generated by `make gds`), and the top level `hiltor_fe.spice` |
+| `layout/` | `core.py`, the KLayout script of the core, with one file a leaf and a part of the core beside it, `ledger.py` (the kit's current and resistance figures and the record of DC paths, returns and straps), `trace.py` (the metal-only ground trace), `fill.py` (the filled wrapper and its capacitance record) and `plot.py`, which draws the picture |
 | `benches/` | plain ngspice decks, one a bench, `harness.inc` (supply through the package estimate, control pins through 500 ohm), the path model's block decks (`model/`) and the stage-one circle decks (`circles/`) |
 | `hiltor/` | the measurement package (S-parameter figures through scikit-rf, spot noise figure, tone envelope, settling and compression), the own extraction, the batch ngspice runner of the own decks, the path model and its bench, the source-match helper, the Touchstone writer and the datasheet plots |
 | `tests/` | tests of the measurements, the extraction and the check deck, the planted faults, and the inputs written for the tests (`tests/cases/`) |
-| `signoff/` | the locked limits, the three configurations and the pending list |
+| `signoff/` | the locked limits, the four configurations and the pending list |
 | `crossings/` | the crossing corners and their configurations |
 | `doc/` | the datasheet, the design review table, the design notes and the pictures |
 
