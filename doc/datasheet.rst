@@ -19,10 +19,13 @@ The control decode is transistor-level inside ``swdrv`` and ``bias``. Hiltor
 holds no synthesised logic, so no OpenROAD flow applies.
 
 Every figure below is extracted, on the project's own extraction of the drawn
-core, unless it is marked otherwise. The extraction holds capacitance only.
-Magic extracts no inductance, so the RF straps carry the length estimates of
-``cells/hiltor_fe.spice``, and the ground returns of the switch carry none.
-Isolation in particular reads optimistic.
+core, unless it is marked otherwise, and describes the core before it was
+drawn for silicon (runs of commit a9d7c41 and earlier). That core had no
+ground plane, its strap estimates were typed by hand and its ground returns
+carried none, so these figures are optimistic. The core as now drawn, with
+every route estimated from the drawing, reads about 5 dB less gain at tt and
+misses the transmit-loss limit at both slow corners. Its figures are in the
+README until this datasheet is rebuilt from its runs.
 
 Pins
 ----

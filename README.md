@@ -10,17 +10,17 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst). It holds the electrical
            TXN  +---+---+  QT: 4 x npn13G2 Nx=10, C to GND, E to line, base from BT
                 |  lumped quarter-wave pi, 37 ohm (TX arm)          (outside the core)
    ANT o--||----J  10 kohm to GND
-                |  lumped quarter-wave pi, 36 ohm (RX arm)
+                |  lumped quarter-wave pi, 34 ohm (RX arm)
            RXN  +---+---+  QR: 4 x npn13G2 Nx=10, base from BR
                     |
-        10.7 pH series, 60 pH shunt --> 0.33 pF --> Q1 (2 x Nx=5, Le 6.9 pH)
-            --> 39 pH coil from VF (VCC - 0.3 V) --> 0.15 pF --> Q2/Q3 cascode (2 x Nx=5 each)
-            --> 88 pH from VFO (VCC - 0.2 V), 0.66 pF, 189 pH series --> RFOUT o
+        2.8 pH series, 63 pH shunt --> 0.33 pF --> Q1 (2 x Nx=5, Le 3.5 pH)
+            --> 31 pH coil from VF (VCC - 0.3 V) --> 0.11 pF --> Q2/Q3 cascode (2 x Nx=5 each)
+            --> 68 pH from VFO (VCC - 0.2 V), 0.66 pF, 168 pH series --> RFOUT o
 
    PD, TXEN --> swdrv --> BT, BR          PD, TXEN, MODE --> bias --> VB1, VB2
 ```
 
-The coil values include the strap estimates. Every kit device and every kit passive (DC blocks, junction resistor, the Q1 and Q3 feed resistors and their decoupling, output capacitor, VB2 capacitor, VCC decoupling) is drawn in one core, `hiltor_core`. The coils and the quarter-wave lines are lumped pi models with a Q of 15 outside it, in `cells/hiltor_fe.spice`.
+The coil values are those of the discrete coils. The drawn routes in front of them (up to 18 pH on the interstage) come from `cells/straps.spice`. Every kit device and every kit passive (DC blocks, junction resistor, the Q1 and Q3 feed resistors and their decoupling, output capacitor, VB2 capacitor, VCC decoupling) is drawn in one core, `hiltor_core`. The coils and the quarter-wave lines are lumped pi models with a Q of 15 outside it, in `cells/hiltor_fe.spice`.
 
 ## Ports
 
@@ -47,7 +47,7 @@ The picture is drawn by `make plots` (`layout/plot.py`) from `build/gds/hiltor_c
 | `signoff/leaves.toml` (analog) | `spdt`, `swdrv`, `lna1`, `lna2`, `bias` | DRC, LVS, extraction, one row each from `blk_switch`, `blk_driver`, `blk_stage1`, `blk_stage2`, `blk_bias` at tt, slow_hot and fast_cold | `SIGNOFF OPEN`: `stage1_noise` misses at slow_hot (4.34 dB against 4.2 dB) and is listed |
 | `signoff/core.toml` (analog) | `hiltor_core` | DRC, LVS against `cells/hiltor_core.spice`, extraction, `core_gain` from `blk_core`, the layout fault | `SIGNOFF PASS`, layout fault caught by LVS |
 | `signoff/fill.toml` (analog) | `hiltor_core_filled` | DRC with the density rules, LVS against `cells/hiltor_core_filled.spice`, extraction, `filled_supply` (the filled core's supply current from `blk_filled`) | `SIGNOFF PASS` |
-| `signoff/hiltor.toml` (models) | `hiltor_core` as extracted | every locked row at every corner, the project's own rows, the path model's agreement, two circuit faults | HILTOR_VERDICT |
+| `signoff/hiltor.toml` (models) | `hiltor_core` as extracted | every locked row at every corner, the project's own rows, the path model's agreement, two circuit faults | `SIGNOFF OPEN`: `il_tx` misses at slow_hot and slow_cold and is listed; the stretch rows isolation and P1dB are printed as missed and gate nothing |
 
 Magic's netlist of the core holds one MOS device per finger, merges the two halves of each RF transistor and drops the switch HBTs' selft=0. `make extract` therefore writes the project's own extraction (`hiltor/extraction.py`): the schematic's devices on the drawn connectivity that LVS matched, with every wiring capacitor that Magic extracted, each MOS one device with its fingers' junction areas summed, and each HBT its own instance. `signoff/hiltor.toml` simulates it through `extracted = "path"`, which signoff holds to the schematic and to Magic's capacitance.
 
@@ -70,38 +70,40 @@ The extraction holds capacitance only, so the script carries the rest from the d
 
 | Figure | Limit | tt | Unit |
 |---|---|---|---|
-| Full-gain gain at 73.5 GHz | at least 13 | 23 | dB |
-| Lowest full-gain gain, 71 to 76 GHz |  | 21.7 | dB |
-| Full-gain noise figure at 73.5 GHz | at most 8 | 5.42 | dB |
-| ANT return loss, worst 71 to 76 GHz | at least 7 | 11.9 | dB |
-| RFOUT return loss, worst 71 to 76 GHz |  | 11.5 | dB |
-| Low-power gain at 73.5 GHz | at least 9 | 21.4 | dB |
-| TX-to-ANT insertion loss | at most 2.5 | 2.06 | dB |
-| Settling after power-down release (worse mode) | at most 40 | 8.44 | ns |
-| Settling after a TX-to-RX toggle (worse mode) | at most 40 | 5.12 | ns |
-| DC power, full gain | at most 40 | 27.5 | mW |
-| Lowest K, 1 to 150 GHz, full gain | above 1 | 8.52 |  |
-| Lowest B, 1 to 150 GHz, full gain | above 0 | 0.0977 |  |
-| Lowest K, low power | above 1 | 7.95 |  |
-| Lowest B, low power | above 0 | 0.0977 |  |
-| Tone gain at the end of the TX-to-RX transient | at least 13 | 22.8 | dB |
-| Stage currents within 5% after release | at most 40 | 10.3 | ns |
+| Full-gain gain at 73.5 GHz | at least 13 | 18.6 | dB |
+| Lowest full-gain gain, 71 to 76 GHz |  | 17.6 | dB |
+| Full-gain noise figure at 73.5 GHz | at most 8 | 5.67 | dB |
+| ANT return loss, worst 71 to 76 GHz | at least 7 | 11.1 | dB |
+| ANT return loss in low power, worst 71 to 76 GHz | at least 7 | 12.1 | dB |
+| RFOUT return loss, worst 71 to 76 GHz |  | 9.04 | dB |
+| RFOUT return loss in low power, worst 71 to 76 GHz |  | 8.58 | dB |
+| Low-power gain at 73.5 GHz | at least 9 | 16.8 | dB |
+| TX-to-ANT insertion loss | at most 2.5 | 2.32 | dB |
+| Settling after power-down release (worse mode) | at most 40 | 8.54 | ns |
+| Settling after a TX-to-RX toggle (worse mode) | at most 40 | 5.33 | ns |
+| DC power, full gain | at most 40 | 26.6 | mW |
+| Lowest K, 1 to 150 GHz, full gain | above 1 | 24.6 |  |
+| Lowest B, 1 to 150 GHz, full gain | above 0 | 0.158 |  |
+| Lowest K, low power | above 1 | 24.8 |  |
+| Lowest B, low power | above 0 | 0.158 |  |
+| Tone gain at the end of the TX-to-RX transient | at least 13 | 18.5 | dB |
+| Stage currents within 5% after release | at most 40 | 10.5 | ns |
 | Stage currents within 5% after a 1 us supply ramp | at most 500 | 0 | ns |
-| TX isolation while receiving (stretch) | at least 25 | 23 | dB |
-| Input P1dB (stretch) | at least -20 | -23.6 | dBm |
-| Peak V_CE, power-down release and assertion | at most 1.6 | 1.516 | V |
-| Peak V_CE, TX-to-RX toggle | at most 1.6 | 1.51 | V |
-| Peak V_CE up to -16 dBm | at most 1.6 | 1.386 | V |
-| Supply current in power-down | at most 50 | 0.279 | uA |
-| Low-power over full-gain supply current | at most 0.85 | 0.682 |  |
+| TX isolation while receiving (stretch) | at least 25 | 22 | dB |
+| Input P1dB (stretch) | at least -20 | -18.1 | dBm |
+| Peak V_CE, power-down release and assertion | at most 1.6 | 1.513 | V |
+| Peak V_CE, TX-to-RX toggle | at most 1.6 | 1.509 | V |
+| Peak V_CE up to -16 dBm | at most 1.6 | 1.275 | V |
+| Supply current in power-down | at most 50 | 0.338 | uA |
+| Low-power over full-gain supply current | at most 0.85 | 0.685 |  |
 
-Every figure in this section and the next is extracted, on the project's own extraction of the drawn core (capacitance only, strap inductance from the estimates above). They come from the `signoff run signoff/hiltor.toml` of `make check` in one clean-clone CI run of commit 35d31a5 on 2026-12-22, read from each bench's post log (the two path-model rows from the CI run of a9d7c41, which changed no circuit), and the tt column is at 1.5 V and 27 C. `make` repeats the tt column alone.
+Every figure in this section and the next is extracted, on the project's own extraction of the drawn core (capacitance only, with the strap estimates that `make gds` generates, see above). They come from `signoff run signoff/hiltor.toml` of commit 5c33440 on 2026-12-23, read from each bench's post log, except the path-model rows at fast_cold, which come from `signoff sim signoff/hiltor.toml model --corner fast_cold` of commit ef61bba, the commit that moved the model's tone steps to Gear's method after that run's compression deck stopped at fast_cold. The tt column is at 1.5 V and 27 C, and `make` repeats it alone. Figures in bold miss their limit and are listed in `signoff/pending`.
 
 ![S-parameters at tt](doc/ds_sparams_tt.png)
 
 ![Settling after power-down release at tt](doc/ds_settle_pd_tt.png)
 
-The plots are drawn by `make datasheet-plots` (`hiltor/datasheet_plots.py`) from tt runs of the same benches on the same extracted core, named in each title.
+The two plots above are from the core before it was redrawn for silicon (commit 35d31a5 and earlier) and were not redrawn with these figures. `make datasheet-plots` (`hiltor/datasheet_plots.py`) draws them from tt runs under `build/`.
 
 ## Corners
 
@@ -109,42 +111,44 @@ The corners are tt, slow_hot (ss, wcs, 1.425 V, 85 C), slow_cold (ss, wcs, 1.425
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Unit |
 |---|---|---|---|---|---|---|
-| Full-gain gain at 73.5 GHz | at least 13 | 23 | 16.7 | 20.3 | 28.3 | dB |
-| Lowest full-gain gain, 71 to 76 GHz |  | 21.7 | 15.1 | 18.9 | 27.2 | dB |
-| Full-gain noise figure at 73.5 GHz | at most 8 | 5.42 | 6.98 | 5.24 | 4.05 | dB |
-| ANT return loss, worst 71 to 76 GHz | at least 7 | 11.9 | 14.1 | 13 | 9.81 | dB |
-| RFOUT return loss, worst 71 to 76 GHz |  | 11.5 | 7.96 | 10.7 | 7.64 | dB |
-| Low-power gain at 73.5 GHz | at least 9 | 21.4 | 15.5 | 18.3 | 26.8 | dB |
-| TX-to-ANT insertion loss | at most 2.5 | 2.06 | 2.32 | 2.24 | 1.87 | dB |
-| Settling after power-down release (worse mode) | at most 40 | 8.44 | 9.31 | 13.7 | 8.56 | ns |
-| Settling after a TX-to-RX toggle (worse mode) | at most 40 | 5.12 | 5.59 | 7.19 | 4.65 | ns |
-| DC power, full gain | at most 40 | 27.5 | tt only | tt only | tt only | mW |
-| Lowest K, 1 to 150 GHz, full gain | above 1 | 8.52 | 12.4 | 8.45 | 5.58 |  |
-| Lowest B, 1 to 150 GHz, full gain | above 0 | 0.0977 | 0.11 | 0.0996 | 0.0935 |  |
-| Lowest K, low power | above 1 | 7.95 | 12.6 | 8.65 | 4.45 |  |
-| Lowest B, low power | above 0 | 0.0977 | 0.107 | 0.0999 | 0.0942 |  |
-| Tone gain at the end of the TX-to-RX transient | at least 13 | 22.8 | 16.4 | 20 | 28.1 | dB |
-| Stage currents within 5% after release | at most 40 | 10.3 | 10.8 | 15.3 | 11.3 | ns |
+| Full-gain gain at 73.5 GHz | at least 13 | 18.6 | 13.4 | 16.2 | 22.7 | dB |
+| Lowest full-gain gain, 71 to 76 GHz |  | 17.6 | 11.9 | 15 | 22 | dB |
+| Full-gain noise figure at 73.5 GHz | at most 8 | 5.67 | 7.54 | 5.55 | 4.08 | dB |
+| ANT return loss, worst 71 to 76 GHz | at least 7 | 11.1 | 12.4 | 12.1 | 9.64 | dB |
+| ANT return loss in low power, worst 71 to 76 GHz | at least 7 | 12.1 | 13.3 | 13.1 | 10.5 | dB |
+| RFOUT return loss, worst 71 to 76 GHz |  | 9.04 | 11.2 | 10.5 | 6.39 | dB |
+| RFOUT return loss in low power, worst 71 to 76 GHz |  | 8.58 | 12.6 | 10.3 | 6.24 | dB |
+| Low-power gain at 73.5 GHz | at least 9 | 16.8 | 11.8 | 14.1 | 20.9 | dB |
+| TX-to-ANT insertion loss | at most 2.5 | 2.32 | **2.63** | **2.53** | 2.07 | dB |
+| Settling after power-down release (worse mode) | at most 40 | 8.54 | 9.39 | 13.6 | 8.63 | ns |
+| Settling after a TX-to-RX toggle (worse mode) | at most 40 | 5.33 | 5.8 | 7.33 | 4.81 | ns |
+| DC power, full gain | at most 40 | 26.6 | tt only | tt only | tt only | mW |
+| Lowest K, 1 to 150 GHz, full gain | above 1 | 24.6 | 28.8 | 23.5 | 22.6 |  |
+| Lowest B, 1 to 150 GHz, full gain | above 0 | 0.158 | 0.175 | 0.162 | 0.124 |  |
+| Lowest K, low power | above 1 | 24.8 | 30.9 | 25 | 21.5 |  |
+| Lowest B, low power | above 0 | 0.158 | 0.174 | 0.163 | 0.125 |  |
+| Tone gain at the end of the TX-to-RX transient | at least 13 | 18.5 | 13.2 | 16 | 22.6 | dB |
+| Stage currents within 5% after release | at most 40 | 10.5 | 11 | 15.3 | 11.3 | ns |
 | Stage currents within 5% after a 1 us supply ramp | at most 500 | 0 | 0 | 0 | 0 | ns |
-| TX isolation while receiving (stretch) | at least 25 | 23 | 21.5 | 22.1 | 24.8 | dB |
-| Input P1dB (stretch) | at least -20 | -23.6 | -18.8 | -19.3 | -26.7 | dBm |
-| Peak V_CE, power-down release and assertion | at most 1.6 | 1.516 | 1.436 | 1.438 | 1.596 | V |
-| Peak V_CE, TX-to-RX toggle | at most 1.6 | 1.51 | 1.432 | 1.432 | 1.589 | V |
-| Peak V_CE up to -16 dBm | at most 1.6 | 1.386 | 1.16 | 1.346 | 1.537 | V |
-| Supply current in power-down | at most 50 | 0.279 | 3.16 | 0.713 | 0.0861 | uA |
-| Low-power over full-gain supply current | at most 0.85 | 0.682 | 0.679 | 0.681 | 0.687 |  |
-| Path model against transistors, full gain (model) | at most 1 | 0.0011 | 0.0009 | 0.0008 | 0.0023 | dB |
-| Path model against transistors, low power (model) | at most 1 | 0.0008 | 0.0006 | 0.0005 | 0.0018 | dB |
+| TX isolation while receiving (stretch) | at least 25 | 22 | 20.5 | 21.2 | 23.2 | dB |
+| Input P1dB (stretch) | at least -20 | -18.1 | -14.8 | -15.2 | -20.4 | dBm |
+| Peak V_CE, power-down release and assertion | at most 1.6 | 1.513 | 1.434 | 1.435 | 1.590 | V |
+| Peak V_CE, TX-to-RX toggle | at most 1.6 | 1.509 | 1.432 | 1.431 | 1.590 | V |
+| Peak V_CE up to -16 dBm | at most 1.6 | 1.275 | 1.146 | 1.261 | 1.436 | V |
+| Supply current in power-down | at most 50 | 0.338 | 3.57 | 0.949 | 0.0909 | uA |
+| Low-power over full-gain supply current | at most 0.85 | 0.685 | 0.681 | 0.684 | 0.694 |  |
+| Path model against transistors, full gain (model) | at most 1 | 0.0007 | 0.0004 | 0.0005 | 0.0012 | dB |
+| Path model against transistors, low power (model) | at most 1 | 0.0005 | 0.0005 | 0.0003 | 0.0009 | dB |
 
-In 20 fixed-seed mismatch samples the full-gain gain lies between 15.35 and 17.59 dB at slow_hot and between 19.48 and 21.31 dB at slow_cold, and every sample converged (`signoff sim signoff/hiltor.toml sp_full --corner slow_hot --samples 20` and `slow_cold`, on a9d7c41). The untrimmed stage currents spread widely at tt (3.75 to 6.76 mA in stage one, 7.59 to 12.58 mA in stage two over the 20 samples of the `mirror` bench in the CI run of a9d7c41), from the kit's per-instance HBT area mismatch. Isolation misses its stretch goal at every corner, and P1dB at tt and fast_cold, because Q3's collector feed 0.2 V below VCC, which holds its V_CE under 1.6 V at -16 dBm, narrows the swing before Q3 saturates (see `doc/notes.rst`).
+The retune on the drawn core leaves 0.4 dB of gain and 0.46 dB of noise-figure margin at slow_hot, against the 2 dB and 1 dB aimed at, and the transmit loss misses its limit at both slow corners. `doc/notes.rst` records the three attempts and the analysis. Isolation misses its stretch goal at every corner, and P1dB now misses only at fast_cold. The mismatch spreads quoted in the datasheet are from the core before the redraw (commit a9d7c41) and were not rerun.
 
 ## Sign-off
 
-The project needs the `signoff` command (the machine's tested sign-off tool), ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` on each configuration ends in a verdict line, and only `SIGNOFF PASS` is signed off. `signoff/hiltor.toml` and `signoff/core.toml` are at `SIGNOFF PASS`, and `signoff/leaves.toml` at `SIGNOFF OPEN`: everything that fails is listed with its reason in `signoff/pending`, which CI prints. The one open row is `stage1_noise` in `signoff/leaves.toml` at slow_hot. The list also holds the open points of the retune (the gain peak below the band at tt, the output match at slow_hot and fast_cold, isolation and P1dB) and the path model's settling estimate.
+The project needs the `signoff` command (the machine's tested sign-off tool), ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` on each configuration ends in a verdict line, and only `SIGNOFF PASS` is signed off. `signoff/core.toml` and `signoff/fill.toml` are at `SIGNOFF PASS`, and `signoff/hiltor.toml` and `signoff/leaves.toml` at `SIGNOFF OPEN`: everything that fails is listed with its reason in `signoff/pending`, which CI prints. The open rows are `il_tx` at slow_hot and slow_cold (a locked row, missed after three recorded attempts on the core drawn for silicon) and `stage1_noise` in `signoff/leaves.toml` at slow_hot. The list also holds the Q3 base bypass return, which misses its 2 pH and 0.3 ohm bound, the leaf benches and the datasheet, which still describe the core before the redraw, the open points of the retune (the gain peak just below the band, the output match at fast_cold, isolation and P1dB) and the path model's settling estimate.
 
-The project's own rows sit in `signoff/hiltor.toml` beside the locked limits. They hold the check deck to the hand figures of one quarter-wave section, the peak V_CE of every HBT in the transients under 1.6 V, the supply current in power-down under 50 uA, the low-power supply current under 0.85 of full gain's, and both stage currents within 5% of their settled values 0.5 us after a 1 us supply ramp. The leaf rows of `signoff/leaves.toml` and the core row of `signoff/core.toml` are the project's own, from the budgets of the architecture.
+The project's own rows sit in `signoff/hiltor.toml` beside the locked limits. They hold the check deck to the hand figures of one quarter-wave section, the ANT return loss in low power to 7 dB, the peak V_CE of every HBT in the transients under 1.6 V, the supply current in power-down under 50 uA, the low-power supply current under 0.85 of full gain's, and both stage currents within 5% of their settled values 0.5 us after a 1 us supply ramp. The leaf rows of `signoff/leaves.toml` and the core row of `signoff/core.toml` are the project's own, from the budgets of the architecture.
 
-Three planted faults are checked: the input-match series coil typed tenfold in `cells/hiltor_fe.spice` (caught by `s11`), the interstage feed coil typed tenfold in the same file (it moves the path model's gain, and `gain_full` misses at slow_hot), and, in `layout/core.py`, the TXEN line drawn on the PD line's track (caught by the core's LVS).
+Three planted faults are checked: the input-match series coil typed tenfold in `cells/hiltor_fe.spice` (caught by `s11` at fast_cold), the interstage feed coil typed tenfold in the same file (it moves the path model's gain, and `gain_full` misses at slow_hot), and, in `layout/control.py`, the TXEN line drawn on the PD line's track (caught by the core's LVS). A fourth, `tests/faults/vf_drop_removed.patch`, removes one vf capacitor's drop into ground, and `tests/test_ground_trace.py` sees the ground trace name the island.
 
 The path model (`hiltor/model.py`) cascades the switch, the input match and both stages at 73.5 GHz from block figures that the `model` bench measures on the flat extracted core at each corner (`hiltor/model_bench.py`, decks in `benches/model/`). The rows `model_full` and `model_low` hold its gain within 1 dB of the whole path's in each mode.
 
@@ -157,7 +161,7 @@ The path model (`hiltor/model.py`) cascades the switch, the input match and both
 - `make crossings` runs each block's shortest bench at the crossing corners of `crossings/corners.toml`, outside CI. The results are in `doc/notes.rst`.
 - `make compression` and `make temperature` run the path model's long sweeps (the input compression curve at tt with transistor points, gain and noise figure from -40 to 85 C at each process corner) into `build/model/`. Their results are in the datasheet.
 - `make touchstone` writes .s3p files of every corner in full gain, low power and transmit to `build/touchstone/`. `make txpower` and `make supply` run the transmit power-handling and supply-current benches (outside CI), `make source_match` draws the stage-one circles, and `make datasheet-plots` draws the datasheet's curves from the runs under `build/`.
-- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. CI_TIMING
+- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. On 2026-12-23 `signoff run signoff/hiltor.toml` alone took 24.4 min on this 8-core machine in the working tree (commit 5c33440, other runs beside it), 151 CPU minutes, so a 2-core machine needs about 80 min for it and stays inside CI's 120 minutes.
 
 ## Layout of the repository
 
