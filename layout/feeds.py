@@ -57,6 +57,17 @@ def ground_drop(sheet, name, placed, side):
     return box
 
 
+def hang_capacitors(sheet, net, xs, y, bar):
+    """The two 14 um rfcmims of a feed, hung from its TopMetal1 bar, each with its own drop."""
+    feeds, drops = [], []
+    for index, x in enumerate(xs):
+        placed, feed, _ = sheet.rfcmim(14, x, y, 1)
+        sheet.rect("TopMetal1", feed.x - 1.0, bar.bottom, feed.x + 1.0, feed.y + 1.0)
+        feeds.append(feed)
+        drops.append(ground_drop(sheet, f"{net} capacitor {index + 1}", placed, 14))
+    return feeds, drops
+
+
 def record_return(name, length, wires, cuts):
     upward = [(level, count) for level, count in cuts if level in ("TopVia1", "TopVia2")]
     inductance = PH_PER_UM * length + sum(via_ph(*cut) for cut in upward)
@@ -145,13 +156,7 @@ def draw_feeds(sheet, row):
                           ("TopMetal1", feed_plate.left - vf_pin[0], bar.height())],
                    cuts=feed_cuts)
 
-    vf_feeds = []
-    vf_drops = []
-    for index, x in enumerate((64.6, 91.6)):
-        placed, feed, _ = sheet.rfcmim(14, x, 31.6, 1)
-        sheet.rect("TopMetal1", feed.x - 1.0, bar.bottom, feed.x + 1.0, feed.y + 1.0)
-        vf_feeds.append(feed)
-        vf_drops.append(ground_drop(sheet, f"vf capacitor {index + 1}", placed, 14))
+    vf_feeds, vf_drops = hang_capacitors(sheet, "vf", (64.6, 91.6), 31.6, bar)
     vf_ground = pya.DBox(36.0, vf_drops[0].bottom, vf_drops[-1].right, vf_drops[0].top)
     sheet.rect("TopMetal2", *box_coords(vf_ground))
     sheet.rect("TopMetal2", vf_ground.left, TRUNK[0], vf_ground.left + 6.0, vf_ground.top)
@@ -180,13 +185,7 @@ def draw_feeds(sheet, row):
                           ("TopMetal1", vfo_pin[0] - feed_plate.right, bar.height())],
                    cuts=feed_cuts)
 
-    vfo_feeds = []
-    vfo_drops = []
-    for index, x in enumerate((262.0, 290.0)):
-        placed, feed, _ = sheet.rfcmim(14, x, 10.6, 1)
-        sheet.rect("TopMetal1", feed.x - 1.0, bar.bottom, feed.x + 1.0, feed.y + 1.0)
-        vfo_feeds.append(feed)
-        vfo_drops.append(ground_drop(sheet, f"vfo capacitor {index + 1}", placed, 14))
+    vfo_feeds, vfo_drops = hang_capacitors(sheet, "vfo", (262.0, 290.0), 10.6, bar)
     vfo_ground = pya.DBox(226.0, vfo_drops[0].bottom, 303.0, vfo_drops[0].top)
     sheet.rect("TopMetal2", *box_coords(vfo_ground))
     sheet.rect("TopMetal2", vfo_ground.right - 6.0, TRUNK[0], vfo_ground.right, vfo_ground.top)

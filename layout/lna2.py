@@ -152,7 +152,6 @@ def draw_lna2(layout):
 
     # DRAWN PATHS
     arm = tee - STEM_HALF - 8.375  # from the stem's edge to each strip's inner end
-    q3_arm = tee - STEM_HALF - 8.375
     half = abs(right / 2 - 8.325 / 2)  # tee at the centre of the strap to each device's centre
     ROUTES["base"] = (Route()
                       .cuts(plate_cuts("TopMetal1", "TopMetal2", *pad))
@@ -170,7 +169,7 @@ def draw_lna2(layout):
                            .wire("Metal1", 2.9 - 1.24, right + 0.925)
                            .cuts(plate_cuts("Metal1", "TopMetal2", -0.925, rise + COLLECTOR_STRAP[0], right, rise + COLLECTOR_STRAP[1])))
     bypass = (Route()
-              .wire("Metal1", q3_arm, 0.24, 0.5).wire("Metal1", q3_arm, 0.24, 0.5)
+              .wire("Metal1", arm, 0.24, 0.5).wire("Metal1", arm, 0.24, 0.5)
               .wire("Metal1", -1.14 - BASE_RUN_Y, 2 * STEM_HALF)
               .stack("Metal1", "Metal3", STEM_COLUMNS * STEM_ROWS)
               .cuts(plate_cuts("Metal3", "TopMetal1", *q3_plate))
