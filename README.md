@@ -97,7 +97,7 @@ The extraction holds capacitance only, so the script carries the rest from the d
 | Supply current in power-down | at most 50 | 0.338 | uA |
 | Low-power over full-gain supply current | at most 0.85 | 0.685 |  |
 
-Every figure in this section and the next is extracted, on the project's own extraction of the drawn core (capacitance only, with the strap estimates that `make gds` generates, see above). They come from `signoff run signoff/hiltor.toml` of commit 5c33440 on 2026-12-23, read from each bench's post log, except the path-model rows at fast_cold, which come from `signoff sim signoff/hiltor.toml model --corner fast_cold` of commit ef61bba, the commit that moved the model's tone steps to Gear's method after that run's compression deck stopped at fast_cold. The tt column is at 1.5 V and 27 C, and `make` repeats it alone. Figures in bold miss their limit and are listed in `signoff/pending`.
+Every figure in this section and the next is extracted, on the project's own extraction of the drawn core (capacitance only, with the strap estimates that `make gds` generates, see above). They come from the `signoff run signoff/hiltor.toml` of `make check` in one clean-clone CI run of commit 375bc79 on 2026-12-23, read from each bench's post log. The tt column is at 1.5 V and 27 C, and `make` repeats it alone. Figures in bold miss their limit and are listed in `signoff/pending`.
 
 ![S-parameters at tt](doc/ds_sparams_tt.png)
 
@@ -161,7 +161,7 @@ The path model (`hiltor/model.py`) cascades the switch, the input match and both
 - `make crossings` runs each block's shortest bench at the crossing corners of `crossings/corners.toml`, outside CI. The results are in `doc/notes.rst`.
 - `make compression` and `make temperature` run the path model's long sweeps (the input compression curve at tt with transistor points, gain and noise figure from -40 to 85 C at each process corner) into `build/model/`. Their results are in the datasheet.
 - `make touchstone` writes .s3p files of every corner in full gain, low power and transmit to `build/touchstone/`. `make txpower` and `make supply` run the transmit power-handling and supply-current benches (outside CI), `make source_match` draws the stage-one circles, and `make datasheet-plots` draws the datasheet's curves from the runs under `build/`.
-- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. On 2026-12-23 `signoff run signoff/hiltor.toml` alone took 24.4 min on this 8-core machine in the working tree (commit 5c33440, other runs beside it), 151 CPU minutes, so a 2-core machine needs about 80 min for it and stays inside CI's 120 minutes.
+- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. A whole run from a clean clone with an empty HOME took 1562 s of `make check` on this 8-core machine on 2026-12-23 (commit 375bc79), 154 CPU minutes, and ended with core and fill at `SIGNOFF PASS` and hiltor and leaves at `SIGNOFF OPEN`. It has not been timed on 2 cores; from the CPU minutes it needs about 80 minutes there, inside CI's 120.
 
 ## Layout of the repository
 
