@@ -247,7 +247,7 @@ def record_fill():
     """A shunt capacitor at each pin that the fill loads by more than SHUNT_FF."""
     path = ROOT / "layout" / "fill_capacitance.txt"
     if not path.exists():
-        return
+        raise SystemExit(f"{path} is missing: run make fill-capacitance")
     loaded = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
     loaded = [(pin, float(added)) for pin, added in loaded if float(added) > SHUNT_FF]
     nodes = top_level_nodes() if loaded else {}

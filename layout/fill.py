@@ -111,21 +111,15 @@ def main(core_gds, out_gds):
         blocked += drawn(layout, core, spec).sized(um(clearance))
     fill(layout, wrapper, area - blocked, feol, footprint)
 
-    # METAL1 TO METAL5
-    tile, footprint = square(METAL_TILE, METAL_PITCH)
-    trans = drawn(layout, core, TRANS).sized(um(1.0))
-    for spec, clearance in METALS.items():
-        cell = tile_cell(layout, f"fill_metal{spec[0]}", [(spec, tile)])
-        blocked = keepout + trans + drawn(layout, core, spec).sized(um(clearance))
-        fill(layout, wrapper, area - blocked, cell, footprint)
-
-    # TOPMETAL1 AND TOPMETAL2
-    tile, footprint = square(TOP_TILE, TOP_PITCH)
-    trans = drawn(layout, core, TRANS).sized(um(4.9))
-    for spec, clearance in TOP_METALS.items():
-        cell = tile_cell(layout, f"fill_topmetal{spec[0]}", [(spec, tile)])
-        blocked = keepout + trans + drawn(layout, core, spec).sized(um(clearance))
-        fill(layout, wrapper, area - blocked, cell, footprint)
+    # METAL1 TO METAL5, THEN TOPMETAL1 AND TOPMETAL2
+    for side, pitch, trans_clearance, layers, prefix in ((METAL_TILE, METAL_PITCH, 1.0, METALS, "fill_metal"),
+                                                         (TOP_TILE, TOP_PITCH, 4.9, TOP_METALS, "fill_topmetal")):
+        tile, footprint = square(side, pitch)
+        trans = drawn(layout, core, TRANS).sized(um(trans_clearance))
+        for spec, clearance in layers.items():
+            cell = tile_cell(layout, f"{prefix}{spec[0]}", [(spec, tile)])
+            blocked = keepout + trans + drawn(layout, core, spec).sized(um(clearance))
+            fill(layout, wrapper, area - blocked, cell, footprint)
 
     # DENSITY
     # Drawn and filler shapes over the boundary, as the kit's density deck counts them.

@@ -12,6 +12,15 @@ EMITTER_STRAP = (-8.3, -1.6)  # y span of the emitter stack to TopMetal2
 ROUTES = {}  # drawn RF paths inside the cell, from its pins to the devices
 
 
+def draw_base_feed(sheet, width, length):
+    """The base resistor beside the input block, with the vb pin on its far head."""
+    x, y = -5.2, -0.75
+    sheet.device("rppd", x, y, w=f"{width}u", l=f"{length}u")
+    vb_y = y + length + 0.13
+    sheet.rect("Metal1", x + 0.02, vb_y, x + width - 0.02, vb_y + 0.6)
+    sheet.label("Metal1", "vb", x + width / 2, vb_y + 0.3)
+
+
 def draw_lna1(layout):
     sheet = Sheet(layout, "lna1")
     q1_fingers = 5  # each of Q1a and Q1b
@@ -73,11 +82,7 @@ def draw_lna1(layout):
     sheet.label("TopMetal1", "in", cin_x - 4.6, base_y)
 
     # BASE FEED
-    rb_x, rb_y = -5.2, -0.75
-    sheet.device("rppd", rb_x, rb_y, w=f"{rb_width}u", l=f"{rb_length}u")
-    vb_y = rb_y + rb_length + 0.13
-    sheet.rect("Metal1", rb_x + 0.02, vb_y, rb_x + rb_width - 0.02, vb_y + 0.6)
-    sheet.label("Metal1", "vb", rb_x + rb_width / 2, vb_y + 0.3)
+    draw_base_feed(sheet, rb_width, rb_length)
 
     # DRAWN PATHS
     arm = tee - STEM_HALF - 8.375  # from the stem's edge to each strip's inner end

@@ -1,4 +1,5 @@
 from ledger import LEDGER, STAGE_TWO_MA, Route, plate_cuts
+from lna1 import draw_base_feed
 from sheet import Sheet
 
 BASE_RUN_Y = -2.225  # centre of the Q2 base stack
@@ -144,11 +145,7 @@ def draw_lna2(layout):
     sheet.label("TopMetal2", "in", round((pad[0] + pad[2]) / 2, 2), base_y)
 
     # BASE FEED
-    rb_x, rb_y = -5.2, -0.75
-    sheet.device("rppd", rb_x, rb_y, w=f"{rb_width}u", l=f"{rb_length}u")
-    vb_y = rb_y + rb_length + 0.13
-    sheet.rect("Metal1", rb_x + 0.02, vb_y, rb_x + rb_width - 0.02, vb_y + 0.6)
-    sheet.label("Metal1", "vb", rb_x + rb_width / 2, vb_y + 0.3)
+    draw_base_feed(sheet, rb_width, rb_length)
 
     # DRAWN PATHS
     arm = tee - STEM_HALF - 8.375  # from the stem's edge to each strip's inner end

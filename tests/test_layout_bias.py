@@ -2,11 +2,10 @@ import os
 import re
 import subprocess
 
+import klayout.db as db
 import pytest
 
 from conftest import ROOT
-
-db = pytest.importorskip("klayout.db")
 
 DROP_MV = 5.0
 
