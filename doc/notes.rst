@@ -283,39 +283,40 @@ Core drawn for silicon
 Figures in this section are extracted (capacitance only, with the strap
 estimates that ``make gds`` generates into ``cells/straps.spice``), from
 ``signoff sim`` runs of ``signoff/hiltor.toml`` at slow_hot unless another
-corner is named.
+corner is named, on the commit named in each item.
 
 - The coil model's Q-15 loss was a series resistor, so it also dropped at DC.
   The loss now sits in a resistor across a part of the winding that shorts at
   DC, and the coil shows at DC only its metal (``rdc``, 5 mohm per pH by
-  default). On the core as it stood, the short benches moved by under 0.15 dB
+  default). On the core as it stood (d276ce6), the short benches moved by under 0.15 dB
   at every corner and the V_CE peaks at fast_cold stayed at 1.5959 V
   (settle_pd) and 1.5895 V (settle_trx).
 - Once the RF row had its plane, its own-pin returns and every route
   estimated from the drawing, slow_hot read 11.1 dB of gain, 8.07 dB of noise
   figure and 2.71 dB of transmit loss (2.32 dB before), with each discrete
-  coil shortened only by the hand strap it replaced. The estimates that cost
+  coil shortened only by the hand strap it replaced (b14b0a1). The estimates that cost
   most were series resistance from cut arrays at the kit's 20 ohm a cut: the
   Q1 base route 2.73 ohm, the interstage with the Q2 base route 18 pH and
   4.78 ohm, the output run 2.27 ohm. This is attempt 1 on ``gain_full``,
   ``nf_full`` and ``il_tx`` after the redraw.
 - Each switch device's emitter reached the arm through 2 cuts a level, about
   30 ohm a device at the kit's figure, which no simulation saw. Counted into
-  the shunt branch on the old drawing, it reads 4.06 dB of transmit loss and
+  the shunt branch on the drawing of b14b0a1, it reads 4.06 dB of transmit loss and
   13.5 dB of isolation at slow_hot. Via2 now runs along each emitter strip
   onto Metal3 fingers (0.47 ohm a device), and the stacks are counted in the
   qtc and qrc estimates.
 - Attempt 2 (routes): the base runs got wider runs and far more cuts (lna_in
   0.98 ohm, the interstage 1.83 ohm, the output run 0.29 ohm), the TX DC
   block moved onto the TX arm's spine (9.5 pH to 0.5 pH), and the plane was
-  kept off the switch arms. slow_hot then read 11.4 dB, 7.57 dB and 2.61 dB.
-- Attempt 3 (retune): every discrete coil, both arm sections, the stage-two
-  and output DC blocks and both switch DC blocks were retuned together by a
-  Nelder-Mead search over the four corners' short benches, and the
-  stage-two DC block went from 10 to 8.5 um (0.15 to 0.11 pF). slow_hot then
-  reads 13.40 dB, 7.54 dB and 2.63 dB, and slow_cold 2.53 dB of transmit loss,
+  kept off the switch arms. slow_hot then read 11.4 dB, 7.57 dB and 2.61 dB
+  (67d6e26, while the TX strap estimate was 7 pH too long, see below).
+- Attempt 3 (retune): a Nelder-Mead search over the four corners' short
+  benches varied every discrete coil, both arm sections, and the stage-two,
+  output and both switch DC blocks. The setting taken changes the coils, the
+  arms and the stage-two DC block (10 to 8.5 um, 0.15 to 0.11 pF). In the
+  clean-clone CI run of 375bc79 slow_hot reads 13.40 dB, 7.54 dB and 2.63 dB, and slow_cold 2.53 dB of transmit loss,
   so ``il_tx`` stays missed at both slow corners and is listed.
-- Analysis. With every strap estimate set to zero on the same extraction,
+- Analysis. With every strap estimate set to zero on the extraction of 67d6e26,
   slow_hot reads 15.9 dB, 7.15 dB and 2.53 dB, so the straps cost about
   3.2 dB of gain and the plane's capacitance and the split pins about 0.9 dB
   against the 16.8 dB before. The largest single straps are the interstage
