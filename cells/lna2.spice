@@ -12,16 +12,15 @@ XQ3a out cbase mid gnd npn13G2 Nx=5   ; same size as Q2
 XQ3b out cbase mid gnd npn13G2 Nx=5
 
 * Q3 BASE BYPASS
-* Four small capacitors instead of one large one: each resonates near 75 GHz,
-* so the base stays under 1 ohm to ground across the band.
-XCb1 cbase gnd gnd cap_rfcmim w=14u l=14u   ; 0.29 pF each
-XCb2 cbase gnd gnd cap_rfcmim w=14u l=14u
-XCb3 cbase gnd gnd cap_rfcmim w=14u l=14u
-XCb4 cbase gnd gnd cap_rfcmim w=14u l=14u
+* The Q3 base plate is the bottom plate of both MIMs, one over the pair on the base stem and
+* one beside Q3b. A plain MIM does not resonate in the band as the kit's rfcmims do, so the
+* base sees a capacitance and the output damping load is raised to hold the gain.
+XCb1 gnd cbase cap_cmim w=21u l=8.6u   ; 0.27 pF over the pair
+XCb2 gnd cbase cap_cmim w=40u l=25u   ; 1.5 pF east of Q3b
 XRd vcc cbase gnd rppd w=1u l=2u   ; 580 ohm, damps the bypass against the supply network
 
 * OUTPUT DAMPING
 * The bare cascode has K below 1 in band (MSG 27 dB). This load brings K above 1
 * and lowers the output resistance toward what the output match can reach.
-XRo out vcc gnd rppd w=1u l=1.4u   ; 450 ohm
+XRo out vcc gnd rppd w=1u l=2.4u   ; 690 ohm, holds slow_hot gain with the MIM bypass
 .ends lna2

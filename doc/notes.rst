@@ -329,11 +329,39 @@ corner is named, on the commit named in each item.
   to 3.25 um) reached 13.4 dB at 2.50 dB in the same search, still not both
   rows with margin, and it would move every current-density row of the
   ledger, so it was not taken.
-- The Q3 base bypass cannot meet its 2 pH and 0.3 ohm bound with four
-  rfcmims: each needs its 25 um ring, so the nearest feed is 29 um from the
-  base stem, and the hole through the cascode plate allows 45 cuts a level
-  (0.9 ohm). It reads 17.6 pH and 1.88 ohm and is listed. A cmim at each end
-  of the Q3 pair would reach the bound, at the price of the floorplan.
+- The Q3 base bypass is bounded at 2 pH and 0.3 ohm from the Q3 bases
+  through its capacitors into ground. Three attempts were drawn.
+
+  - Attempt 1 (the first drawing): four 14 um rfcmims east of stage two on a
+    29 um TopMetal1 spine, with 9 cuts a level at the base stem, read
+    18.3 pH and 12.0 ohm.
+  - Attempt 2 (560cb24, 7f38c9c): the stem through the cascode plate grew to
+    45 cuts a level and the base rose on plates to TopMetal1 over Q3b. The
+    rfcmims each need a 25 um ring, so the nearest feed stayed 29 um from the
+    stem. It read 17.6 pH and 1.88 ohm. Put into a copy of the extraction of
+    8e46fbd (slow_hot, fast_cold, tt), that return raised the gain by 2.8 to 3.6 dB
+    through the base's inductance and took the RFOUT return loss to 3.3 dB
+    at slow_hot and fast_cold. K stayed above 1.6.
+  - Attempt 3: the Q3 base plate became the bottom plate of two cmims, one
+    over the pair, centred on the stem (21 x 8.6 um), and one east of Q3b
+    (40 x 25 um, about 1.8 pF in all). Their top plates rise to a TopMetal2
+    ground between the emitter and collector straps, which drops to the taps
+    west of Q3a and to the ground band east of Q2b. It reads 4.73 pH and
+    1.76 ohm. A plain MIM has no self-resonance in the band, so the base sees
+    a capacitance where the four rfcmims had been tuned to resonate, and
+    slow_hot fell from 13.40 to 13.11 dB. The output damping resistor went
+    from 450 to 690 ohm, which brings slow_hot back to 13.3 dB in the short
+    benches.
+  - Analysis. The stem between the two devices' inner base ends holds 45
+    cuts a level in 4.2 by 2.6 um, so Via1 and Via2 alone read 0.89 ohm at
+    the kit's 20 ohm a cut. The 0.3 ohm bound needs about 134 cuts a level
+    there. The base strips lie under the cascode plate on Metal2, and any
+    other pick-up cuts across its current. The remaining inductance is the
+    TopMetal2 run from the stem to the two drops (about 15 um each way),
+    because the devices and the cascode plate fill the 4 um around the stem
+    where a drop would meet the bound. The row stays listed with 4.73 pH and
+    1.76 ohm.
+
 - Merging the parts found three faults that each part alone could not: the
   vb2 line crossed the new TopMetal1 supply trunk (vb2 shorted to VCC in
   LVS), so the trunk's TopMetal1 is now cut wherever a drawn TopMetal1 line

@@ -8,13 +8,18 @@ BASE_RUN = (-3.35, 0.4)  # y span of the Metal3 base run
 STEM_HALF = 2.1  # reaches both strips' inner ends
 STEM_COLUMNS, STEM_ROWS = 9, 5
 TAP_GAP = 0.3  # from the stem to each tap
-DROP_HALF = 4.0  # half width of each bypass capacitor's drop to its ring
 FEED_STRAP = (-9.0, -8.5, -5.6, 5.5)  # Metal3 to Metal5 over the bottom-plate feed of the DC block
 COLLECTOR_STRAP = (1.8, 8.0)  # y span of the Q3 collector stack to TopMetal2, above Q3
 EMITTER_STRAP = (-11.8, -3.6)  # y span of the Q2 emitter stack to TopMetal2
 HOLE = (1.8, 0.9)  # half sides of the hole in a Metal2 plate around a via stack
 Q3_PLATE = (2.0, 0.1)  # Q3 base plates from Metal3 up: bottom in the cell, top above Q3 (clear of its collector strap)
 STEM_HOLE = (2.5, 1.375)  # from the emitter strap up to the emitter bridge
+FEED_X = (23.0, 25.3)  # x span of the Q3 base plates' drop to the damping resistor
+PAIR_CAP = (21.0, -1.9, 8.6)  # width, bottom and height of the MIM over the pair, between the straps
+EAST_CAP = (27.0, -1.4, 40.0, 25.0)  # corner, width and height of the MIM east of Q3b
+GROUND_Y = (-1.6, 5.5)  # TopMetal2 ground over the pair, clear of both straps and of the core's slit row
+WEST_DROP = (-5.6, 5.8, -3.0, 12.0)  # from the Q3 tap to the TopMetal2 ground, above the VB2 line and west of the collector strap
+BAND = (13.2, 16.0)  # x span of the ground band from the emit label, where the core drops it to the trunk
 ROUTES = {}  # drawn RF paths inside the cell, from its pins to the devices
 
 
@@ -30,10 +35,9 @@ def draw_lna2(layout):
     sheet = Sheet(layout, "lna2")
     q2_fingers = q3_fingers = 5  # each of the four devices
     cin_side = 8.5  # 0.11 pF
-    bypass_side = 14.0  # 0.29 pF each, four in parallel
     rb_width, rb_length = 1.0, 3.62  # 1 kohm
     rd_width, rd_length = 1.0, 2.0  # 580 ohm
-    ro_width, ro_length = 1.0, 1.4  # 450 ohm
+    ro_width, ro_length = 1.0, 2.4  # 690 ohm
 
     # CASCODE
     # Q3 sits on Q2 with their substrate rings shared, so the cascode node is one Metal2
@@ -55,7 +59,9 @@ def draw_lna2(layout):
     # The emitter plate leaves on its own pin (emit) and never meets the taps' ground metal.
     plate_with_hole(sheet, -0.925, EMITTER_STRAP[0], right, 0.77, tee, BASE_RUN_Y, STEM_HOLE)
     sheet.strap("Metal2", "TopMetal2", -0.925, EMITTER_STRAP[0], right, EMITTER_STRAP[1])
-    sheet.label("TopMetal2", "emit", round(right / 2, 2), -4.7)
+    emit_x = round(right / 2, 2)
+    sheet.label("TopMetal2", "emit", emit_x, -4.7)
+    band = (emit_x + BAND[0], emit_x + BAND[1])
 
     # SUBSTRATE TAPS TO GROUND
     # The south taps lie under the ground band, one a device with the base stem between them,
@@ -84,40 +90,36 @@ def draw_lna2(layout):
     sheet.label("Metal1", "vcc", round(right / 2, 2), vcc_y + 0.5)
 
     # Q3 BASE
-    # A stem between the two devices rises through the cascode plate to plates on Metal3 up to
-    # TopMetal1 over Q3b, so each half takes its base from its inner end; the TopMetal1 spine
-    # runs on to the feed resistor and the bypass.
-    spine_y = rise - 1.14
-    q3_plate = (tee - STEM_HALF, Q3_PLATE[0], right, rise + Q3_PLATE[1])
+    # A stem between the two devices rises through the cascode plate to plates on Metal3 to
+    # Metal5 over Q3b, so each half takes its base from its inner end. The plates run east to
+    # the damping resistor, which drops to Metal1 beside Q3b.
+    q3_plate = (tee - STEM_HALF, Q3_PLATE[0], FEED_X[1], rise + Q3_PLATE[1])
     sheet.rect("Metal1", tee - STEM_HALF, rise + STEM[0], tee + STEM_HALF, rise + STEM[1])
     sheet.via("Metal1", "Metal3", tee, rise + BASE_RUN_Y, columns=STEM_COLUMNS, rows=STEM_ROWS)
-    sheet.strap("Metal3", "TopMetal1", *q3_plate)
-    sheet.rect("TopMetal1", tee - STEM_HALF, q3_plate[1], 25.3, q3_plate[3])
-    sheet.rect("Metal1", 23.0, rise - 1.75, rd_x + rd_width, rise - 0.95)
-    sheet.rect("Metal1", rd_x + 0.02, rise - 1.0, rd_x + rd_width - 0.02, rd_y - 0.13)
-    sheet.strap("Metal1", "TopMetal1", 23.0, spine_y - 1.5, 25.3, spine_y + 1.5)
+    sheet.strap("Metal3", "Metal5", *q3_plate)
+    sheet.strap("Metal1", "Metal3", FEED_X[0], q3_plate[1], FEED_X[1], q3_plate[3])
+    sheet.rect("Metal1", rd_x + 0.02, q3_plate[3] - 0.5, rd_x + rd_width - 0.02, rd_y - 0.13)
+    sheet.rect("Metal1", FEED_X[1] - 0.5, q3_plate[3] - 0.5, rd_x + rd_width - 0.02, q3_plate[3])
 
     # Q3 BASE BYPASS
-    # Two capacitors above and two below a TopMetal1 spine, each placed by its top-plate
-    # feed, so a capacitor of up to 1.5 times the area still fits its slot. The bottom-plate
-    # feeds are tied to the rings, which are ground.
-    side = bypass_side
-    slot = round(1.23 * side + 12.2, 1)
-    first = rd_x + rd_width + 0.6
-    for k in range(2):
-        feed_x = first + 5.6 + side / 2 + k * slot
-        size = {"w": f"{side}u", "l": f"{side}u", "wfeed": "2u"}
-        sheet.device("rfcmim", feed_x + side / 2, spine_y + 6.1, rotation=1, **size)
-        sheet.device("rfcmim", feed_x - side / 2, spine_y - 6.1, rotation=3, **size)
-        top, bottom = spine_y + 6.1 + side, spine_y - 6.1 - side
-        sheet.strap("Metal1", "Metal5", feed_x - DROP_HALF, top + 3.6, feed_x + DROP_HALF, top + 5.6)
-        sheet.strap("Metal1", "Metal5", feed_x - DROP_HALF, bottom - 5.6, feed_x + DROP_HALF, bottom - 3.6)
-    sheet.rect("TopMetal1", 23.0, spine_y - 3.0, feed_x + 1.5, spine_y + 1.5)
-    sheet.rect("TopMetal1", first, spine_y - 3.0, feed_x + 1.5, spine_y + 3.0)
-    sheet.rect("Metal1", first, spine_y - 2.5, feed_x + side / 2 + 5.6, spine_y + 2.5)
+    # The Q3 base plate is the bottom plate of a MIM capacitor laid over the pair, centred on the
+    # stem, and of a larger one east of Q3b. Their top plates are ground and rise to a TopMetal2
+    # ground that drops to the taps west of Q3a and to the ground band east of Q2b.
+    pair_cap = (tee - PAIR_CAP[0] / 2, PAIR_CAP[1], PAIR_CAP[0], PAIR_CAP[2])
+    pair = sheet.device("cmim", pair_cap[0], pair_cap[1], w=f"{pair_cap[2]}u", l=f"{pair_cap[3]}u")
+    sheet.device("cmim", EAST_CAP[0], EAST_CAP[1], w=f"{EAST_CAP[2]}u", l=f"{EAST_CAP[3]}u")
+    sheet.rect("Metal5", pair_cap[0] + pair_cap[2], q3_plate[1], EAST_CAP[0], q3_plate[3])
+    pair_top = (pair_cap[0] + 0.55, pair_cap[1] + 0.35, pair_cap[0] + pair_cap[2] - 0.55, GROUND_Y[1])
+    east_top = (EAST_CAP[0] + 0.55, EAST_CAP[1] + 0.35, EAST_CAP[0] + EAST_CAP[2] - 0.55, GROUND_Y[1])
+    sheet.strap("TopMetal1", "TopMetal2", *pair_top)
+    sheet.strap("TopMetal1", "TopMetal2", *east_top)
+    sheet.rect("TopMetal2", WEST_DROP[0], GROUND_Y[0], east_top[2], GROUND_Y[1])
+    sheet.rect("TopMetal2", WEST_DROP[0], GROUND_Y[0], WEST_DROP[2], WEST_DROP[3])
+    sheet.strap("Metal1", "TopMetal2", *WEST_DROP)
+    sheet.rect("TopMetal2", band[0], -4.5, band[1], GROUND_Y[0])
 
     # BYPASS GROUND
-    sheet.rect("Metal1", east_tap + 0.19, -4.5, first + 2.0, -2.75)
+    sheet.rect("Metal1", east_tap + 0.19, -4.5, band[1], -2.75)
 
     # INPUT DC BLOCK
     # Anchored at its bottom-plate feed, so a larger capacitor grows away from Q2.
@@ -165,18 +167,21 @@ def draw_lna2(layout):
                            .wire("Metal1", half, 3.53, 0.5).wire("Metal1", half, 3.53, 0.5)
                            .wire("Metal1", 2.9 - 1.24, right + 0.925)
                            .cuts(plate_cuts("Metal1", "TopMetal2", -0.925, rise + COLLECTOR_STRAP[0], right, rise + COLLECTOR_STRAP[1])))
+    # The return leaves the pair capacitor's top plate on TopMetal2 for both drops, which share
+    # it in inverse ratio to their inductance.
+    width = GROUND_Y[1] - GROUND_Y[0]
+    west = (Route().wire("TopMetal2", tee - (WEST_DROP[0] + WEST_DROP[2]) / 2, width)
+            .cuts(plate_cuts("Metal1", "TopMetal2", *WEST_DROP)))
+    east = Route().wire("TopMetal2", (band[0] + band[1]) / 2 - tee, width)
     bypass = (Route()
               .wire("Metal1", arm, 0.24, 0.5).wire("Metal1", arm, 0.24, 0.5)
               .wire("Metal1", -1.14 - BASE_RUN_Y, 2 * STEM_HALF)
               .stack("Metal1", "Metal3", STEM_COLUMNS * STEM_ROWS)
-              .cuts(plate_cuts("Metal3", "TopMetal1", *q3_plate))
-              .wire("TopMetal1", right - tee, q3_plate[3] - q3_plate[1])
-              .wire("TopMetal1", first - right, 4.5)
-              .wire("TopMetal1", 5.6 + side / 2, 6.0)
-              .wire("TopMetal1", slot, 6.0, 0.5))
-    for share in (0.25,) * 4:
-        bypass.wire("TopMetal1", 1.5, 2.0, share)
-        bypass.cuts(plate_cuts("Metal1", "Metal5", 0, 0, 2 * DROP_HALF, 2.0), share)
+              .cuts(plate_cuts("Metal3", "Metal5", *q3_plate))
+              .cuts({"TopVia1": len(pair.shapes("Vmim"))})
+              .cuts(plate_cuts("TopMetal1", "TopMetal2", *pair_top))
+              .then(west, east.ph / (west.ph + east.ph))
+              .then(east, west.ph / (west.ph + east.ph)))
     ROUTES["bypass"] = bypass
 
     # DC PATHS
@@ -190,7 +195,7 @@ def draw_lna2(layout):
                    wires=[("Metal2", 3.6, right + 0.925), ("TopMetal2", half, 2.2)],
                    cuts=list(plate_cuts("Metal2", "TopMetal2", -0.925, EMITTER_STRAP[0], right, EMITTER_STRAP[1]).items()))
     LEDGER.dc_path("Q3 base feed", STAGE_TWO_MA / 50, wires=[("Metal1", rd_y - rise, rd_width - 0.04),
-                                                           ("TopMetal1", 25.3 - tee, 2.0)],
+                                                           ("Metal3", FEED_X[1] - tee, q3_plate[3] - q3_plate[1])],
                    cuts=[("Via1", STEM_COLUMNS * STEM_ROWS), ("Via2", STEM_COLUMNS * STEM_ROWS)]
-                   + list(plate_cuts("Metal3", "TopMetal1", *q3_plate).items()))
+                   + list(plate_cuts("Metal1", "Metal3", FEED_X[0], q3_plate[1], FEED_X[1], q3_plate[3]).items()))
     return sheet.cell

@@ -72,7 +72,7 @@ def draw_rf_row(sheet, leaves):
         layer, x, y = stage2.pin(leaf_name)
         sheet.pin(layer, core_name, x, y)
     _, emit_x, emit_y = stage2.pin("emit")
-    band = (emit_x + 13.2, emit_y + 0.2, emit_x + 16.0, emit_y + 1.95)
+    band = (emit_x + lna2.BAND[0], emit_y + 0.2, emit_x + lna2.BAND[1], emit_y + 1.95)
     sheet.strap("Metal1", "TopMetal2", *band)
     sheet.rect("TopMetal2", band[0], TRUNK[0], band[2], band[3])
     _, mid_x, _ = stage2.pin("out")

@@ -22,6 +22,7 @@ LAYER = {
     "TopMetal1": (126, 0),
     "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
+    "Vmim": (129, 0),
 }
 TEXT_DATATYPE = 25  # port labels sit on the metal's own layer with this datatype
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
