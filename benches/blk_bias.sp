@@ -1,4 +1,6 @@
 blk_bias: bias into stand-ins of the stage-one and stage-two inputs, receive, both modes
+.include neighbours.inc
+
 * Gmin stepping first, as in the models configuration
 .options noopiter
 
@@ -17,19 +19,28 @@ Xbias vb1 vb2 pd txen mode vcc 0 bias
 XCvb2 vb2 0 cap_cmim w=36u l=36u
 
 * STAGE-ONE STAND-IN
-* The collectors are fed through the core's 56 ohm feed resistor, about 0.3 V below the supply.
+* The collectors are fed through the core's 56 ohm feed resistor, about 0.3 V below the supply,
+* and the feed coil. The emitters return through Le.
 XRB1 base1 vb1 0 rppd w=1u l=7.5u
-XQ1a c1 base1 0 0 npn13G2 Nx=5
-XQ1b c1 base1 0 0 npn13G2 Nx=5
+XQ1a q1c base1 q1e 0 npn13G2 Nx=5
+XQ1b q1c base1 q1e 0 npn13G2 Nx=5
+XLe q1e_pad 0 coil l={coil_le}
+XLq1 vf_pad q1c_pad coil l={coil_lq1}
 Vfeed1 feed1 0 dc {vdd}
-XRfeed feed1 c1 0 rppd w=4u l=0.6u
+Xfeed1 feed1 vf 0 q1_feed
 
 * STAGE-TWO STAND-IN
 * The collectors sit one V_BE of Q3 below the supply, about 0.6 V.
 XRB2 base2 vb2 0 rppd w=1u l=3.62u
-XQ2a c2 base2 0 0 npn13G2 Nx=5
-XQ2b c2 base2 0 0 npn13G2 Nx=5
+XQ2a c2 base2 q2e 0 npn13G2 Nx=5
+XQ2b c2 base2 q2e 0 npn13G2 Nx=5
 Vcol2 c2 0 dc 0.6
+
+* STRAPS
+* The emitter straps drop a few millivolts, which lowers both stand-in currents by about 5%.
+* The interstage strap hangs from q1c_pad with its far end (isin) open.
+Xstraps 0 0 0 0 0 0 0 0 0 0 0 0 q1e q1e_pad
++ q1c q1c_pad isin q2e 0 0 0 0 0 vf vf_pad 0 0 0 straps
 
 * OPERATING POINT START
 * The core's nodes as in the harness. The thermal nodes of the bias HBTs are left out, because

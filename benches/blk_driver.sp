@@ -1,5 +1,5 @@
 blk_driver: switch driver into the shunt-group base network, TXEN raised at 5 ns and lowered at 35 ns
-.include ../cells/qwl.spice
+.include neighbours.inc
 
 Vsupply vcc 0 dc {vdd}
 
@@ -12,17 +12,13 @@ Rtxen txen_drive txen 500
 Xdriver bt br pd txen vcc 0 swdrv
 XCwbt bt 0 cparasitic c=3f
 XCwbr br 0 cparasitic c=3f
-Xswitch txn rxn bt br 0 0 0 spdt
+Xswitch txn rxn bt br qtc qrc 0 spdt
 
-* ARMS, JUNCTION AND TERMINATIONS
-XCant ant j 0 cap_rfcmim w=20u l=20u
-XRj j 0 0 rppd w=0.5u l=20u
-XLtx j txn qwl cb=1f
-XLrx j rxn qwl cb=1f
-XCtx txn tx 0 cap_rfcmim w=20u l=20u
-Rant ant 0 50
-Rtx tx 0 50
-Rrx rxn 0 50
+* ARMS AND TERMINATIONS
+Xarms ant_pad tx_pad rxn_pad txn rxn qtc qrc 0 arms
+Rant ant_pad 0 50
+Rtx tx_pad 0 50
+Rrx rxn_pad 0 50
 
 .control
 tran 10p 65n 0 20p

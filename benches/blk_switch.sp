@@ -1,14 +1,8 @@
-blk_switch: shunt switch with both quarter-wave arms, ANT rxn TX as ports 1 2 3
-.include ../cells/qwl.spice
+blk_switch: shunt switch with both quarter-wave arms and their straps, ANT rxn_pad TX as ports 1 2 3
+.include neighbours.inc
 
-* ANTENNA JUNCTION AND ARMS
-XCant ant j 0 cap_rfcmim w=20u l=20u
-XRj j 0 0 rppd w=0.5u l=20u
-XLtx j txn qwl z0=37.4 ca=58f cb=1f
-XLrx j rxn qwl z0=36 ca=48.4f cb=1f
-XCtx txn tx 0 cap_rfcmim w=20u l=20u
-
-Xdut txn rxn bt br 0 0 0 spdt
+Xarms ant_pad tx_pad rxn_pad txn rxn qtc qrc 0 arms
+Xdut txn rxn bt br qtc qrc 0 spdt
 
 * BASE DRIVE
 * Each line is fed from the supply through the driver's 82 ohm source resistor while its group
@@ -24,9 +18,10 @@ XRsr src_r br 0 rppd w=4u l=1u
 Rnmos_r br 0 500
 
 * PORTS
-Vant ant 0 dc 0 ac 1 portnum 1 z0 50
-Vrx rxn 0 dc 0 ac 1 portnum 2 z0 50
-Vtx tx 0 dc 0 ac 1 portnum 3 z0 50
+* The receive port sits on the rxn pad, where the arm meets the input match.
+Vant ant_pad 0 dc 0 ac 1 portnum 1 z0 50
+Vrx rxn_pad 0 dc 0 ac 1 portnum 2 z0 50
+Vtx tx_pad 0 dc 0 ac 1 portnum 3 z0 50
 
 .control
 * RECEIVE, QT ON

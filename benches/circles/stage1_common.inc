@@ -14,21 +14,19 @@ Rmode mode_drive mode 500
 * The input match ends on lna_source, not on the core's lna_in pin, so stage one and the network
 * that drives it can be measured apart: the generated strap in front of lna_in starts there.
 * Every other coil, line and strap is that of cells/hiltor_fe.spice.
-.subckt circles_straps ant ant_pad tx tx_pad txn txn_pad rxn rxn_pad qtc qrc lna_in lna_pad q1e q1e_pad
-+ q1c q1c_pad isin q2e q3c q3c_pad ocin rfout rfout_pad vf vf_pad vfo vfo_pad gnd
-.include ../../cells/straps.spice
-.ends circles_straps
+.include ../../cells/match.spice
+.include ../straps.inc
 Xcore ant tx j txn rxn qtc qrc lna_in q1e q1c isin vf q2e q3c ocin vfo rfcore vcc 0 pd txen mode hiltor_core
 Xstraps ant ant_pad tx tx_pad txn txn_pad rxn rxn_pad qtc qrc lna_source lna_pad q1e q1e_pad
-+ q1c q1c_pad isin q2e q3c q3c_pad ocin rfcore rfout_pad vf vf_pad vfo vfo_pad 0 circles_straps
-XLtx j txn_pad qwl z0=37.33 ca=72.87f cb=1f
-XLrx j rxn_pad qwl z0=34.25 ca=40.34f cb=1f
-XLg rxn_pad lna_pad coil l=2.77p
-XLsh lna_pad 0 coil l=63.26p
-XLe q1e_pad 0 coil l=3.49p
-XLq1 vf_pad q1c_pad coil l=30.94p
-XLout vfo_pad q3c_pad coil l=68.38p
-XLso rfout_pad rfout coil l=167.55p
++ q1c q1c_pad isin q2e q3c q3c_pad ocin rfcore rfout_pad vf vf_pad vfo vfo_pad 0 straps
+XLtx j txn_pad qwl z0={arm_tx_z0} ca={arm_tx_ca} cb={arm_cb}
+XLrx j rxn_pad qwl z0={arm_rx_z0} ca={arm_rx_ca} cb={arm_cb}
+XLg rxn_pad lna_pad coil l={coil_lg}
+XLsh lna_pad 0 coil l={coil_lsh}
+XLe q1e_pad 0 coil l={coil_le}
+XLq1 vf_pad q1c_pad coil l={coil_lq1}
+XLout vfo_pad q3c_pad coil l={coil_lout}
+XLso rfout_pad rfout coil l={coil_lso}
 
 * TERMINATIONS
 Rant ant_pad 0 50
