@@ -353,6 +353,94 @@ corner is named, on the commit named in each item.
 - The fill (5 um from the RF lines) adds nothing that Magic resolves to any
   RF pin (under 0.01 fF, tiles taken as grounded), so no shunt capacitor is
   generated. The filled wrapper reaches 30 to 50% on every metal.
+- The block benches of ``signoff/leaves.toml`` now load each leaf in the
+  core's own neighbourhood (commit 0304788). The coil and line values are
+  parameters in ``cells/match.spice``, which ``cells/hiltor_fe.spice``, the
+  block benches and the stage-one circle decks include, and the benches
+  take the strap estimates from ``cells/straps.spice`` through a wrapper
+  subcircuit (``benches/straps.inc``). ``benches/neighbours.inc`` holds the
+  arms, both stages with their match and feeds, and the bias stand-in. Each
+  part carries the straps on its own pins and grounds both ends of the
+  others, so the interstage strap cannot be split at q1c. The stage
+  boundary is now isin, the end of the interstage run, where ``g1_db``,
+  ``f1_db`` and the source of ``blk_stage2`` are taken. The switch ports sit
+  on the ANT, TX and rxn pads, and the bias stand-ins return through the
+  emitter straps and Le.
+- The benches still copy the junction resistor, the ANT and TX DC blocks,
+  both collector feeds with their capacitors, the output DC block and (in
+  ``blk_bias``) the VB2 capacitor from ``cells/hiltor_core.spice``.
+  ``tests/test_neighbours.py`` fails when a copy differs from the core.
+- Chained in a scratch deck at tt on the schematic leaves with an ideal
+  supply, the parts (arms, switch, driver, bias and both stages) read
+  16.405 dB of gain at 73.5 GHz against 16.401 dB for ``hiltor_fe`` on the
+  schematic core, so each strap is carried once. The 0.004 dB comes from
+  the order of the instances: with ``Xswitch`` and ``Xdriver`` listed last
+  in a copy of the core, the switch base current moves by 1% and
+  ``hiltor_fe`` reads 16.405 dB as well.
+- ``hiltor_fe`` is unchanged for sign-off. ``signoff sim
+  signoff/hiltor.toml sp_full noise --corner tt -j 2`` wrote the same post
+  logs, byte for byte and with the 20 mismatch samples, on 8e46fbd and on
+  0304788: 18.6 dB of gain and 5.67 dB of noise figure at tt, extracted.
+- ``signoff run signoff/leaves.toml -j 2`` on the extracted leaves
+  (capacitance only, strap inductance from the estimates), before on
+  8e46fbd and after on 0304788:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Row (limit)
+       - tt before
+       - tt after
+       - slow_hot before
+       - slow_hot after
+       - fast_cold before
+       - fast_cold after
+     * - ``switch_rx_loss`` (at most 2 dB)
+       - 1.46
+       - 1.56
+       - 1.63
+       - 1.73
+       - 1.33
+       - 1.43
+     * - ``driver_t_on`` (at most 5 ns)
+       - 1.29
+       - 1.29
+       - 1.85
+       - 1.85
+       - 0.888
+       - 0.888
+     * - ``stage1_noise`` (at most 4.2 dB)
+       - 3.27
+       - 3.35
+       - 4.34
+       - 4.47
+       - 2.25
+       - 2.32
+     * - ``stage2_gain`` (at least 8 dB)
+       - 14.6
+       - 12.7
+       - 11.5
+       - 10.4
+       - 16.9
+       - 14.4
+     * - ``bias_ic1`` (3.5 to 8 mA)
+       - 5.50
+       - 5.25
+       - 5.51
+       - 5.37
+       - 5.08
+       - 4.72
+
+  ``stage1_noise`` still misses at slow_hot and stays listed. This is no
+  attempt on the row, because only its bench changed. The leaf extractions
+  hold none of the core's routing capacitance, against which the coils were
+  retuned (attempt 3 above). At tt ``blk_stage2`` reads 4.33 dB of output
+  return loss where the extracted core reads 14.6 dB at 73.5 GHz
+  (``sp_full``), and ``pair_db`` of ``blk_stage1`` (both stages from
+  50 ohm on the rxn pad) reads 18.3 dB where the extracted core gives
+  18.6 dB from ANT with the switch in front. The bias currents fall by
+  about 5%, because the emitter straps (0.51 ohm at Q1, 0.38 ohm at Q2)
+  now degenerate the stand-ins.
 
 Path model, helper and datasheet
 --------------------------------
@@ -440,7 +528,8 @@ its generated strap estimates (commit 5c33440, on 2026-12-23). Every block
 works at every crossing and every leaf row and the core row are met. The
 leaf benches still load each leaf with the neighbours of the core before the
 redraw (see ``signoff/pending``), so their figures describe the leaves, not
-the retuned path.
+the retuned path. The crossings were not rerun after the benches took the
+core's neighbourhood (commit 0304788).
 
 .. list-table::
    :header-rows: 1

@@ -20,7 +20,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst). It holds the electrical
    PD, TXEN --> swdrv --> BT, BR          PD, TXEN, MODE --> bias --> VB1, VB2
 ```
 
-The coil values are those of the discrete coils. The drawn routes in front of them (up to 18 pH on the interstage) come from `cells/straps.spice`. Every kit device and every kit passive (DC blocks, junction resistor, the Q1 and Q3 feed resistors and their decoupling, output capacitor, VB2 capacitor, VCC decoupling) is drawn in one core, `hiltor_core`. The coils and the quarter-wave lines are lumped pi models with a Q of 15 outside it, in `cells/hiltor_fe.spice`.
+The coil values are those of the discrete coils. The drawn routes in front of them (up to 18 pH on the interstage) come from `cells/straps.spice`. Every kit device and every kit passive (DC blocks, junction resistor, the Q1 and Q3 feed resistors and their decoupling, output capacitor, VB2 capacitor, VCC decoupling) is drawn in one core, `hiltor_core`. The coils and the quarter-wave lines are lumped pi models with a Q of 15 outside it, in `cells/hiltor_fe.spice`, which takes their values from `cells/match.spice`.
 
 ## Ports
 
@@ -44,7 +44,7 @@ The picture is drawn by `make plots` (`layout/plot.py`) from `build/gds/hiltor_c
 
 | Configuration | Cells | Checks | Last run |
 |---|---|---|---|
-| `signoff/leaves.toml` (analog) | `spdt`, `swdrv`, `lna1`, `lna2`, `bias` | DRC, LVS, extraction, one row each from `blk_switch`, `blk_driver`, `blk_stage1`, `blk_stage2`, `blk_bias` at tt, slow_hot and fast_cold | `SIGNOFF OPEN`: `stage1_noise` misses at slow_hot (4.34 dB against 4.2 dB) and is listed |
+| `signoff/leaves.toml` (analog) | `spdt`, `swdrv`, `lna1`, `lna2`, `bias` | DRC, LVS, extraction, one row each from `blk_switch`, `blk_driver`, `blk_stage1`, `blk_stage2`, `blk_bias` at tt, slow_hot and fast_cold | `SIGNOFF OPEN`: `stage1_noise` misses at slow_hot (4.47 dB against 4.2 dB) and is listed |
 | `signoff/core.toml` (analog) | `hiltor_core` | DRC, LVS against `cells/hiltor_core.spice`, extraction, `core_gain` from `blk_core`, the layout fault | `SIGNOFF PASS`, layout fault caught by LVS |
 | `signoff/fill.toml` (analog) | `hiltor_core_filled` | DRC with the density rules, LVS against `cells/hiltor_core_filled.spice`, extraction, `filled_supply` (the filled core's supply current from `blk_filled`) | `SIGNOFF PASS` |
 | `signoff/hiltor.toml` (models) | `hiltor_core` as extracted | every locked row at every corner, the project's own rows, the path model's agreement, two circuit faults | `SIGNOFF OPEN`: `il_tx` misses at slow_hot and slow_cold and is listed; the stretch rows isolation and P1dB are printed as missed and gate nothing |
@@ -148,7 +148,7 @@ The project needs the `signoff` command (the machine's tested sign-off tool), ng
 
 The project's own rows sit in `signoff/hiltor.toml` beside the locked limits. They hold the check deck to the hand figures of one quarter-wave section, the ANT return loss in low power to 7 dB, the peak V_CE of every HBT in the transients under 1.6 V, the supply current in power-down under 50 uA, the low-power supply current under 0.85 of full gain's, and both stage currents within 5% of their settled values 0.5 us after a 1 us supply ramp. The leaf rows of `signoff/leaves.toml` and the core row of `signoff/core.toml` are the project's own, from the budgets of the architecture.
 
-Three planted faults are checked: the input-match series coil typed tenfold in `cells/hiltor_fe.spice` (caught by `s11` at fast_cold), the interstage feed coil typed tenfold in the same file (it moves the path model's gain, and `gain_full` misses at slow_hot), and, in `layout/control.py`, the TXEN line drawn on the PD line's track (caught by the core's LVS). A fourth, `tests/faults/vf_drop_removed.patch`, removes one vf capacitor's drop into ground, and `tests/test_ground_trace.py` sees the ground trace name the island.
+Three planted faults are checked: the input-match series coil typed tenfold in `cells/match.spice` (caught by `s11` at fast_cold), the interstage feed coil typed tenfold in the same file (it moves the path model's gain, and `gain_full` misses at slow_hot), and, in `layout/control.py`, the TXEN line drawn on the PD line's track (caught by the core's LVS). A fourth, `tests/faults/vf_drop_removed.patch`, removes one vf capacitor's drop into ground, and `tests/test_ground_trace.py` sees the ground trace name the island.
 
 The path model (`hiltor/model.py`) cascades the switch, the input match and both stages at 73.5 GHz from block figures that the `model` bench measures on the flat extracted core at each corner (`hiltor/model_bench.py`, decks in `benches/model/`). The rows `model_full` and `model_low` hold its gain within 1 dB of the whole path's in each mode.
 
@@ -167,9 +167,9 @@ The path model (`hiltor/model.py`) cascades the switch, the input match and both
 
 | Folder | Content |
 |---|---|
-| `cells/` | one SPICE subcircuit a block (`spdt`, `swdrv`, `lna1`, `lna2`, `bias`), the drawn core `hiltor_core.spice` and its filled wrapper, the lumped coil and quarter-wave models, the strap estimates `straps.spice` (generated by `make gds`), and the top level `hiltor_fe.spice` |
+| `cells/` | one SPICE subcircuit a block (`spdt`, `swdrv`, `lna1`, `lna2`, `bias`), the drawn core `hiltor_core.spice` and its filled wrapper, the lumped coil and quarter-wave models, the strap estimates `straps.spice` (generated by `make gds`), the top level `hiltor_fe.spice` and its coil and line values `match.spice` |
 | `layout/` | `core.py`, the KLayout script of the core, with one file a leaf and a part of the core beside it, `ledger.py` (the kit's current and resistance figures and the record of DC paths, returns and straps), `trace.py` (the metal-only ground trace), `fill.py` (the filled wrapper and its capacitance record) and `plot.py`, which draws the picture |
-| `benches/` | plain ngspice decks, one a bench, `harness.inc` (supply through the package estimate, control pins through 500 ohm), the path model's block decks (`model/`) and the stage-one circle decks (`circles/`) |
+| `benches/` | plain ngspice decks, one a bench, `harness.inc` (supply through the package estimate, control pins through 500 ohm), `neighbours.inc` and `straps.inc` (the core's neighbourhood of the leaves for the block benches), the path model's block decks (`model/`) and the stage-one circle decks (`circles/`) |
 | `hiltor/` | the measurement package (S-parameter figures through scikit-rf, spot noise figure, tone envelope, settling and compression), the own extraction, the batch ngspice runner of the own decks, the path model and its bench, the source-match helper, the Touchstone writer and the datasheet plots |
 | `tests/` | tests of the measurements, the extraction and the check deck, the planted faults, and the inputs written for the tests (`tests/cases/`) |
 | `signoff/` | the locked limits, the four configurations and the pending list |
