@@ -247,8 +247,9 @@ open and listed in ``signoff/pending``.
        alone and fails on any island.
      - The trace in ``make gds``; ``tests/test_ground_trace.py`` applies
        ``tests/faults/vf_drop_removed.patch`` to a copy and sees the island
-       named. The Q3 bypass return is still over its bound and listed in
-       ``signoff/pending``.
+       named. The Q3 bypass capacitors now sit on the base plate, over the
+       pair and beside it (4.73 pH and 1.76 ohm), still over the bound and
+       listed in ``signoff/pending``.
    * - L4
      - critical
      - Single cuts and a 1 um wire in feeds of 5.5 to 10 mA, no fill, no
