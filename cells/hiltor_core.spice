@@ -22,7 +22,7 @@ Xstage1 lna_in q1c q1e vb1 gnd lna1
 Xstage2 isin q3c q2e vb2 vcc gnd lna2
 
 * Q1 COLLECTOR FEED
-XRfeed vcc vf gnd rppd w=4u l=0.6u $ 56 ohm, drops about 0.3 V at 5.5 mA to keep V_CE1 near 1.25 V
+XRfeed vcc vf gnd rppd w=8u l=1.47u $ 56 ohm, drops about 0.3 V at 5.5 mA to keep V_CE1 near 1.25 V; 8 um wide so each head carries 7.5 mA within 1 mA/um
 XCfeed1 vf gnd gnd cap_rfcmim w=14u l=14u
 XCfeed2 vf gnd gnd cap_rfcmim w=14u l=14u
 
@@ -30,7 +30,7 @@ XCfeed2 vf gnd gnd cap_rfcmim w=14u l=14u
 * The output coil returns to vfo, 0.2 V below VCC at 8.6 mA, so Q3's collector sits near V_BE3 -
 * 0.2 V from its emitter. A clipped swing reaches about twice that DC V_CE, which must stay under
 * the 1.6 V vce_max at -16 dBm (1.91 V at fast_cold with the coil at VCC).
-XRfeedo vcc vfo gnd rppd w=10u l=0.6u $ 22 ohm, drops about 0.2 V at fast_cold's 8.6 mA
+XRfeedo vcc vfo gnd rppd w=14u l=0.95u $ 22 ohm, drops about 0.2 V at fast_cold's 8.6 mA; 14 um wide so each head carries 13 mA within 1 mA/um
 XCfeedo1 vfo gnd gnd cap_rfcmim w=14u l=14u $ two small rfcmims, as on vf, return the output coil's RF current
 XCfeedo2 vfo gnd gnd cap_rfcmim w=14u l=14u
 

@@ -20,8 +20,11 @@ SUPPLY_PIN_X = 160.0  # vcc and gnd land here, between the two stage feeds
 TM1_SPACE = 1.64  # TopMetal1 to TopMetal1
 CROSSING_CLEARANCE = 2.7  # half gap in the TopMetal1 trunk where a control line crosses on TopMetal1
 RISER = (99.6, 106.6)  # x span of the supply riser between the stages
-Q1_FEED = (99.8, 6.2)  # Q1 feed resistor: x, and height over the riser top
+Q1_FEED = (99.8, 5.33)  # Q1 feed resistor: x, and height over the riser top
+Q1_PLATES = (RISER[0], 108.6)  # x span of the plates over its heads, past the riser's right edge
 Q3_FEED = (236.0, -4.0)  # Q3 feed resistor, over the trunks
+Q1_RPPD = (8.0, 1.47)  # w and l, 56.4 ohm at tt; its heads carry STAGE_ONE_MA within 1 mA/um
+Q3_RPPD = (14.0, 0.95)  # 22.6 ohm at tt; its heads carry STAGE_TWO_MA within 1 mA/um
 HEAD_PLATE = 1.0  # plates overhang a resistor head by this much on each side
 DROP_GAP = 1.4  # from the MIM edge to a capacitor's ground drop, clear of its top plate
 DROP_DEPTH, DROP_WIDTH = 6.0, 10.0  # the drop's via array, 15 TopVia2 cuts
@@ -44,6 +47,18 @@ def rppd_heads(placed, width, length):
     low = pya.DBox(0.02, -0.43, width - 0.02, -0.13).transformed(placed.transform)
     high = pya.DBox(0.02, length + 0.13, width - 0.02, length + 0.43).transformed(placed.transform)
     return low, high
+
+
+def feed_resistor(sheet, x, y, size):
+    """An unrotated rppd of (w, l) in um, and the Metal1 of its heads."""
+    width, length = size
+    placed = sheet.device("rppd", x, y, w=f"{width:g}u", l=f"{length:g}u")
+    return rppd_heads(placed, width, length)
+
+
+def head_wire(head, width):
+    """A head's Metal1 as a DC wire: the resistor's whole current crosses it, over the resistor's width."""
+    return ("Metal1", head.height(), width)
 
 
 def ground_drop(sheet, name, placed, side):
@@ -138,21 +153,26 @@ def draw_feeds(sheet, row):
     # Q1 FEED
     # The 56 ohm resistor sits on the riser. Its lower head takes VCC from a Metal5 plate and its
     # upper head rises to TopMetal1, which runs down to the vf bar that the two capacitors hang from.
-    resistor = sheet.device("rppd", Q1_FEED[0], riser.top + Q1_FEED[1], w="4u", l="0.6u")
-    low, high = rppd_heads(resistor, 4.0, 0.6)
-    supply_plate = pya.DBox(RISER[0], riser.top, RISER[1], low.top)
-    feed_plate = pya.DBox(RISER[0], high.bottom, RISER[1], high.bottom + 10.0)
+    # The resistor is wider than the riser, so both plates reach past the riser's right edge. Their
+    # TopMetal1 keeps to the riser and they stay 2 um inside the stitch column at x = 110.7, so the
+    # plane keeps the stitches beside and above the feed.
+    low, high = feed_resistor(sheet, Q1_FEED[0], riser.top + Q1_FEED[1], Q1_RPPD)
+    supply_plate = pya.DBox(Q1_PLATES[0], riser.top, Q1_PLATES[1], low.top)
+    feed_plate = pya.DBox(Q1_PLATES[0], high.bottom, Q1_PLATES[1], high.bottom + 10.0)
     supply_cuts = strap(sheet, "Metal1", "Metal5", supply_plate)  # Via2 to Via4 of the riser below share the load
-    feed_cuts = strap(sheet, "Metal1", "TopMetal1", feed_plate)
-    bar = pya.DBox(55.6, 22.8, feed_plate.right, 27.3)  # clear of stage one's TopMetal1 below
-    sheet.rect("TopMetal1", feed_plate.left, bar.bottom, feed_plate.right, feed_plate.top)
+    feed_cuts = strap(sheet, "Metal1", "Metal5", feed_plate)
+    feed_cuts += strap(sheet, "Metal5", "TopMetal1", pya.DBox(RISER[0], feed_plate.bottom, RISER[1], feed_plate.top))
+    bar = pya.DBox(55.6, 22.8, RISER[1], 27.3)  # clear of stage one's TopMetal1 below
+    run = pya.DBox(RISER[0], bar.bottom, RISER[1], feed_plate.top)
+    sheet.rect("TopMetal1", *box_coords(run))
     sheet.rect("TopMetal1", *box_coords(bar))
     vf_pin = (71.1, 25.25)
     sheet.pin("TopMetal1", "vf", *vf_pin)
-    LEDGER.dc_path("Q1 feed, VCC side", Q1_MA, wires=[("Metal1", 0.5, supply_plate.width())],
+    LEDGER.dc_path("Q1 feed, VCC side", Q1_MA, wires=[head_wire(low, Q1_RPPD[0]), ("Metal1", 0.5, supply_plate.width())],
                    cuts=supply_cuts[:1] + riser_cuts, after="VCC pin to the riser top")
     LEDGER.dc_path("Q1 feed, vf side", Q1_MA,
-                   wires=[("Metal1", 0.5, feed_plate.width()), ("TopMetal1", feed_plate.center().y - bar.center().y, feed_plate.width()),
+                   wires=[head_wire(high, Q1_RPPD[0]), ("Metal1", 0.5, feed_plate.width()),
+                          ("TopMetal1", feed_plate.center().y - bar.center().y, run.width()),
                           ("TopMetal1", feed_plate.left - vf_pin[0], bar.height())],
                    cuts=feed_cuts)
 
@@ -166,8 +186,7 @@ def draw_feeds(sheet, row):
     # Right of stage two, over the trunks: the 22 ohm resistor takes VCC at its lower head from a
     # plate down into the trunk, and its upper head rises to the TopMetal1 bar (vfo) that the two
     # capacitors hang from.
-    resistor = sheet.device("rppd", *Q3_FEED, w="10u", l="0.6u")
-    low, high = rppd_heads(resistor, 10.0, 0.6)
+    low, high = feed_resistor(sheet, *Q3_FEED, Q3_RPPD)
     supply_plate = pya.DBox(low.left - HEAD_PLATE, TOP_TRUNK[0], low.right + HEAD_PLATE, low.top)
     feed_plate = pya.DBox(high.left - HEAD_PLATE, high.bottom, high.right + HEAD_PLATE, 4.0)
     supply_cuts = strap(sheet, "Metal1", "Metal5", supply_plate)
@@ -179,9 +198,10 @@ def draw_feeds(sheet, row):
     sheet.pin("TopMetal1", "vfo", *vfo_pin)
     wires, cuts = trunk_run(SUPPLY_PIN_X, low.center().x)
     LEDGER.dc_path("Q3 feed, VCC side", Q3_MA,
-                   wires=wires + [("Metal1", 0.5, supply_plate.width())], cuts=cuts + supply_cuts)
+                   wires=wires + [head_wire(low, Q3_RPPD[0]), ("Metal1", 0.5, supply_plate.width())], cuts=cuts + supply_cuts)
     LEDGER.dc_path("Q3 feed, vfo side", Q3_MA,
-                   wires=[("Metal1", 0.5, feed_plate.width()), ("TopMetal1", bar.center().y - feed_plate.center().y, feed_plate.width()),
+                   wires=[head_wire(high, Q3_RPPD[0]), ("Metal1", 0.5, feed_plate.width()),
+                          ("TopMetal1", bar.center().y - feed_plate.center().y, feed_plate.width()),
                           ("TopMetal1", vfo_pin[0] - feed_plate.right, bar.height())],
                    cuts=feed_cuts)
 
