@@ -256,7 +256,9 @@ open and listed in ``signoff/pending``.
      - Every DC path sized to the kit's LEF (0.4 mA and 20 ohm a Via1 to
        Via4 cut, 1 mA/um Metal1, 2 mA/um Metal2 to Metal5) at the worst
        corner's current with margin, none dropping more than 5 mV, printed
-       and enforced by ``make gds``. Fill drawn by KLayout around the core
+       and enforced by ``make gds``. The feed resistors' rppd heads count
+       as Metal1 wires of the resistor's width, so the Q1 and Q3 feed
+       resistors are 8 and 14 um wide. Fill drawn by KLayout around the core
        in the wrapper ``hiltor_core_filled``, kept 5 um from the RF lines.
      - The DC table of ``make gds``; ``signoff/fill.toml`` with
        ``density = true``; ``make fill-capacitance``.

@@ -353,6 +353,29 @@ corner is named, on the commit named in each item.
 - The fill (5 um from the RF lines) adds nothing that Magic resolves to any
   RF pin (under 0.01 fF, tiles taken as grounded), so no shunt capacitor is
   generated. The filled wrapper reaches 30 to 50% on every metal.
+- The ledger judged the plates over the Q1 and Q3 feed resistors, not the
+  rppd heads under them. A head's Metal1 is only as wide as its resistor (4
+  and 10 um) and carries the whole feed current, 6.6 and 11.7 mA at the
+  design currents, so about 1.65 and 1.17 mA/um against the kit's 1 mA/um.
+  Each head now enters its feed's DC path as a Metal1 wire of the
+  resistor's width, and ``make gds`` then named all four feed paths. The
+  resistors are now 8 by 1.47 um and 14 by 0.95 um, whose heads carry the
+  ledger's stage bounds (7.5 and 13 mA) at 0.94 and 0.93 mA/um. An ngspice
+  operating point on the kit's rppd at 27 C (res_typ) reads 56.45 ohm
+  against 56.38 ohm before, and 22.63 ohm against 22.58 ohm. The heads'
+  contact resistance is a smaller part of the wider resistors, so the
+  corners spread a little more. Q1's resistor reads 61.33 ohm against 59.79
+  ohm at slow_hot (wcs, 85 C) and 51.83 ohm against 53.27 ohm at fast_cold
+  (bcs, -40 C). At 8 um it no longer fits the 7 um riser, so both of its
+  plates reach 2 um past the riser's right edge. Their TopMetal1 keeps to
+  the riser and they stop 2 um short of the stitch column at x = 110.7, so
+  the plane keeps all 72 stitches. On bb6b1d7 the feed paths drop at most
+  3.89 mV in ``make gds`` and core and fill are at SIGNOFF PASS.
+  ``signoff sim signoff/hiltor.toml sp_full noise --corner tt`` reads
+  18.6472 dB of gain and 5.6677 dB of noise figure, against 18.6474 dB and
+  5.6677 dB on 8e46fbd. At fast_cold, where Q1's resistor reads lowest, the peak V_CE
+  reads 1.5896 V in settle_pd and settle_trx and 1.440 V in p1db, against
+  1.590, 1.590 and 1.436 V in the CI run of 375bc79.
 
 Path model, helper and datasheet
 --------------------------------
