@@ -20,13 +20,13 @@ Xstraps ant ant_pad tx tx_pad txn txn_pad rxn rxn_pad qtc qrc gnd gnd gnd gnd
 
 * COLLECTOR FEEDS
 .subckt q1_feed vcc vf gnd
-XRfeed vcc vf gnd rppd w=4u l=0.6u
+XRfeed vcc vf gnd rppd w=8u l=1.47u
 XCfeed1 vf gnd gnd cap_rfcmim w=14u l=14u
 XCfeed2 vf gnd gnd cap_rfcmim w=14u l=14u
 .ends q1_feed
 
 .subckt q3_feed vcc vfo gnd
-XRfeedo vcc vfo gnd rppd w=10u l=0.6u
+XRfeedo vcc vfo gnd rppd w=14u l=0.95u
 XCfeedo1 vfo gnd gnd cap_rfcmim w=14u l=14u
 XCfeedo2 vfo gnd gnd cap_rfcmim w=14u l=14u
 .ends q3_feed
