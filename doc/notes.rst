@@ -329,6 +329,12 @@ corner is named, on the commit named in each item.
   to 3.25 um) reached 13.4 dB at 2.50 dB in the same search, still not both
   rows with margin, and it would move every current-density row of the
   ledger, so it was not taken.
+- Margins reached on dd98889 (``signoff run signoff/hiltor.toml``), against
+  the 2 dB of gain, 1 dB of noise figure, 0.3 dB of transmit loss and 2 dB
+  of return loss aimed at: 0.31 dB of gain and 0.45 dB of noise figure at
+  slow_hot, transmit loss over its limit at both slow corners (2.62 and
+  2.53 dB), and 2.96 dB of ANT return loss at fast_cold (3.86 dB in low
+  power), the worst corner.
 - The Q3 base bypass is bounded at 2 pH and 0.3 ohm from the Q3 bases
   through its capacitors into ground. Three attempts were drawn.
 
@@ -350,8 +356,10 @@ corner is named, on the commit named in each item.
     1.76 ohm. A plain MIM has no self-resonance in the band, so the base sees
     a capacitance where the four rfcmims had been tuned to resonate, and
     slow_hot fell from 13.40 to 13.11 dB. The output damping resistor went
-    from 450 to 690 ohm, which brings slow_hot back to 13.3 dB in the short
-    benches.
+    from 450 to 690 ohm. In ``signoff run signoff/hiltor.toml`` on dd98889
+    slow_hot reads 13.31 dB and 7.55 dB, and the RFOUT return loss reads
+    9.43 dB at tt and 6.58 dB at fast_cold (9.04 and 6.39 dB before), with
+    every V_CE peak at or under 1.590 V.
   - Analysis. The stem between the two devices' inner base ends holds 45
     cuts a level in 4.2 by 2.6 um, so Via1 and Via2 alone read 0.89 ohm at
     the kit's 20 ohm a cut. The 0.3 ohm bound needs about 134 cuts a level
@@ -576,11 +584,10 @@ after the row changed.
 
 ``make crossings`` ran again on the core drawn for silicon and retuned on
 its generated strap estimates (commit 5c33440, on 2026-12-23). Every block
-works at every crossing and every leaf row and the core row are met. The
-leaf benches still load each leaf with the neighbours of the core before the
-redraw (see ``signoff/pending``), so their figures describe the leaves, not
-the retuned path. The crossings were not rerun after the benches took the
-core's neighbourhood (commit 0304788).
+works at every crossing and every leaf row and the core row are met. At that
+commit the leaf benches still loaded each leaf with the neighbours of the
+core before the redraw, so their figures describe the leaves, not the
+retuned path.
 
 .. list-table::
    :header-rows: 1
@@ -620,3 +627,47 @@ core's neighbourhood (commit 0304788).
      - 16.9
      - 15.7
      - 21.5
+
+``make crossings`` ran a third time on commit dd98889, with the Q3 bypass
+on its base plate, the widened feed resistors and the block benches in the
+core's neighbourhood. Every block works at every crossing and every leaf row
+and the core row are met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row limit)
+     - ff, 1.425 V, 85 C
+     - ss, 1.575 V, -40 C
+     - slow HBT, bcs passives
+     - fast HBT, wcs passives
+   * - ``rx_loss_db`` (at most 2 dB)
+     - 1.47
+     - 1.67
+     - 1.70
+     - 1.44
+   * - ``t_on_ns`` (at most 5 ns)
+     - 1.30
+     - 1.26
+     - 1.55
+     - 1.09
+   * - ``f1_db`` (at most 4.2 dB)
+     - 3.47
+     - 3.09
+     - 3.90
+     - 2.87
+   * - ``g2_db`` (at least 8 dB)
+     - 13.4
+     - 13.0
+     - 11.6
+     - 14.4
+   * - ``ic1_ref_ma`` (3.5 to 8 mA)
+     - 6.88
+     - 3.77
+     - 5.58
+     - 4.93
+   * - ``blk_core`` gain (at least 13 dB)
+     - 20.9
+     - 17.0
+     - 15.9
+     - 21.7

@@ -36,7 +36,7 @@ The coil values are those of the discrete coils. The drawn routes in front of th
 
 ## Drawn core
 
-`layout/core.py` draws the five leaves and the assembled core from the kit's PCells and wires them by hand, one file a part under `layout/`: the leaves (`spdt.py`, `swdrv.py`, `lna1.py`, `lna2.py`, `bias.py`), the RF row with its ground plane (`rfrow.py`), the control and bias lines (`control.py`) and the feeds, trunks and decoupling (`feeds.py`). `make gds` writes one GDS a cell to `build/gds/`, the filled wrapper `hiltor_core_filled`, and `cells/straps.spice`. The switch groups are mirror images about the junction, the PTAT pair is common-centroid (QA at the centre of the 3 by 3 array of QB units), the reference HBTs sit in the orientation of Q1 and Q2, the leg PMOS devices are one interdigitated row with a dummy at each end, and each half of Q1, Q2 and Q3 takes its base through a tee between the two. The RF row (switch, junction, both stages and the output capacitor) runs along the top over a Metal1 and Metal2 ground plane, stitched at 8 um pitch to a TopMetal2 ground that joins the TopMetal2 ground trunk. A Metal5 and TopMetal1 supply trunk runs under the ground trunk, and the drivers, the bias and the decoupling sit below. Every core pin and every bias net that a bench probes or sets a nodeset on is labelled in the top cell.
+`layout/core.py` draws the five leaves and the assembled core from the kit's PCells and wires them by hand, one file a part under `layout/`: the leaves (`spdt.py`, `swdrv.py`, `lna1.py`, `lna2.py`, `bias.py`), the RF row with its ground plane (`rfrow.py`), the control and bias lines (`control.py`) and the feeds, trunks and decoupling (`feeds.py`). `make gds` writes one GDS a cell to `build/gds/`, the filled wrapper `hiltor_core_filled`, and `cells/straps.spice`. The switch groups are mirror images about the junction, the PTAT pair is common-centroid (QA at the centre of the 3 by 3 array of QB units), the reference HBTs sit in the orientation of Q1 and Q2, the leg PMOS devices are one interdigitated row with a dummy at each end, and each half of Q1, Q2 and Q3 takes its base through a tee between the two. The Q3 base plate is the bottom plate of two cmims, one over the Q3 pair and one beside Q3b, whose top plates rise to a TopMetal2 ground. The RF row (switch, junction, both stages and the output capacitor) runs along the top over a Metal1 and Metal2 ground plane, stitched at 8 um pitch to a TopMetal2 ground that joins the TopMetal2 ground trunk. A Metal5 and TopMetal1 supply trunk runs under the ground trunk, and the drivers, the bias and the decoupling sit below. Every core pin and every bias net that a bench probes or sets a nodeset on is labelled in the top cell.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -70,34 +70,34 @@ The extraction holds capacitance only, so the script carries the rest from the d
 
 | Figure | Limit | tt | Unit |
 |---|---|---|---|
-| Full-gain gain at 73.5 GHz | at least 13 | 18.6 | dB |
+| Full-gain gain at 73.5 GHz | at least 13 | 18.8 | dB |
 | Lowest full-gain gain, 71 to 76 GHz |  | 17.6 | dB |
 | Full-gain noise figure at 73.5 GHz | at most 8 | 5.67 | dB |
-| ANT return loss, worst 71 to 76 GHz | at least 7 | 11.1 | dB |
-| ANT return loss in low power, worst 71 to 76 GHz | at least 7 | 12.1 | dB |
-| RFOUT return loss, worst 71 to 76 GHz |  | 9.04 | dB |
-| RFOUT return loss in low power, worst 71 to 76 GHz |  | 8.58 | dB |
-| Low-power gain at 73.5 GHz | at least 9 | 16.8 | dB |
+| ANT return loss, worst 71 to 76 GHz | at least 7 | 11.4 | dB |
+| ANT return loss in low power, worst 71 to 76 GHz | at least 7 | 12.4 | dB |
+| RFOUT return loss, worst 71 to 76 GHz |  | 9.43 | dB |
+| RFOUT return loss in low power, worst 71 to 76 GHz |  | 8.86 | dB |
+| Low-power gain at 73.5 GHz | at least 9 | 16.9 | dB |
 | TX-to-ANT insertion loss | at most 2.5 | 2.32 | dB |
-| Settling after power-down release (worse mode) | at most 40 | 8.54 | ns |
-| Settling after a TX-to-RX toggle (worse mode) | at most 40 | 5.33 | ns |
+| Settling after power-down release (worse mode) | at most 40 | 8.55 | ns |
+| Settling after a TX-to-RX toggle (worse mode) | at most 40 | 5.34 | ns |
 | DC power, full gain | at most 40 | 26.6 | mW |
-| Lowest K, 1 to 150 GHz, full gain | above 1 | 24.6 |  |
-| Lowest B, 1 to 150 GHz, full gain | above 0 | 0.158 |  |
-| Lowest K, low power | above 1 | 24.8 |  |
-| Lowest B, low power | above 0 | 0.158 |  |
-| Tone gain at the end of the TX-to-RX transient | at least 13 | 18.5 | dB |
+| Lowest K, 1 to 150 GHz, full gain | above 1 | 22.2 |  |
+| Lowest B, 1 to 150 GHz, full gain | above 0 | 0.161 |  |
+| Lowest K, low power | above 1 | 22.5 |  |
+| Lowest B, low power | above 0 | 0.16 |  |
+| Tone gain at the end of the TX-to-RX transient | at least 13 | 18.6 | dB |
 | Stage currents within 5% after release | at most 40 | 10.5 | ns |
 | Stage currents within 5% after a 1 us supply ramp | at most 500 | 0 | ns |
 | TX isolation while receiving (stretch) | at least 25 | 22 | dB |
-| Input P1dB (stretch) | at least -20 | -18.1 | dBm |
+| Input P1dB (stretch) | at least -20 | -18.2 | dBm |
 | Peak V_CE, power-down release and assertion | at most 1.6 | 1.513 | V |
 | Peak V_CE, TX-to-RX toggle | at most 1.6 | 1.509 | V |
-| Peak V_CE up to -16 dBm | at most 1.6 | 1.275 | V |
-| Supply current in power-down | at most 50 | 0.338 | uA |
+| Peak V_CE up to -16 dBm | at most 1.6 | 1.272 | V |
+| Supply current in power-down | at most 50 | 0.339 | uA |
 | Low-power over full-gain supply current | at most 0.85 | 0.685 |  |
 
-Every figure in this section and the next is extracted, on the project's own extraction of the drawn core (capacitance only, with the strap estimates that `make gds` generates, see above). They come from the `signoff run signoff/hiltor.toml` of `make check` in one clean-clone CI run of commit 375bc79 on 2026-12-23, read from each bench's post log. The tt column is at 1.5 V and 27 C, and `make` repeats it alone. Figures in bold miss their limit and are listed in `signoff/pending`.
+Every figure in this section and the next is extracted, on the project's own extraction of the drawn core (capacitance only, with the strap estimates that `make gds` generates, see above). They come from one `signoff run signoff/hiltor.toml` on commit dd98889 on 2026-12-23 (6 cores, 22.4 min), read from its `values.csv` and each bench's post log. The tt column is at 1.5 V and 27 C, and `make` repeats it alone. Figures in bold miss their limit and are listed in `signoff/pending`.
 
 ![S-parameters at tt](doc/ds_sparams_tt.png)
 
@@ -111,40 +111,40 @@ The corners are tt, slow_hot (ss, wcs, 1.425 V, 85 C), slow_cold (ss, wcs, 1.425
 
 | Figure | Limit | tt | slow_hot | slow_cold | fast_cold | Unit |
 |---|---|---|---|---|---|---|
-| Full-gain gain at 73.5 GHz | at least 13 | 18.6 | 13.4 | 16.2 | 22.7 | dB |
-| Lowest full-gain gain, 71 to 76 GHz |  | 17.6 | 11.9 | 15 | 22 | dB |
-| Full-gain noise figure at 73.5 GHz | at most 8 | 5.67 | 7.54 | 5.55 | 4.08 | dB |
-| ANT return loss, worst 71 to 76 GHz | at least 7 | 11.1 | 12.4 | 12.1 | 9.64 | dB |
-| ANT return loss in low power, worst 71 to 76 GHz | at least 7 | 12.1 | 13.3 | 13.1 | 10.5 | dB |
-| RFOUT return loss, worst 71 to 76 GHz |  | 9.04 | 11.2 | 10.5 | 6.39 | dB |
-| RFOUT return loss in low power, worst 71 to 76 GHz |  | 8.58 | 12.6 | 10.3 | 6.24 | dB |
-| Low-power gain at 73.5 GHz | at least 9 | 16.8 | 11.8 | 14.1 | 20.9 | dB |
-| TX-to-ANT insertion loss | at most 2.5 | 2.32 | **2.63** | **2.53** | 2.07 | dB |
-| Settling after power-down release (worse mode) | at most 40 | 8.54 | 9.39 | 13.6 | 8.63 | ns |
-| Settling after a TX-to-RX toggle (worse mode) | at most 40 | 5.33 | 5.8 | 7.33 | 4.81 | ns |
+| Full-gain gain at 73.5 GHz | at least 13 | 18.8 | 13.3 | 16.2 | 23 | dB |
+| Lowest full-gain gain, 71 to 76 GHz |  | 17.6 | 11.7 | 14.9 | 22.2 | dB |
+| Full-gain noise figure at 73.5 GHz | at most 8 | 5.67 | 7.55 | 5.56 | 4.09 | dB |
+| ANT return loss, worst 71 to 76 GHz | at least 7 | 11.4 | 12.5 | 12.3 | 9.96 | dB |
+| ANT return loss in low power, worst 71 to 76 GHz | at least 7 | 12.4 | 13.4 | 13.3 | 10.9 | dB |
+| RFOUT return loss, worst 71 to 76 GHz |  | 9.43 | 9.92 | 10.9 | 6.58 | dB |
+| RFOUT return loss in low power, worst 71 to 76 GHz |  | 8.86 | 11 | 10.6 | 6.39 | dB |
+| Low-power gain at 73.5 GHz | at least 9 | 16.9 | 11.8 | 14.1 | 21.2 | dB |
+| TX-to-ANT insertion loss | at most 2.5 | 2.32 | **2.62** | **2.53** | 2.07 | dB |
+| Settling after power-down release (worse mode) | at most 40 | 8.55 | 9.39 | 13.6 | 8.62 | ns |
+| Settling after a TX-to-RX toggle (worse mode) | at most 40 | 5.34 | 5.82 | 7.35 | 4.82 | ns |
 | DC power, full gain | at most 40 | 26.6 | tt only | tt only | tt only | mW |
-| Lowest K, 1 to 150 GHz, full gain | above 1 | 24.6 | 28.8 | 23.5 | 22.6 |  |
-| Lowest B, 1 to 150 GHz, full gain | above 0 | 0.158 | 0.175 | 0.162 | 0.124 |  |
-| Lowest K, low power | above 1 | 24.8 | 30.9 | 25 | 21.5 |  |
-| Lowest B, low power | above 0 | 0.158 | 0.174 | 0.163 | 0.125 |  |
-| Tone gain at the end of the TX-to-RX transient | at least 13 | 18.5 | 13.2 | 16 | 22.6 | dB |
+| Lowest K, 1 to 150 GHz, full gain | above 1 | 22.2 | 27 | 21.9 | 19.2 |  |
+| Lowest B, 1 to 150 GHz, full gain | above 0 | 0.161 | 0.187 | 0.176 | 0.125 |  |
+| Lowest K, low power | above 1 | 22.5 | 29 | 23.4 | 18.5 |  |
+| Lowest B, low power | above 0 | 0.16 | 0.184 | 0.175 | 0.125 |  |
+| Tone gain at the end of the TX-to-RX transient | at least 13 | 18.6 | 13.1 | 16 | 22.9 | dB |
 | Stage currents within 5% after release | at most 40 | 10.5 | 11 | 15.3 | 11.3 | ns |
 | Stage currents within 5% after a 1 us supply ramp | at most 500 | 0 | 0 | 0 | 0 | ns |
-| TX isolation while receiving (stretch) | at least 25 | 22 | 20.5 | 21.2 | 23.2 | dB |
-| Input P1dB (stretch) | at least -20 | -18.1 | -14.8 | -15.2 | -20.4 | dBm |
+| TX isolation while receiving (stretch) | at least 25 | 22 | 20.5 | 21.3 | 23.4 | dB |
+| Input P1dB (stretch) | at least -20 | -18.2 | -14.7 | -15.1 | -20.6 | dBm |
 | Peak V_CE, power-down release and assertion | at most 1.6 | 1.513 | 1.434 | 1.435 | 1.590 | V |
 | Peak V_CE, TX-to-RX toggle | at most 1.6 | 1.509 | 1.432 | 1.431 | 1.590 | V |
-| Peak V_CE up to -16 dBm | at most 1.6 | 1.275 | 1.146 | 1.261 | 1.436 | V |
-| Supply current in power-down | at most 50 | 0.338 | 3.57 | 0.949 | 0.0909 | uA |
+| Peak V_CE up to -16 dBm | at most 1.6 | 1.272 | 1.137 | 1.258 | 1.490 | V |
+| Supply current in power-down | at most 50 | 0.339 | 3.66 | 0.972 | 0.0889 | uA |
 | Low-power over full-gain supply current | at most 0.85 | 0.685 | 0.681 | 0.684 | 0.694 |  |
-| Path model against transistors, full gain (model) | at most 1 | 0.0007 | 0.0004 | 0.0005 | 0.0012 | dB |
-| Path model against transistors, low power (model) | at most 1 | 0.0005 | 0.0005 | 0.0003 | 0.0009 | dB |
+| Path model against transistors, full gain (model) | at most 1 | 0.0004 | 0.0004 | 0.0003 | 0.0006 | dB |
+| Path model against transistors, low power (model) | at most 1 | 0.0003 | 0.0004 | 0.0001 | 0.0004 | dB |
 
-The retune on the drawn core leaves 0.4 dB of gain and 0.46 dB of noise-figure margin at slow_hot, against the 2 dB and 1 dB aimed at, and the transmit loss misses its limit at both slow corners. `doc/notes.rst` records the three attempts and the analysis. Isolation misses its stretch goal at every corner, and P1dB now misses only at fast_cold. The mismatch spreads quoted in the datasheet are from the core before the redraw (commit a9d7c41) and were not rerun.
+The drawn core leaves 0.31 dB of gain and 0.45 dB of noise-figure margin at slow_hot, against the 2 dB and 1 dB aimed at, and the transmit loss misses its limit at both slow corners. `doc/notes.rst` records the three attempts and the analysis. Isolation misses its stretch goal at every corner, and P1dB now misses only at fast_cold. The mismatch spreads quoted in the datasheet are from the core before the redraw (commit a9d7c41) and were not rerun.
 
 ## Sign-off
 
-The project needs the `signoff` command (the machine's tested sign-off tool), ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` on each configuration ends in a verdict line, and only `SIGNOFF PASS` is signed off. `signoff/core.toml` and `signoff/fill.toml` are at `SIGNOFF PASS`, and `signoff/hiltor.toml` and `signoff/leaves.toml` at `SIGNOFF OPEN`: everything that fails is listed with its reason in `signoff/pending`, which CI prints. The open rows are `il_tx` at slow_hot and slow_cold (a locked row, missed after three recorded attempts on the core drawn for silicon) and `stage1_noise` in `signoff/leaves.toml` at slow_hot. The list also holds the Q3 base bypass return, which misses its 2 pH and 0.3 ohm bound, the leaf benches and the datasheet, which still describe the core before the redraw, the open points of the retune (the gain peak just below the band, the output match at fast_cold, isolation and P1dB) and the path model's settling estimate.
+The project needs the `signoff` command (the machine's tested sign-off tool), ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` on each configuration ends in a verdict line, and only `SIGNOFF PASS` is signed off. `signoff/core.toml` and `signoff/fill.toml` are at `SIGNOFF PASS`, and `signoff/hiltor.toml` and `signoff/leaves.toml` at `SIGNOFF OPEN`: everything that fails is listed with its reason in `signoff/pending`, which CI prints. The open rows are `il_tx` at slow_hot and slow_cold (a locked row, missed after three recorded attempts on the core drawn for silicon) and `stage1_noise` in `signoff/leaves.toml` at slow_hot. The list also holds the Q3 base bypass return, which misses its 2 pH and 0.3 ohm bound (4.73 pH and 1.76 ohm after three recorded attempts), the datasheet, which still describes the core before the redraw, the open points of the retune (the gain peak just below the band, the output match at fast_cold, isolation and P1dB) and the path model's settling estimate.
 
 The project's own rows sit in `signoff/hiltor.toml` beside the locked limits. They hold the check deck to the hand figures of one quarter-wave section, the ANT return loss in low power to 7 dB, the peak V_CE of every HBT in the transients under 1.6 V, the supply current in power-down under 50 uA, the low-power supply current under 0.85 of full gain's, and both stage currents within 5% of their settled values 0.5 us after a 1 us supply ramp. The leaf rows of `signoff/leaves.toml` and the core row of `signoff/core.toml` are the project's own, from the budgets of the architecture.
 
