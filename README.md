@@ -161,7 +161,7 @@ The path model (`hiltor/model.py`) cascades the switch, the input match and both
 - `make crossings` runs each block's shortest bench at the crossing corners of `crossings/corners.toml`, outside CI. The results are in `doc/notes.rst`.
 - `make compression` and `make temperature` run the path model's long sweeps (the input compression curve at tt with transistor points, gain and noise figure from -40 to 85 C at each process corner) into `build/model/`. Their results are in the datasheet.
 - `make touchstone` writes .s3p files of every corner in full gain, low power and transmit to `build/touchstone/`. `make txpower` and `make supply` run the transmit power-handling and supply-current benches (outside CI), `make source_match` draws the stage-one circles, and `make datasheet-plots` draws the datasheet's curves from the runs under `build/`.
-- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. A whole run from a clean clone with an empty HOME took 1562 s of `make check` on this 8-core machine on 2026-12-23 (commit 375bc79), 154 CPU minutes, and ended with core and fill at `SIGNOFF PASS` and hiltor and leaves at `SIGNOFF OPEN`. It has not been timed on 2 cores; from the CPU minutes it needs about 80 minutes there, inside CI's 120.
+- `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest) and runs `make check`. A whole run from a clean clone with an empty HOME took 1453 s of `make check` on this 8-core machine on 2026-12-23 (commit 47dda86), 132 CPU minutes, and ended with core and fill at `SIGNOFF PASS` and hiltor and leaves at `SIGNOFF OPEN`. Its hiltor figures are identical to those in the tables above. It has not been timed on 2 cores; from the CPU minutes it needs about 70 minutes there, inside CI's 120.
 
 ## Layout of the repository
 
