@@ -500,6 +500,12 @@ corner is named, on the commit named in each item.
   5.6677 dB on 8e46fbd. At fast_cold, where Q1's resistor reads lowest, the peak V_CE
   reads 1.5896 V in settle_pd and settle_trx and 1.440 V in p1db, against
   1.590, 1.590 and 1.436 V in the CI run of 375bc79.
+- The feed paths in ``layout/feeds.py`` were judged at their own design
+  currents (6.6 and 11.7 mA), below the ledger's stage bounds (7.5 and
+  13 mA) that the collector straps of the same stages are judged at, so a
+  7 um Q1 head would have passed. The feeds now take the ledger's bounds.
+  In ``make gds`` after the change the feed and supply paths drop at most
+  4.42 mV, and every head and cut array stays within the kit's density.
 
 Path model, helper and datasheet
 --------------------------------

@@ -3,14 +3,15 @@ from pathlib import Path
 import pya
 
 from floorplan import TOP_TRUNK, TRUNK
-from ledger import LEDGER, PH_PER_UM, cuts_ohm, plate_cuts, via_ph, wire_ohm
+from ledger import LEDGER, PH_PER_UM, STAGE_ONE_MA, STAGE_TWO_MA, cuts_ohm, plate_cuts, via_ph, wire_ohm
 from sheet import METALS
 
 # DESIGN CURRENTS (mA)
-# The mirror bench's worst corner (slow_hot: ic1 5.50 mA, ic2 9.72 mA) with 20 % on top.
-Q1_MA = 6.6
-Q3_MA = 11.7
-STAGE2_MA = 1.0  # Q3's base and the 450 ohm damping load at the output
+# The stage feeds carry the ledger's stage bounds, the same currents their collector straps are
+# judged at.
+Q1_MA = STAGE_ONE_MA
+Q3_MA = STAGE_TWO_MA
+STAGE2_MA = 1.0  # Q3's base and the 690 ohm damping load at the output
 DRIVER_MA = 3.0  # switch base drive and decode
 BIAS_MA = 3.0
 SUPPLY_MA = Q1_MA + Q3_MA + STAGE2_MA + DRIVER_MA + BIAS_MA
