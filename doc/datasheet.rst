@@ -24,8 +24,11 @@ drawn for silicon (runs of commit a9d7c41 and earlier). That core had no
 ground plane, its strap estimates were typed by hand and its ground returns
 carried none, so these figures are optimistic. The core as now drawn, with
 every route estimated from the drawing, reads about 5 dB less gain at tt and
-misses the transmit-loss limit at both slow corners. Its figures are in the
-README until this datasheet is rebuilt from its runs.
+misses the transmit-loss limit at the slow process corner, at either end of
+the supply range: at slow_hot and slow_cold, which are at 1.425 V, and at the
+same process, passives and temperatures at 1.575 V. The loss follows the HBT
+corner, not the supply. Its figures are in the README until this datasheet is
+rebuilt from its runs.
 
 Pins
 ----
@@ -443,7 +446,7 @@ four device currents.
      - 1.47
      - 1.49
      - V
-   * - Input level at which V_CE reaches vce_max (1.6 V)
+   * - Input level at which the off group's V_CE reaches vce_max (1.6 V)
      - 15.8
      - 15.9
      - 15.8
@@ -467,14 +470,30 @@ The off group's base-emitter junction conducts in negative swings from about
 +19 dBm at fast_cold (where the mean base current reverses to -2.9 uA at
 +19 dBm). It does not turn on near +10 dBm. The base floats behind its 1.9 kohm resistor, so
 the base follows about half the emitter swing and the junction sees only
-0.39 V at +10 dBm. The first limit met is the off group's V_CE, which reaches
-the 1.6 V vce_max of the npn13G2 near +15.7 dBm at every corner run. We
-therefore rate the TX input at +15 dBm at most, where the loss has grown by
-0.02 dB (fast_cold) to 0.11 dB (slow_hot) over its small-signal value. The on QR
-group's V_CE stays under 0.17 V up to +15 dBm.
+0.39 V at +10 dBm. The off group's V_CE reaches the 1.6 V vce_max of the
+npn13G2 near +15.7 dBm at every corner run, and the on QR group's V_CE stays
+under 0.17 V up to +15 dBm.
 
-The transient reads the small-signal loss 0.08 dB (fast_cold) to 0.13 dB
-(slow_cold) above the ``.sp`` figure of run A, which is the step error at 0.35 ps.
+At the fast corners the off group is not the first limit met in transmit,
+and this datasheet gives no TX input rating; the specification sets no
+transmit level. In transmit (PD 0, TXEN 1) stage one is off: the bias clamps
+Q1's base to ground, and its collector sits at VCC through the feed resistor,
+which carries no current, so Q1 already has the whole supply across it. The
+TX tone that leaks past the on QR group adds to that. With the tone into TX
+as above, on the core as now drawn, TX leakage was seen to take Q1's V_CE
+above 1.6 V from below +10 dBm at the fast corners, both in the transient
+and as Q1's DC V_CE plus the small-signal swing from TX. The ``tx_power``
+bench saves only the switch's nodes, so run T does not print Q1, and the
+tables above hold no figure of it.
+
+Run T reads the small-signal loss 0.08 dB (fast_cold) to 0.13 dB
+(slow_cold) above the ``.sp`` figure of run A. The gap is not a step error.
+The transient of the reverse-saturated switch does not converge as the step
+shrinks: on one npn13G2 Nx=10 shunt on a 50 ohm line, the gap to ``.ac``
+grows each time the largest step is halved. The switch's small-signal
+figures are therefore taken from ``.sp``, as the specification has them. The
+losses in the table above come from the same transient at a 0.35 ps step, so
+they are not converged either.
 
 Run T is ``make txpower TXPOWER_CORNERS="tt slow_hot slow_cold fast_cold"``.
 It assembles each deck from the one that signoff writes for ``sp_tx`` at the
@@ -544,15 +563,72 @@ and no sequencing between PD, TXEN and MODE is required.
 Bias mirror spread
 ~~~~~~~~~~~~~~~~~~
 
-The stage currents are untrimmed. In the 20 fixed-seed mismatch samples of
-the ``mirror`` bench at tt (run CI of a9d7c41), stage one ran 3.75 to
-6.76 mA and stage two 7.59 to 12.58 mA, a spread of 12.6% and 15.4% in
-sigma over mean. The spread comes from the kit's per-instance HBT area
-mismatch of 10% at one sigma. Over 20 samples the full-gain gain lay
-between 22.25 and 23.98 dB at tt (the same run), between 15.35 and
-17.59 dB at slow_hot and between 19.48 and 21.31 dB at slow_cold
-(``signoff sim signoff/hiltor.toml sp_full --corner slow_hot --samples 20``
-and the same at slow_cold, on a9d7c41). Every sample converged.
+The stage currents are untrimmed, and the spread comes from the kit's
+per-instance HBT area mismatch of 10% at one sigma. On the core as now
+drawn, mismatch samples at slow_hot were seen below the specification's
+13 dB of full-gain gain: 6 of the 20 fixed-seed samples lie under it. No row
+holds this, because the specification's mismatch row is at the typical
+corner, where every sample meets it.
+
+.. list-table:: Mismatch, 20 fixed-seed samples on the core as now drawn, extracted (run M)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - Unit
+   * - Full-gain gain at 73.5 GHz, lowest
+     - 18.04
+     - 12.37
+     - 15.50
+     - dB
+   * - Full-gain gain at 73.5 GHz, mean
+     - 18.93
+     - 13.20
+     - 16.39
+     - dB
+   * - Full-gain gain at 73.5 GHz, highest
+     - 19.71
+     - 14.00
+     - 17.23
+     - dB
+   * - Full-gain gain at 73.5 GHz, sigma
+     - 0.49
+     - 0.36
+     - 0.55
+     - dB
+   * - Samples under 13 dB
+     - 0
+     - 6
+     - 0
+     -
+   * - Stage-one current (``mirror``), lowest to highest
+     - 3.67 to 6.57
+     -
+     -
+     - mA
+   * - Stage-two current (``mirror``), lowest to highest
+     - 7.45 to 12.25
+     -
+     -
+     - mA
+   * - Stage currents, sigma over mean (stage one, stage two)
+     - 12.5, 15.2
+     -
+     -
+     - %
+
+Run M is ``signoff sim signoff/hiltor.toml sp_full --corner slow_hot
+--samples 20``, the same at slow_cold, and ``signoff sim
+signoff/hiltor.toml sp_full mirror --corner tt --samples 20``, on the
+extracted core of commit ad3bab5 on 2026-12-23. Every sample converged. The sigma is that of the 20
+samples. The ``mirror`` bench runs at tt only.
+
+Before the core was drawn for silicon (run CI of a9d7c41, and the same
+commands at slow_hot and slow_cold) the full-gain gain lay between 22.25 and
+23.98 dB at tt, 15.35 and 17.59 dB at slow_hot and 19.48 and 21.31 dB at
+slow_cold, and stage one ran 3.75 to 6.76 mA and stage two 7.59 to 12.58 mA.
 
 Path model
 ----------

@@ -6,9 +6,9 @@ specification and the plan. They worked concrete cases by hand from the kit's
 model and corner files and ran no simulation. A second reading of the plan and
 the specification added S1 and S2. The review of the first circuit added C1 to
 C8, the review of the drawn-core plan D1 to D5, the review of the drawn core
-L1 to L5 and H1, and the review of the plan beyond the specification P1, P2
-and P6. Each case below held for the plan and was fixed in it, or is still
-open and listed in ``signoff/pending``.
+L1 to L5 and H1, the review of the plan beyond the specification P1, P2
+and P6, and a check of the transmit rating P7. Each case below held for the
+plan and was fixed in it, or is still open and listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -303,10 +303,17 @@ open and listed in ``signoff/pending``.
        DC, and a coil shows at DC only ``rdc``, its drawn metal's
        resistance (5 mohm per pH by default). Q is still 15 at 73.5 GHz.
      - The V_CE rows at fast_cold.
+   * - P7
+     - medium
+     - In transmit Q1 sits off with VCC across it, and TX leakage takes its
+       V_CE over 1.6 V below +10 dBm at the fast corners.
+     - Rating withdrawn.
+     - No bench: ``tx_power`` saves only the switch's nodes.
 
 Noted without a failing case shown, and kept as risks: loops through a shared
 supply (the benches feed VCC through a package estimate of 0.5 nH and 0.3
 ohm), the Q3 base bypass (a 1 pF rfcmim self-resonates near 35 GHz), isolation
-that extraction flatters because it sees no inductance, transmit power
-handling near +10 dBm, and the mirror spread from the kit's per-instance HBT
-area mismatch.
+that extraction flatters because it sees no inductance, and the mirror
+spread from the kit's per-instance HBT area mismatch. The mirror spread has
+since been seen to take some samples under 13 dB of gain at slow_hot, where
+no row holds it (datasheet, Bias mirror spread).

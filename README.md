@@ -140,11 +140,11 @@ The corners are tt, slow_hot (ss, wcs, 1.425 V, 85 C), slow_cold (ss, wcs, 1.425
 | Path model against transistors, full gain (model) | at most 1 | 0.0004 | 0.0004 | 0.0003 | 0.0006 | dB |
 | Path model against transistors, low power (model) | at most 1 | 0.0003 | 0.0004 | 0.0001 | 0.0004 | dB |
 
-The drawn core leaves 0.31 dB of gain and 0.45 dB of noise-figure margin at slow_hot, against the 2 dB and 1 dB aimed at, and the transmit loss misses its limit at both slow corners. `doc/notes.rst` records the three attempts and the analysis. Isolation misses its stretch goal at every corner, and P1dB now misses only at fast_cold. The mismatch spreads quoted in the datasheet are from the core before the redraw (commit a9d7c41) and were not rerun.
+The drawn core leaves 0.31 dB of gain and 0.45 dB of noise-figure margin at slow_hot, against the 2 dB and 1 dB aimed at, and the transmit loss misses its limit at the slow process corner at either end of the supply range: at slow_hot and slow_cold (1.425 V), and at the same process, passives and temperatures at 1.575 V, so it follows the HBT corner, not the supply. `doc/notes.rst` records the three attempts and the analysis. Isolation misses its stretch goal at every corner, and P1dB now misses only at fast_cold. The datasheet's mismatch table (Bias mirror spread, run M) is from this core: mismatch samples at slow_hot were seen below the specification's 13 dB of full-gain gain, which no row holds, because the specification's mismatch row is at tt.
 
 ## Sign-off
 
-The project needs the `signoff` command (the machine's tested sign-off tool), ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` on each configuration ends in a verdict line, and only `SIGNOFF PASS` is signed off. `signoff/core.toml` and `signoff/fill.toml` are at `SIGNOFF PASS`, and `signoff/hiltor.toml` and `signoff/leaves.toml` at `SIGNOFF OPEN`: everything that fails is listed with its reason in `signoff/pending`, which CI prints. The open rows are `il_tx` at slow_hot and slow_cold (a locked row, missed after three recorded attempts on the core drawn for silicon) and `stage1_noise` in `signoff/leaves.toml` at slow_hot. The list also holds the Q3 base bypass return, which misses its 2 pH and 0.3 ohm bound (4.73 pH and 1.76 ohm after three recorded attempts), the datasheet, which still describes the core before the redraw, the open points of the retune (the gain peak just below the band, the output match at fast_cold, isolation and P1dB) and the path model's settling estimate.
+The project needs the `signoff` command (the machine's tested sign-off tool), ngspice 45, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` on each configuration ends in a verdict line, and only `SIGNOFF PASS` is signed off. `signoff/core.toml` and `signoff/fill.toml` are at `SIGNOFF PASS`, and `signoff/hiltor.toml` and `signoff/leaves.toml` at `SIGNOFF OPEN`: everything that fails is listed with its reason in `signoff/pending`, which CI prints. The open rows are `il_tx` (a locked row, missed after three recorded attempts on the core drawn for silicon), which misses at slow_hot and slow_cold and at the same slow process at 1.575 V, and `stage1_noise` in `signoff/leaves.toml` at slow_hot. The list also holds the Q3 base bypass return, which misses its 2 pH and 0.3 ohm bound (4.73 pH and 1.76 ohm after three recorded attempts), the datasheet, which still describes the core before the redraw apart from its mismatch table, the open points of the retune (the gain peak just below the band, the output match at fast_cold, isolation and P1dB) and the path model's settling estimate.
 
 The project's own rows sit in `signoff/hiltor.toml` beside the locked limits. They hold the check deck to the hand figures of one quarter-wave section, the ANT return loss in low power to 7 dB, the peak V_CE of every HBT in the transients under 1.6 V, the supply current in power-down under 50 uA, the low-power supply current under 0.85 of full gain's, and both stage currents within 5% of their settled values 0.5 us after a 1 us supply ramp. The leaf rows of `signoff/leaves.toml` and the core row of `signoff/core.toml` are the project's own, from the budgets of the architecture.
 
