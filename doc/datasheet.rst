@@ -566,9 +566,8 @@ Bias mirror spread
 The stage currents are untrimmed, and the spread comes from the kit's
 per-instance HBT area mismatch of 10% at one sigma. On the core as now
 drawn, mismatch samples at slow_hot were seen below the specification's
-13 dB of full-gain gain: 6 of the 20 fixed-seed samples lie under it. No row
-holds this, because the specification's mismatch row is at the typical
-corner, where every sample meets it.
+13 dB of full-gain gain. No row holds this, because the specification's
+mismatch row is at the typical corner, where every sample meets it.
 
 .. list-table:: Mismatch, 20 fixed-seed samples on the core as now drawn, extracted (run M)
    :header-rows: 1
@@ -622,8 +621,8 @@ corner, where every sample meets it.
 Run M is ``signoff sim signoff/hiltor.toml sp_full --corner slow_hot
 --samples 20``, the same at slow_cold, and ``signoff sim
 signoff/hiltor.toml sp_full mirror --corner tt --samples 20``, on the
-extracted core of commit ad3bab5 on 2026-12-23. Every sample converged. The sigma is that of the 20
-samples. The ``mirror`` bench runs at tt only.
+extracted core of commit ad3bab5 on 2026-12-23. Every sample converged. The
+``mirror`` bench runs at tt only.
 
 Before the core was drawn for silicon (run CI of a9d7c41, and the same
 commands at slow_hot and slow_cold) the full-gain gain lay between 22.25 and

@@ -530,7 +530,7 @@ Path model, helper and datasheet
   1.6 V near +15.7 dBm at every corner. It is not the first limit at the
   fast corners: in transmit Q1 sits off with VCC across it (its base clamped
   by the bias, its feed carrying no current), and TX leakage was seen to take
-  its V_CE above 1.6 V from below +10 dBm at the fast corners. The bench saves
+  its V_CE above 1.6 V there from below +10 dBm. The bench saves
   only the switch's nodes, so it never printed Q1. The datasheet gives no TX
   input rating.
 - The source circles put the source that the switch and input match give
