@@ -474,8 +474,7 @@ the base follows about half the emitter swing and the junction sees only
 npn13G2 near +15.7 dBm at every corner run, and the on QR group's V_CE stays
 under 0.17 V up to +15 dBm.
 
-At the fast corners the off group is not the first limit met in transmit,
-and this datasheet gives no TX input rating; the specification sets no
+This datasheet gives no TX input rating, and the specification sets no
 transmit level. In transmit (PD 0, TXEN 1) stage one is off: the bias clamps
 Q1's base to ground, and its collector sits at VCC through the feed resistor,
 which carries no current, so Q1 already has the whole supply across it. The

@@ -527,12 +527,11 @@ Path model, helper and datasheet
   txpower``, all four corners) shows its base following about half the
   emitter swing through 1.9 kohm: 0.39 V at +10 dBm, and 1 uA of rectified
   base current only from +15.6 dBm (slow_hot). That group's V_CE reaches
-  1.6 V near +15.7 dBm at every corner. It is not the first limit at the
-  fast corners: in transmit Q1 sits off with VCC across it (its base clamped
-  by the bias, its feed carrying no current), and TX leakage was seen to take
-  its V_CE above 1.6 V there from below +10 dBm. The bench saves
-  only the switch's nodes, so it never printed Q1. The datasheet gives no TX
-  input rating.
+  1.6 V near +15.7 dBm at every corner. In transmit Q1 sits off with VCC
+  across it (its base clamped by the bias, its feed carrying no current),
+  and TX leakage was seen to take its V_CE above 1.6 V from below +10 dBm at
+  the fast corners. The bench saves only the switch's nodes, so it never
+  printed Q1. The datasheet gives no TX input rating.
 - The source circles put the source that the switch and input match give
   stage one (13.7 + j14.4 ohm at tt) between the gain and noise optima,
   0.77 dB above Fmin and 0.32 dB below MAG, which is where
