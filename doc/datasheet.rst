@@ -479,11 +479,11 @@ transmit level. In transmit (PD 0, TXEN 1) stage one is off: the bias clamps
 Q1's base to ground, and its collector sits at VCC through the feed resistor,
 which carries no current, so Q1 already has the whole supply across it. The
 TX tone that leaks past the on QR group adds to that. With the tone into TX
-as above, on the core as now drawn, TX leakage was seen to take Q1's V_CE
-above 1.6 V from below +10 dBm at the fast corners, both in the transient
-and as Q1's DC V_CE plus the small-signal swing from TX. The ``tx_power``
-bench saves only the switch's nodes, so run T does not print Q1, and the
-tables above hold no figure of it.
+as above, on the extracted core of commit ad3bab5, TX leakage was seen to
+take Q1's V_CE above 1.6 V from below +10 dBm at the fast corners, both in
+the transient and as Q1's DC V_CE plus the small-signal swing from TX. The
+``tx_power`` bench saves only the switch's nodes, so run T does not print
+Q1, and the tables above hold no figure of it.
 
 Run T reads the small-signal loss 0.08 dB (fast_cold) to 0.13 dB
 (slow_cold) above the ``.sp`` figure of run A. The gap is not a step error.
