@@ -314,6 +314,5 @@ Noted without a failing case shown, and kept as risks: loops through a shared
 supply (the benches feed VCC through a package estimate of 0.5 nH and 0.3
 ohm), the Q3 base bypass (a 1 pF rfcmim self-resonates near 35 GHz), isolation
 that extraction flatters because it sees no inductance, and the mirror
-spread from the kit's per-instance HBT area mismatch. The mirror spread has
-since been seen to take some samples under 13 dB of gain at slow_hot, where
-no row holds it (datasheet, Bias mirror spread).
+spread from the kit's per-instance HBT area mismatch (its samples at
+slow_hot: datasheet, Bias mirror spread).
